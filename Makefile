@@ -1,0 +1,44 @@
+# Pregap build and checks
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/pregap.toml
+CORNER ?= tt
+export TMPDIR := /tmp
+
+.PHONY: all ctrl wires main test signoff ci blocks clean
+
+all: ctrl wires
+
+# Synthesise the test controller and write its transistor netlist
+ctrl: build/ctrl/pregap_ctrl.spice
+
+build/ctrl/pregap_ctrl.spice: rtl/pregap_ctrl.sv flow/synth_ctrl.tcl scripts/ctrl_netlist.py spice/pregap_ctrl.spice
+	mkdir -p build/ctrl
+	yosys -q -c flow/synth_ctrl.tcl -l build/ctrl/synth.log
+	$(PYTHON) scripts/ctrl_netlist.py --gates build/ctrl/pregap_ctrl_gates.v --wrapper spice/pregap_ctrl.spice --out $@
+
+# Write the tester wire waveforms and check the committed copies
+wires:
+	$(PYTHON) scripts/tester_words.py
+	git diff --exit-code -- benches/testmode_wires.spice benches/teststep_wires.spice
+
+# Run the main bench at one corner and print V_REF
+main: ctrl
+	signoff sim $(CONFIG) main --corner $(CORNER)
+
+# Measurement code tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off of every configuration
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+ci: all test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+* Pregap power-up at the corner supply
+.include ../spice/pregap.spice
+.include wires_idle.spice
+.include trim_pins.spice
+.include loads.spice
+.param vtester=1.6 host_ramp=10u
+
+* supply ramp through the source resistance
+Vsupply supply_drive 0 PWL(0 0 10u {vdd})
+Rsupply supply_drive VDD 1
+Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
+
+.control
+save v(VREF) v(xdut.vrr) i(Vsupply)
+tran 50n 300u 0 500n uic
+meas tran vref_v avg v(VREF) from=280u to=300u
+meas tran vrr_v avg v(xdut.vrr) from=280u to=300u
+meas tran vrr_peak_v max v(xdut.vrr) from=0 to=300u
+meas tran isupply avg i(Vsupply) from=280u to=300u
+let idd_ua = -isupply*1e6
+print idd_ua
+.endc
+.end

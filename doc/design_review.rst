@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who took no part in it and had only the requirements
+and the plan. They worked concrete cases through it by hand and reported only faults they could show.
+A second reading of the plan added cases C1 to C4. Each row gives the failing case, its severity, the fix
+(or the reason for none) and the run that covers it. Rows of the project's own configuration are named
+as in ``signoff/pregap.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With an NMOS output stage the OTA holds the mirror gate line near ground, so VRR ripple lands whole
+       on the mirrors' source-gate voltage and the loop removes it only by A(f)/12. At tt, 3.3 V, 10 kHz
+       that gives about 34 dB in all against 55 dB.
+     - serious
+     - Folded first stage with a VRR-referenced load and a PMOS common-source output, so the gate line
+       follows VRR above the dominant pole.
+     - psrr bench at every corner and temperature, with the VDD to VRR and VRR to VREF shares printed
+       (rows ``psrr_prereg_10k``, ``psrr_core_10k``); ``stability_core``.
+   * - R2
+     - The controller's clock charge (about 0.5 pC per TCK cycle) drawn straight from VRR dips the rail by
+       20 to 57 mV at 10 MHz, and VREF moves 0.7 to 3.6 mV against 0.5 mV.
+     - serious
+     - The logic runs from VRRD, VRR through about 200 kOhm with 50 pF of its own (10 us), and TCK is limited
+       to 1 MHz.
+     - testmode bench at 1 MHz at every corner, printing the VRR dip beside ``vref_disturb_mv``.
+   * - R3
+     - V_REF moves 12 times the OTA offset and 6.75 times the R2 tap error; with narrow R2 halves the
+       3 sigma spread (5.5% to 8.2%) exceeds what a 92% R3 base can correct at a -3% corner.
+     - serious
+     - R3 base near 92.7%, wide interdigitated R2 halves, a mismatch budget of 4.5% at 3 sigma and a corner
+       spread within 2.5%.
+     - trim bench over 30 seeds (``trim_error``, ``untrimmed_spread``, chosen code per seed).
+   * - R4
+     - ngspice drops the res_xhigh_po body coefficient, so the pnp current stops being PTAT in silicon;
+       centred in plain ngspice the box TC reads about 20 ppm/C but 50 to 62 ppm/C with the coefficient.
+     - serious
+     - The tc bench applies the coefficient at each temperature step and R2/R1 is centred on that figure.
+       The sheet-resistance parameter of the kit cannot be altered in ngspice (see the design notes), so
+       the bench scales every res_xhigh_po length instead.
+     - tc bench at every corner with ``tc_ppm`` and ``tc_ppm_plain``.
+   * - R5
+     - A slew-limited error amplifier lets VRR peak near 3.9 V on a 10 us ramp to 5.5 V and sag 0.6 to 1.1 V
+       on a 1 us step down to 2.4 V; no row read VRR during the ramp.
+     - serious
+     - Pass gate tied to VDD by a capacitor, slew boost, shunt clamp near 1.85 V.
+     - ``vrr_peak_ramp``, ``vrr_peak_startup``, ``vrr_peak_step`` (at most 1.95 V) and ``vrr_min_step``
+       (at least 1.35 V) in the main, startup and linestep benches.
+   * - R6
+     - With an adverse OTA offset the core's zero-current state holds until the legs carry 53 to 55% of
+       nominal at -40 C, so a start-up that senses the gate line releases too early when cold or never when
+       hot.
+     - serious
+     - The start-up releases on the pnp side against a CTAT reference, with hysteresis between 55% and 80%
+       of nominal, and leaves under 1 nA.
+     - slowramp and startup at -40 C and 125 C at every corner.
+   * - R7
+     - At ff, 125 C the taps sit at 0.24 V and the pfet_01v8_lvt pair leaves saturation against an NMOS
+       mirror load, so the gain falls below 70 dB.
+     - serious
+     - Pair n-well on VRR and a first stage folded into NMOS cascodes.
+     - OTA saturation margins in the core block benches.
+   * - R8
+     - The tap resistors, the OTA, the mirrors and R1 give about 220 uVrms from 10 Hz to 100 kHz against
+       100 uVrms; more capacitance breaks start-up time and more current breaks the supply current.
+     - minor
+     - None within the binding rows. The row is a stretch row, printed with its figure.
+     - noise bench at every corner; res_xhigh_po makes no thermal noise in ngspice (see the design notes).
+   * - R9
+     - A tester holding TEN high through power-up leaves the flip-flops in an unknown state; TEN rising near a
+       TCK edge can misframe every later word.
+     - minor
+     - VRR_OK also resets the controller; TEN must rise only while TCK is low.
+     - ``tenup_mux_off`` and ``tenup_pin_trim`` on transistors.
+   * - R10
+     - Open TRIM inputs float to mid-rail and each draws tens of uA from VRRD.
+     - minor
+     - Weak long-channel pulls give code 16 when the pins are open.
+     - the controller wrapper's pulls; the main bench with open pins is a run outside CI.
+   * - C1
+     - With TEN high at power-up, VRR_OK rises when VRR is up while VRRD lags by the 10 us filter, so reset
+       ends before the flip-flops can hold a state.
+     - serious
+     - VRR_OK senses VRRD itself, with a rising threshold between 1.20 V and 1.40 V.
+     - ``tenup_mux_off`` and ``tenup_pin_trim`` at every corner, -40 C and 125 C.
+   * - C2
+     - Only the tc bench corrects the resistor coefficient, so start-up time, PSRR, stability and the model
+       are judged with resistors 18% too low when cold and 22% too high when hot.
+     - serious
+     - The tc bench scales every res_xhigh_po. The plain decks do not yet.
+     - listed in ``signoff/pending``.
+   * - C3
+     - At ss, -40 C, standard 1.8 V transmission gates on VRR/2 (0.73 V) and VEB (0.8 V) are nearly off, so
+       the tester cannot observe those nodes.
+     - serious
+     - Low-threshold devices in those gates.
+     - ``testmode_half`` and ``testmode_veb`` at every corner.
+   * - C4
+     - An allowed VRR dip to 1.35 V on a falling supply step drops VRR_OK and loses the test word.
+     - serious
+     - VRR_OK falls below 1.25 V only, with at least 0.1 V of hysteresis, sensed on the filtered VRRD.
+     - ``step_keeps_test_word`` and ``step_keeps_selection`` in the linestep bench.

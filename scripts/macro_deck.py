@@ -1,0 +1,166 @@
+"""Pregap transient decks for trim and temperature runs"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGET = 0.600
+# The search keeps the highest code at or below half a step over the target, so the error stays near +-0.25%
+STEP = 0.005
+RESISTOR = "sky130_fd_pr__res_xhigh_po"
+
+# Body coefficient of res_xhigh_po in the kit's model card, which ngspice drops
+TC2 = 2.7e-6
+TNOM = 25.0
+SHEET = {"typ": 2000.0, "high": 2300.0, "low": 1700.0}
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise SystemExit(f"Error: SIGNOFF_{name} is not set; run this bench through signoff")
+    return value
+
+
+def resistor_factor(temperature, res_corner):
+    """Length scale of res_xhigh_po that restores its body coefficient at this temperature."""
+    tc1 = -1.47e-3 - 5e-7 * SHEET[res_corner]
+    delta = temperature - TNOM
+    return 1 + tc1 * delta + TC2 * delta * delta
+
+
+def scalable_netlist(source, target):
+    """Copy the cells' netlist with every res_xhigh_po length scaled by the parameter rtk."""
+    count = 0
+
+    def scale(match):
+        nonlocal count
+        count += 1
+        return f"{match[1]}{{({match[2]}-0.0592)*rtk+0.0592}}"
+
+    lines = []
+    for line in Path(source).read_text().splitlines():
+        if RESISTOR in line:
+            line = re.sub(r"(?i)(\bl\s*=\s*)([0-9.eE+-]+)", scale, line)
+        lines.append(line)
+    Path(target).write_text(".param rtk=1\n" + "\n".join(lines) + "\n")
+    return count
+
+
+def circuit(netlist):
+    """The macro powered up through its supply ramp (steady in operating points). Each trim pin follows a host rail that ramps with the
+    supply, through a buffer whose gain of 0 or 1 a search can alter, and the channel resistance."""
+    pins = "\n".join(f"Etrim{bit} trim{bit}_drive 0 host_rail 0 0\nRtrim{bit} trim{bit}_drive TRIM{bit} 1k" for bit in range(5))
+    return f"""
+.include "{environment('HEADER')}"
+.include "{netlist}"
+.include "{ROOT / 'spice/pregap.spice'}"
+.include "{ROOT / 'benches/wires_idle.spice'}"
+.include "{ROOT / 'benches/loads.spice'}"
+Vsupply supply_drive 0 DC {{vdd}} PWL(0 0 10u {{vdd}})
+Rsupply supply_drive VDD 1
+Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
+Vhost host_rail 0 DC {{vtester}} PWL(0 0 10u {{vtester}})
+{pins}
+"""
+
+
+# Power-up and settling times of the transient search
+POWER_UP = 120e-6
+SETTLE = 30e-6
+HOLD = 20e-6
+
+
+def settled_vref(name):
+    """Control lines that store the last V_REF of the present transient in name."""
+    return [f"let {name} = v(vref)[length(v(vref)) - 1]"]
+
+
+def trim_search(prefix):
+    """Control lines of a successive-approximation search of the trim pins in one transient.
+    The transient powers up at code 16, whose V_REF it prints as PREFIX_untrimmed, then tries one bit a
+    step, each step settling for SETTLE before V_REF is read. It prints PREFIX_bit0 to PREFIX_bit4 and
+    PREFIX_trimmed, and keeps the chosen pin gains in the variables trim_gain0 to trim_gain4, which
+    outlive the transient's plot."""
+    end = POWER_UP + 6 * SETTLE
+    lines = [*(f"set trim_gain{bit} = 0" for bit in range(5)), "set trim_gain4 = 1", *apply_code(),
+             f"stop when time = {POWER_UP:.6g}",
+             f"tran 50n {end:.6g} 0 500n uic", *settled_vref(f"{prefix}_untrimmed"), f"print {prefix}_untrimmed"]
+    stop = POWER_UP
+    for bit in range(4, -1, -1):
+        if bit != 4:
+            stop += SETTLE
+            lines += [f"set trim_gain{bit} = 1", f"alter etrim{bit} gain = 1",
+                      f"stop when time = {stop:.6g}", "resume"]
+        lines += [*settled_vref("trial_vref"),
+                  f"if trial_vref > {TARGET * (1 + STEP / 2)}",
+                  f"  set trim_gain{bit} = 0",
+                  f"  alter etrim{bit} gain = 0",
+                  "end",
+                  f'echo "{prefix}_bit{bit} = $trim_gain{bit}"']
+    return lines + ["resume", *settled_vref(f"{prefix}_trimmed"), f"print {prefix}_trimmed", "delete all"]
+
+
+def code(found, prefix):
+    """The trim code from the pin levels that trim_search printed."""
+    bits = [found.get(f"{prefix}_bit{bit}") for bit in range(5)]
+    if None in bits:
+        raise SystemExit(f"Error: the search printed {sum(bit is not None for bit in bits)} of 5 trim bits")
+    return sum(2 ** bit for bit, level in enumerate(bits) if level > 0)
+
+
+def apply_code():
+    """Control lines that set the trim pins from trim_gain0 to trim_gain4, as after a reset."""
+    return [f"alter etrim{bit} gain = $trim_gain{bit}" for bit in range(5)]
+
+
+def operating_point(name):
+    """Control lines of an operating point that print V_REF as name, and V_REF after a short transient from
+    that point, with the ramps held at their final values, as name_held. The two agree only if the
+    operating point is a true equilibrium. A reset brings the ramps back."""
+    supply, host = (float(environment(part)) for part in ("VDD", "VTESTER"))
+    return ["op", f"let {name} = v(vref)", f"print {name}",
+            f"alter @vsupply[pwl] = [ 0 {supply} 10u {supply} ]", f"alter @vhost[pwl] = [ 0 {host} 10u {host} ]",
+            f"tran 100n {HOLD:.6g} 0 1u", *settled_vref(f"{name}_held"), f"print {name}_held"]
+
+
+def held(found, name, tolerance=1e-4):
+    """The operating point's V_REF, once the transient from it has stayed within tolerance."""
+    point, after = found.get(name), found.get(f"{name}_held")
+    if point is None or after is None:
+        raise SystemExit(f"Error: {name} or its transient check was not printed")
+    if abs(point - after) > tolerance:
+        raise SystemExit(f"Error: {name} moved from {point:.6g} V to {after:.6g} V in {HOLD * 1e6:g} us, so it is no equilibrium")
+    return point
+
+
+def run(deck_path, text):
+    """Run ngspice on the deck, writing its output beside it as it goes; stop on any error."""
+    deck_path = Path(deck_path)
+    deck_path.write_text(text)
+    log = deck_path.with_suffix(".log")
+    print(f"running ngspice on {deck_path}, output in {log.name}", file=sys.stderr, flush=True)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=stream, stderr=subprocess.STDOUT, cwd=deck_path.parent)
+    output = log.read_text()
+    # An overflow in a resistor's expression during gmin stepping is recovered from, and each result is checked
+    bad = [line for line in output.splitlines()
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)
+           and not re.search(r"out of range for \^", line)]
+    if done.returncode != 0 or bad:
+        raise SystemExit(f"Error: ngspice failed on {deck_path}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return output
+
+
+def values(output, prefix):
+    """{name: value} of the lines 'prefix_name = number' that the deck printed."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*({prefix}\w*)\s*=\s*(\S+)", output):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise SystemExit(f"Error: {name} has no number: {value}") from None
+    return found

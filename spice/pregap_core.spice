@@ -1,0 +1,113 @@
+* Pregap Banba core
+.subckt pregap_core VRR VSS VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN
+
+* cascoded PMOS legs
+XMP1 NS1 VG VRR VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; 64 um2 for 0.4% leg match, V_SD near 0.3 V
+XMP2 NS2 VG VRR VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; matched to XMP1
+XMP3 NS3 VG VRR VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; matched to XMP1
+XMP4 NS4 VG VRR VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; matched to XMP1
+XMC1 VA VCP NS1 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; cascode, eight times the VCP diode in XM6 of the bias
+XMC2 VB VCP NS2 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; matched to XMC1
+XMC3 VREF VCP NS3 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; matched to XMC1
+XMC4 VEB VCP NS4 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; matched to XMC1
+
+* pnp pair, Q1 against eight Q2 units
+XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40 ; centre of the 3 x 3 array
+XQ21 VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit 1 of N = 8
+XQ22 VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit 2 of N = 8
+XQ23 VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit 3 of N = 8
+XQ24 VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit 4 of N = 8
+XQ25 VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit 5 of N = 8
+XQ26 VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit 6 of N = 8
+XQ27 VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit 7 of N = 8
+XQ28 VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit 8 of N = 8
+
+* PTAT resistor
+XR1 VB VE2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=86.5 ; sets V_T ln 8 current near 0.9 uA
+
+* tapped R2 on the Q1 side, four equal segments a half
+XR2A1 VA NA1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2 ; unit segment for interdigitation
+XR2A2 NA1 NA2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2A3 NA2 NA3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2A4 NA3 VTA VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2A5 VTA NA5 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2A6 NA5 NA6 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2A7 NA6 NA7 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2A8 NA7 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+
+* tapped R2 on the Q2 side
+XR2B1 VB NB1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2B2 NB1 NB2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2B3 NB2 NB3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2B4 NB3 VTB VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2B5 VTB NB5 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2B6 NB5 NB6 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2B7 NB6 NB7 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+XR2B8 NB7 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=108.2
+
+* output resistor R3, base
+XR3B1 VREF NR1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13 ; quarter of the 92.7% base
+XR3B2 NR1 NR2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
+XR3B3 NR2 NR3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
+XR3B4 NR3 NT4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
+
+* binary trim segments at the ground end
+XR3T4 NT4 NT3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=33.8 ; 8% of nominal
+XR3T3 NT3 NT2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=16.88 ; 4% of nominal
+XR3T2 NT2 NT1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.4 ; 2% of nominal
+XR3T1 NT1 NT0 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=4.17 ; 1% of nominal
+XR3T0 NT0 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=2.05 ; 0.5% of nominal
+
+* segment shorts, on while the bit is 0
+XMS4 NT4 TB4 NT3 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; under 60 ohm at 1.45 V gate drive
+XMS3 NT3 TB3 NT2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; under 60 ohm at 1.45 V gate drive
+XMS2 NT2 TB2 NT1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; under 60 ohm at 1.45 V gate drive
+XMS1 NT1 TB1 NT0 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; under 60 ohm at 1.45 V gate drive
+XMS0 NT0 TB0 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; under 60 ohm at 1.45 V gate drive
+
+* trim bit inverters on VRR
+XMIP0 TB0 T0 VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMIN0 TB0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMIP1 TB1 T1 VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMIN1 TB1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMIP2 TB2 T2 VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMIN2 TB2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMIP3 TB3 T3 VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMIN3 TB3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMIP4 TB4 T4 VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMIN4 TB4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+
+* replica pnp for the test mux
+XQR VSS VSS VEB sky130_fd_pr__pnp_05v5_W3p40L3p40 ; same device as Q1
+
+* output filter capacitor, eight MIM units
+XCF1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
+XCF2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
+XCF3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
+XCF4 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
+XCF5 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
+XCF6 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
+XCF7 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
+XCF8 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
+
+* start-up sense, Q1 current against a pnp biased from VBP
+XMSS VS VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; quarter slice of the bias leg, about 0.125 uA
+XQS VSS VSS VS sky130_fd_pr__pnp_05v5_W3p40L3p40 ; CTAT reference, same device as Q1
+XMNA NX VA NC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; wide pair stays in weak inversion, compares V_EB of Q1
+XMNB NY VS NC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; matched to XMNA
+XMNT NC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; tail near 0.1 uA from the bias NMOS gate line
+XMPY NY NY VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; diode of the reference side
+XMPX NX NY VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; mirror onto the detector node
+
+* hysteresis, extra pull-up while starting
+XMPH NH NY VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; doubles the release threshold
+XMPHS NX NXB NH VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; switch
+
+* detector inverter
+XMXP NXB NX VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMXN NXB NX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+
+* injection into the Q1 node while starting
+XMIS NI VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; one bias leg, 0.5 uA
+XMISW VA NXB NI VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; off leaves only leakage
+.ends pregap_core

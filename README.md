@@ -1,0 +1,76 @@
+# Pregap
+
+Pregap is a 0.6 V bandgap reference hard macro on SKY130 for automotive and industrial sensor-interface chips. It runs from a raw 2.4 V to 5.5 V supply over -40 C to 125 C and is trimmed to 0.600 V. A self-biased pre-regulator in g5v0d10v5 devices makes a quiet 1.6 V rail (VRR), and a Banba current-mode core in 1.8 V devices with cascoded current sources runs from that rail, so the core sees a supply already cleaned by the regulator's rejection. A production tester trims and observes the reference over three wires and one analog test pin.
+
+The core follows
+
+    V_REF = R3/R2 * (V_EB + R2/R1 * kT/q * ln 8)
+
+with one pnp_05v5 against eight, res_xhigh_po resistors throughout and a 5-bit binary trim of R3.
+
+## Block diagram
+
+    VDD 2.4-5.5 V
+      |
+    pregap_prereg ---- VRR 1.6 V ------+-----------------+-----------------+
+      pass PMOS, error amplifier,      |                 |          R_D 200 kOhm
+      self-biased reference,      pregap_bias        pregap_ota            |
+      start-up, clamp, VRR_OK     beta multiplier    folded stage 1,    VRRD, C_D
+                                  and start-up       PMOS stage 2          |
+                                    | VCP, bias        | VG                |
+                                    v                  v                   |
+                                  pregap_core <---- R2 taps         pregap_ctrl
+                                  Q1 and 8 x Q2, R1, two tapped R2,  TEN TCK TDI in
+                                  R3 with 5-bit trim, four cascoded  TRIM[4:0] in, VRR_OK
+                                  PMOS legs, start-up                trim code and selects out
+                                    | VREF     | VEB                       |
+                                    v          v                           v
+                                  pregap_mux: T-switch on VREF, gates on VRR/2 and VEB ---> TEST
+
+Each block is one hand-written SPICE subcircuit in spice/, and spice/pregap.spice is the macro top. The test controller is SystemVerilog in rtl/pregap_ctrl.sv. The build maps it to sky130_fd_sc_hd cells with Yosys and writes build/ctrl/pregap_ctrl.spice, which the benches simulate on the kit's transistor models.
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDD | supply | 2.4 V to 5.5 V | raw supply |
+| VSS | ground | 0 V | |
+| VREF | analog out | 0.600 V after trim | unbuffered, about 300 kOhm source resistance, so keep the DC load under 10 nA |
+| TEST | analog out | 0 V to VRR | test pin for a 100 pF tester load, pulled to VSS when no node is selected |
+| TEN | digital in | VRR level | test enable, weak pull-down; low holds the controller in reset; raise it only while TCK is low |
+| TCK | digital in | VRR level | test clock up to 1 MHz, weak pull-down |
+| TDI | digital in | VRR level | serial data, sampled on the rising edge of TCK, weak pull-down |
+| TRIM[4:0] | digital in | 0 V or 1.5 V to 1.95 V | trim code from the host; open pins give code 16 |
+
+## Test mode
+
+While TEN is high, TDI shifts in on each rising edge of TCK, most significant bit first, and every eighth edge applies the word. The controller resets while TEN is low or while its own rail is not up, and then the mux is off and the core takes TRIM[4:0].
+
+| Bits | Field | Values |
+|---|---|---|
+| 7 | trim override | 1 uses bits 6:2 in place of TRIM[4:0] |
+| 6:2 | trim code | 0 to 31, 16 is the centre |
+| 1:0 | mux select | 0 off (pin to VSS), 1 VREF, 2 VRR/2, 3 VEB |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+You need the tools that .ci/run checks for (ngspice, Yosys, Icarus Verilog, Python 3 with pytest) and the SKY130 kit under $PDK_ROOT. The project also needs `signoff`, the sign-off tool, which runs the benches at the corners and judges every figure against signoff/pregap.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+Run the main bench at the typical corner, which prints V_REF (vref_v) among its figures:
+
+    make main
+
+Run the tests, which is what .ci/run calls:
+
+    make ci
+
+`make ci` builds the controller netlist from source, runs the pytest cases of the measurement code in scripts/, and then runs `signoff run` on every configuration in signoff/.
+
+## Documents
+
+- doc/design_review.rst: the cases found in the plan before design, their fixes and the runs that cover them.
+- doc/design_notes.md: failures met during design, with cause and fix.

@@ -1,0 +1,43 @@
+# Design notes
+
+Each entry is a failure met while designing Pregap, with its cause and the fix that was made.
+
+## Kit and simulator
+
+**res_xhigh_po loses its temperature coefficient.** A one-resistor run (w = 2.85 um, l = 100 um, 1 V) gave 13.9615, 13.9611 and 13.9641 uA at -40, 27 and 125 C, where the kit's model card asks for about -2.47e-3/C. The body is a behavioural resistor, and ngspice ignores the model's tc1 and tc2 on such an element. The tc bench therefore scales every res_xhigh_po length with the coefficient at each temperature step.
+
+**The sheet-resistance parameter cannot be altered.** `alterparam sw_sky130_fd_pr__res_xhigh_po_rs` reports that the parameter is not found, and a later `.param` of the same name is ignored, because the kit defines it with a GAUSS term that ngspice folds in while parsing. The tc bench scales the lengths instead, through a parameter of its own that `alterparam` can reach.
+
+**res_xhigh_po makes no thermal noise.** A one-resistor .noise run gave 1.2 nV/rtHz for a 71.5 kOhm res_xhigh_po, against 34.4 nV/rtHz for an ideal resistor of the same value (only the contact heads are noisy). The noise bench adds a 4kT/R current across every res_xhigh_po from scripts/resistor_noise.py.
+
+**Operating points of power-up decks.** The trim pin sources of the transient decks start at 0 V, so an operating point taken from them reads code 0 (V_REF 0.554 V instead of 0.602 V). The trim pin of code 16 carries a DC value beside its ramp.
+
+**Initial solution at -40 C.** The main bench at tt, -40 C stalled for over 10 minutes in the initial transient solution, with the supply at 0 V. Every power-up deck now starts from zero with `uic`, which is also the physical state before the ramp.
+
+## Pre-regulator
+
+**Compensation.** A PMOS pass device with a 15 uA load has a gain of about 40, so a dominant pole or Miller capacitor on the pass gate needs about 100 pF, and a Miller capacitor from the gate to VRR cut the rejection at 10 kHz to 18 dB. The compensation current is fed from VRR into the amplifier's low-impedance mirror node instead.
+
+**Start-up overshoot.** A start-up that only pulled the pass gate down overshot VRR to 3 to 4 V, and its release mistimed into a relaxation oscillation. During start-up a 1:40 replica of the pass device bounds the pass current, and the bias resistor is cut once the reference runs.
+
+**Amplifier bias against VDD.** A bias resistor from VDD made the gain-bandwidth vary 3.4 times over the supply range and left 34 degrees of phase margin at 5.5 V. The amplifier is biased from the reference current through an HV cascode.
+
+**Clamp at low VRR.** The clamp comparator's mirror starved when VRR was low and switched the shunt on. Low-threshold mirror devices and a series device gated by the clamp tap fixed it.
+
+**MOS capacitor pins.** Gate and drain were swapped in the capacitor instances (the pin order is d g s b), so VRRD had no C_D and did not lag VRR. The gate now sits on the net.
+
+**HV mirror ratios.** Mirrors with width ratios in g5v0d10v5 devices gave 1.27 instead of 2, from the narrow-width effect. The mirrors repeat unit devices.
+
+**VRR_OK over temperature.** Standard-threshold inverters failed below about 1.2 V at -40 C, and low-threshold ones leaked about 1 uA at ff, 125 C, enough to hold VRRD below the rising threshold. The first stages are low-threshold with long channels, the output stage standard.
+
+## Core, OTA and bias
+
+**PMOS threshold.** A plain pfet_01v8 needs about 1.28 V of source-gate voltage at 2 uA (1.36 V at ss, -40 C), which leaves no headroom on a 1.45 V rail. Every PMOS current source, cascode and OTA device, and the bias PMOS, are pfet_01v8_lvt.
+
+**Core start-up comparator.** The first comparator had long-channel NMOS gates driven straight from V_EB. They sat in strong inversion with too little gain and never released at -40 C (0.44 uA still injected, V_REF 7% high). A weak-inversion pair with a tail current replaced them.
+
+**Missing model.** A pfet_01v8 of w = 0.42 um, l = 20 um fails at ss with "Pclm not positive". The pull-ups use l = 15 um.
+
+**False transient solution.** In one temperature step the transient of the core jumped to 6.4 V, most likely where the voltage term of res_xhigh_po turns the resistance negative at large voltage. Starting from `uic` with a 0.5 us largest step removed it.
+
+**Zero-current operating point.** A plain operating point of the core lands in its zero-current state. The block benches set `.nodeset` on VREF, the Q1 and Q2 nodes and VEB, and print the operating V_REF beside the transient one.
