@@ -6,7 +6,7 @@ CONFIG := signoff/pregap.toml
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl wires main test signoff ci blocks clean
+.PHONY: all ctrl wires main test signoff ci kit-check clean
 
 all: ctrl wires
 
@@ -16,12 +16,13 @@ ctrl: build/ctrl/pregap_ctrl.spice
 build/ctrl/pregap_ctrl.spice: rtl/pregap_ctrl.sv flow/synth_ctrl.tcl scripts/ctrl_netlist.py spice/pregap_ctrl.spice
 	mkdir -p build/ctrl
 	yosys -q -c flow/synth_ctrl.tcl -l build/ctrl/synth.log
-	$(PYTHON) scripts/ctrl_netlist.py --gates build/ctrl/pregap_ctrl_gates.v --wrapper spice/pregap_ctrl.spice --out $@
+	$(PYTHON) scripts/ctrl_netlist.py build/ctrl/pregap_ctrl_gates.v spice/pregap_ctrl.spice $@
 
-# Write the tester wire waveforms and check the committed copies
+# Write the generated bench files and check the committed copies
 wires:
 	$(PYTHON) scripts/tester_words.py
-	git diff --exit-code -- benches/testmode_wires.spice benches/teststep_wires.spice
+	$(PYTHON) scripts/resistor_noise.py
+	git diff --exit-code -- benches/testmode_wires.spice benches/teststep_wires.spice benches/resistor_noise.spice
 
 # Run the main bench at one corner and print V_REF
 main: ctrl
@@ -39,6 +40,10 @@ signoff: all
 	done; exit $$status
 
 ci: all test signoff
+
+# Show that res_xhigh_po loses its temperature coefficient and its thermal noise in ngspice
+kit-check:
+	cd benches/kit && ngspice -b xhigh_po_check.sp | grep -E '_(ua|nv) ='
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 
 .control
 save v(VREF) v(xdut.vrr)
-tran 100n 1600u 0 1u uic
+tran 100n 1600u 0 100n uic
 meas tran vref_low avg v(VREF) from=150u to=200u
 meas tran vref_high avg v(VREF) from=850u to=900u
 meas tran vref_back avg v(VREF) from=1550u to=1600u

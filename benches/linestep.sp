@@ -12,7 +12,7 @@ Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 
 .control
 save v(VREF) v(TEST) v(xdut.vrr)
-tran 20n 1000u 0 500n uic
+tran 20n 1000u 0 100n uic
 
 * rail limits over the ramp and both steps
 meas tran vrr_peak_v max v(xdut.vrr) from=0 to=1000u

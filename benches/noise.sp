@@ -3,6 +3,7 @@
 .include wires_idle.spice
 .include trim_pins.spice
 .include loads.spice
+.include resistor_noise.spice
 .param vtester=1.6 host_ramp=10u
 
 * quiet supply

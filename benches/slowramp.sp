@@ -12,7 +12,7 @@ Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 
 .control
 save v(VREF) v(xdut.vrr)
-tran 200n 1200u 0 2u uic
+tran 200n 1200u 0 100n uic
 meas tran vrr_v avg v(xdut.vrr) from=1150u to=1200u
 meas tran vref_v avg v(VREF) from=1150u to=1200u
 .endc

@@ -12,7 +12,7 @@ Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 
 .control
 save v(VREF) v(TEST) v(xdut.vrr) v(xdut.veb) v(xdut.xmux.half)
-tran 20n 3960u 0 1u uic
+tran 20n 3960u 0 100n uic
 
 * pin against VREF 1 ms after selecting it
 meas tran pin_vref avg v(TEST) from=1100u to=1110u

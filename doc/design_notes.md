@@ -12,6 +12,8 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Operating points of power-up decks.** The trim pin sources of the transient decks start at 0 V, so an operating point taken from them reads code 0 (V_REF 0.554 V instead of 0.602 V). The trim pin of code 16 carries a DC value beside its ramp.
 
+**False solution during power-up.** With a largest step of 500 ns, the power-up with TEN high at tt, 125 C jumped within one step at 6.3 us (VRR at 0.32 V) to a state with the lowest trim node NT0 at -3.2 V and V_REF at -0.13 V, and stayed there; the test-mode bench at tt, 27 C ended with V_REF at -2.3 V the same way. With a largest step of 50 ns or 100 ns the same deck powers up to 0.598 V. Every power-up deck and the trim search now take at most 100 ns steps.
+
 **Initial solution at -40 C.** The main bench at tt, -40 C stalled for over 10 minutes in the initial transient solution, with the supply at 0 V. Every power-up deck now starts from zero with `uic`, which is also the physical state before the ramp.
 
 ## Pre-regulator
@@ -41,3 +43,17 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 **False transient solution.** In one temperature step the transient of the core jumped to 6.4 V, most likely where the voltage term of res_xhigh_po turns the resistance negative at large voltage. Starting from `uic` with a 0.5 us largest step removed it.
 
 **Zero-current operating point.** A plain operating point of the core lands in its zero-current state. The block benches set `.nodeset` on VREF, the Q1 and Q2 nodes and VEB, and print the operating V_REF beside the transient one.
+
+## Test mux and controller
+
+**VRR/2 settling.** The 2 MOhm Thevenin resistance of the always-on divider against the 100 pF tester load (200 us) left the pin 5 to 7 mV short of VRR/2 after 1 ms. A second divider of 2 x 2 MOhm is switched in parallel while VRR/2 is selected.
+
+**VEB ringing in simulation.** With trapezoidal integration the VEB node rang against the 100 pF load and read a false 4 mV pin error. The benches integrate with Gear's method.
+
+**Flip-flops in ngspice.** With 2 ns or 10 ns largest steps, or the default reltol, some flip-flops of the gate netlist captured on the falling TCK edge and the words came out wrong. Synthesis buffers TCK (clkbuf_4), and the benches run with reltol = 1e-4 and Gear's method.
+
+**Input pulls too strong.** A single nfet of w = 0.42 um, l = 15 um passed 1 to 5 uA when its pin was driven high. The pulls are 1:1 mirrors of a reference made of six long hvt pfets in series, 9 to 124 nA when driven against.
+
+**Invalid model result.** An nfet_01v8 of l = 20 um gave 3 mA at ss, 125 C. Every device stays at l of 15 um or less.
+
+**Reset at time zero in Icarus.** With reset_n already low at time 0 there is no falling edge, so the RTL flip-flops stay unknown. A logic bench must toggle TEN or VRR_OK after time 0.
