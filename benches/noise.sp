@@ -12,7 +12,6 @@ Rsupply supply_drive VDD 1
 Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 
 .control
-save v(VREF)
 op
 noise v(VREF) Vsupply dec 10 10 100k 1
 setplot noise2
