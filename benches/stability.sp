@@ -40,6 +40,34 @@ op
 let vref_op_v = v(VREF)
 print vref_op_v
 
+* smallest saturation margin of the OTA devices (the diode XM8 is left out)
+let margin1 = abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin2 = abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin3 = abs(@m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin4 = abs(@m.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+let margin5 = abs(@m.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])
+let margin6 = abs(@m.xota.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm6.msky130_fd_pr__nfet_01v8[vdsat])
+let margin7 = abs(@m.xota.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat])
+let margin9 = abs(@m.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin10 = abs(@m.xota.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin11 = abs(@m.xota.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm11.msky130_fd_pr__nfet_01v8[vdsat])
+let ota_margin = margin1
+let ota_margin = (ota_margin + margin2 - abs(ota_margin - margin2))/2
+let ota_margin = (ota_margin + margin3 - abs(ota_margin - margin3))/2
+let ota_margin = (ota_margin + margin4 - abs(ota_margin - margin4))/2
+let ota_margin = (ota_margin + margin5 - abs(ota_margin - margin5))/2
+let ota_margin = (ota_margin + margin6 - abs(ota_margin - margin6))/2
+let ota_margin = (ota_margin + margin7 - abs(ota_margin - margin7))/2
+let ota_margin = (ota_margin + margin9 - abs(ota_margin - margin9))/2
+let ota_margin = (ota_margin + margin10 - abs(ota_margin - margin10))/2
+let ota_margin = (ota_margin + margin11 - abs(ota_margin - margin11))/2
+let ota_margin_mv = 1e3*ota_margin
+
+* start-up currents left once running
+let core_start_na = 1e9*abs(@m.xcore.xmisw.msky130_fd_pr__pfet_01v8[id])
+let prereg_start_na = 1e9*abs(@m.xprereg.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id])
+print ota_margin_mv core_start_na prereg_start_na
+
 * core loop
 alter vinject_core acmag = 1
 ac dec 20 1 100meg

@@ -1,17 +1,19 @@
 * Pregap pre-regulator
 .subckt pregap_prereg VDD VSS VRR VRRS VRRD VRR_OK
 
-* reference on VRR
+* reference on the sense line
+* Feed the reference and every tap junction from VRRS, so that a break at VRRS opens the whole loop.
+* The top ties VRRS to VRR.
 XMR1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit device of the 1:8 weak-inversion pair
 XMR2 VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; eight units wide for n VT ln 8 across RBM
 XRBM RS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=39 ; sets 0.25 uA at 27 C
-XKRS RS RS RS VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; junction against the false solution, as on the divider taps
-XMR3 VBN VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; long L for supply rejection
-XMR4 VBP VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; long L for supply rejection
-XMR5 VREF VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; PTAT copy into the output network
+XKRS RS RS RS VRRS sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; junction against the false solution, as on the divider taps
+XMR3 VBN VBP VRRS VRRS sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; long L for supply rejection
+XMR4 VBP VBP VRRS VRRS sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; long L for supply rejection
+XMR5 VREF VBP VRRS VRRS sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; PTAT copy into the output network
 
 * over-voltage guard
-* Pull VREF down once VRR passes about 3.5 V. Impact ionisation in XMR2 above 5 V lifts VREF with VRR and
+* Pull VREF down once VRRS passes about 3.5 V. Impact ionisation in XMR2 above 5 V lifts VREF with VRR and
 * makes a second DC state with VRR at VDD.
 XMOV VREF GT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; off below 0.3 V on GT
 
@@ -24,7 +26,7 @@ XCREF VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 
 
 * amplifier bias from the reference
 XMBN VBC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; copy of the reference current, 0.25 uA
-XMBC VBH VRR VBC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; keeps VDD off the copy device
+XMBC VBH VRRS VBC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; keeps VDD off the copy device
 XMBD VBH VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; PMOS bias line on VDD
 
 * error amplifier
@@ -41,7 +43,7 @@ XMPO PG DP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 * pass device and gate tie
 XMPASS VRR PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 ; weak inversion at 20 uA, Vsd down to 0.8 V
 XCPG PG VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF holds the pass gate on VDD through supply steps
-XCC VRR DB sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.5 pF Miller current into the mirror node keeps PG off VRR
+XCC VRR DB sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 3 pF Miller current into the mirror node keeps PG off VRR, splits the poles against the VRR decoupling
 
 * feedback divider
 XRFA VRRS FB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=491 ; upper leg, 3.6 Mohm, sets VRR at 1.905 VREF
@@ -49,14 +51,14 @@ XRFB FB TCL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=60 ; clamp tap at 0.467 of V
 XRFC TCL GT VSS sky130_fd_pr__res_xhigh_po w=0.35 l=328 ; lower part of the 7.6 Mohm string
 XRFD GT VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=155 ; guard tap at 0.15 of VRR
 
-* Give the gate-only taps junctions to VSS and to VRR. Without them the solver can settle where the
+* Give the gate-only taps junctions to VSS and to VRRS. Without them the solver can settle where the
 * resistor model turns negative, with taps at thousands of volts.
 XJFB FB FB FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; smallest junction
 XJTCL TCL TCL TCL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; smallest junction
 XJGT GT GT GT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XKFB FB FB FB VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XKTCL TCL TCL TCL VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XKGT GT GT GT VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; smallest junction
+XKFB FB FB FB VRRS sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; smallest junction
+XKTCL TCL TCL TCL VRRS sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; smallest junction
+XKGT GT GT GT VRRS sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; smallest junction
 
 * shunt clamp
 XMCT CT VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; quarter of the reference current
@@ -82,14 +84,14 @@ XMGA1 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.
 XMGA2 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; second unit
 XMGA3 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; third unit
 XMGA4 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; fourth unit
-* Pull G toward VRR through a resistor, so that the start-up re-arms whenever the reference current is missing.
-* Its current ends in VRR and adds nothing to the own current.
-XRG G VRR VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680 ; 5 Mohm, 0.8 uA at 5.5 V against 3 uA of reference copy
+* Pull G toward VRRS through a resistor, so that the start-up re-arms whenever the reference current is missing.
+* Its current ends in the rail and adds nothing to the own current.
+XRG G VRRS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680 ; 5 Mohm, 0.8 uA at 5.5 V against 3 uA of reference copy
 XCG G VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF holds G low against coupling from VDD during a ramp
 * Lift the pass gate by a step in proportion to VDD when G rises and the start-up lets go. The start-up
 * current grows with VDD, so the pass is left with that much more excess current at 5.5 V.
 XCK PG G sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; 0.15 pF against 5.2 pF on PG, 0.15 V step at 5.5 V
-XMSC S VRR SX VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; keeps VDD off the sense device
+XMSC S VRRS SX VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; keeps VDD off the sense device
 XMSI SX VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; pulls S to VSS once the reference runs
 
 * logic rail filter
@@ -99,7 +101,17 @@ XCD2 VSS VRRD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 p
 XCD3 VSS VRRD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one third of the 50 pF
 
 * VRR decoupling
-XCR1 VSS VRR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 3.4 pF, more would pull the output pole in
+* Hold VRR with about 130 pF. The core legs draw their current from VRR while the gate line follows it,
+* so a soft VRR above the regulator's crossover feeds the core loop back on itself through the OTA.
+* Split the capacitor between NMOS and PMOS halves. Either kind alone left a false solution at one corner.
+XCR1 VSS VRR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF, NMOS half inverted with its gate on VRR
+XCR2 VSS VRR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF
+XCR3 VSS VRR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF
+XCR4 VSS VRR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF
+XCR5 VRR VSS VRR VRR sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF, PMOS half inverted with its gate on VSS
+XCR6 VRR VSS VRR VRR sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF
+XCR7 VRR VSS VRR VRR sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF
+XCR8 VRR VSS VRR VRR sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF
 
 * power-good divider
 XRO1 VRRD TAP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=466 ; upper leg
