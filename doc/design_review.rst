@@ -95,16 +95,21 @@ as in ``signoff/pregap.toml``.
      - Only the tc bench corrects the resistor coefficient, so start-up time, PSRR, stability and the model
        are judged with resistors 18% too low when cold and 22% too high when hot.
      - serious
-     - The tc bench scales every res_xhigh_po. The plain decks do not yet.
-     - listed in ``signoff/pending``.
+     - The tc bench scales every res_xhigh_po length at each temperature. The plain decks cannot, because
+       ngspice drops the coefficient and the kit's sheet-resistance parameter cannot be altered. The pre-regulator,
+       core and mux were also simulated with scaled lengths in block runs outside CI, at every corner and both
+       temperature ends. Still open for the plain decks of the macro.
+     - ``tc_trimmed`` and ``tc_plain``; the rest is listed in ``signoff/pending`` under ``resistor-tc``.
    * - C3
      - At ss, -40 C, standard 1.8 V transmission gates on VRR/2 (0.73 V) and VEB (0.8 V) are nearly off, so
        the tester cannot observe those nodes.
      - serious
-     - Low-threshold devices in those gates.
+     - Low-threshold devices in those gates, and a second VRR/2 divider switched in while it is selected.
+       The pin follows both nodes at tt and ss_cold; at ff_hot it does not yet (listed in ``signoff/pending``).
      - ``testmode_half`` and ``testmode_veb`` at every corner.
    * - C4
      - An allowed VRR dip to 1.35 V on a falling supply step drops VRR_OK and loses the test word.
      - serious
      - VRR_OK falls below 1.25 V only, with at least 0.1 V of hysteresis, sensed on the filtered VRRD.
+       The whole macro still loses the test word across the steps (listed in ``signoff/pending``).
      - ``step_keeps_test_word`` and ``step_keeps_selection`` in the linestep bench.

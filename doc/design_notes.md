@@ -30,6 +30,18 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **HV mirror ratios.** Mirrors with width ratios in g5v0d10v5 devices gave 1.27 instead of 2, from the narrow-width effect. The mirrors repeat unit devices.
 
+**Start-up latch.** The start-up is cut off by a switch whose gate G is lifted by the reference current. With G high and the reference dead nothing pulled G down, so an operating point at ss, -40 C, 5.5 V sat at VRR = 0.40 V, and a brown-out that stopped the reference would have stayed dead. A 5 MOhm resistor from G to the rail and a reference copy three times stronger re-arm the start-up whenever the reference current is missing.
+
+**Second DC state with VRR at VDD.** Above about 5.1 V, impact ionisation in the reference pair (about 1 uA of substrate current at 4.4 V drain-source) lifted the reference with VRR, and an operating point at tt, 27 C, 5.5 V landed at VRR = 5.49 V. A divider tap at 0.15 VRR now pulls the reference down once VRR passes about 3.5 V.
+
+**False operating points from res_xhigh_po.** The voltage coefficient of the kit's res_xhigh_po turns its body resistance negative at very high voltage, and operating points converged with divider taps at -2275 V or 1e9 V, or fell back to a transient operating point. Every resistor node that drives only gates has small junction devices to VSS and to the rail, in the pre-regulator and on the core's R2 and R3 strings (matched on both R2 halves).
+
+**Ramp overshoot and clamp oscillation.** The start-up left the pass device at about 70 uA at 5.5 V, and the clamp oscillated between 1.53 V and 1.89 V. A 0.15 pF capacitor from G to the pass gate lifts the pass gate in proportion to VDD when the start-up lets go; the ramp peak at ss, -40 C fell from 1.94 V to 1.80 V.
+
+**VRR_OK glitch.** After that change VRR_OK went high for about 1.5 us with VRRD at 0.77 V to 0.97 V during a 1 ms ramp at -40 C, because the reference trails its current by 1 to 3 us. The first inverter of the flag is fed from the reference with 0.3 pF on its output, so the flag rises about 3 us after the comparator and cannot rise while the reference is dead.
+
+**Loop break of the pre-regulator.** With the self-biased reference on VRR, the loop broken at VRRS read +19 dB with 180 degrees at low frequency: VRR also reached the error amplifier through the reference (about 60 mV/V), a path that the break left closed, so the bench measured a ratio and not the loop gain. The reference, its bias and the tap junctions now run from VRRS, which the top ties to VRR, so the break opens the whole loop.
+
 **VRR_OK over temperature.** Standard-threshold inverters failed below about 1.2 V at -40 C, and low-threshold ones leaked about 1 uA at ff, 125 C, enough to hold VRRD below the rising threshold. The first stages are low-threshold with long channels, the output stage standard.
 
 ## Core, OTA and bias
