@@ -54,7 +54,34 @@ While TEN is high, TDI shifts in on each rising edge of TCK, most significant bi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `make ci` (`signoff run signoff/pregap.toml`) in a clean clone of the commit that added the OTA margin rows, on 2026-12-25. All figures are from the schematic, with the controller as its synthesised gate netlist on the kit's transistor models; no block is drawn or extracted yet. The worst value over the row's corners and temperatures is given.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| vref_typical | 0.594 V to 0.606 V | 0.6019 V | tt, 27 C | met |
+| vref_corners | 0.582 V to 0.618 V | 0.5980 V to 0.6019 V | every corner, -40 C and 125 C | met |
+| idd_typical | at most 30 uA | 16.4 uA | tt, 3.3 V | met |
+| line_regulation | at most 2 mV | 0.0099 mV | every corner, 2.4 V to 5.5 V | met |
+| psrr_10k | at least 55 dB | 103.2 dB | ss_cold, -40 C | met |
+| psrr_1m (stretch) | at least 30 dB | 80.9 dB | ff_hot, -40 C | met |
+| stability_core | at least 45 deg | 88.0 deg | ff_hot, -40 C | met |
+| stability_prereg | at least 45 deg | 71.9 deg | ff_hot, 125 C, 5.5 V | met |
+| startup_time | at most 50 us | 53.4 us | ss_cold, -40 C, 2.4 V | missed, listed |
+| start_prereg, start_core | 1.45 V to 1.85 V, 0.552 V to 0.648 V | 1.601 V, 0.6014 V at -40 C | 125 C timed out | not measured at 125 C, listed |
+| start_bias | at least 0.1 uA | | | not printed yet, listed |
+| tc_trimmed | at most 60 ppm/C | 63768 ppm/C | ff_hot (a false operating point at 45 C) | missed, listed |
+| trim_error | -0.5% to 0.5% | -152% | 30 samples at tt | missed, listed |
+| testmode_settle | at most 1 mV | 0.0019 mV | ff_hot | met |
+| testmode_disturb | at most 0.5 mV | 0.10 mV | tt | met |
+| noise (stretch) | at most 100 uVrms | 1019 uVrms | tt | missed; the OTA's folding sinks give most of it as flicker noise |
+| vrr_band (own) | 1.45 V to 1.85 V | met at every corner | | met |
+| vrr_peak_step, vrr_min_step (own) | at most 1.95 V, at least 1.35 V | 1.690 V, 1.491 V | ff_hot -40 C, ss_cold 125 C | met |
+| step_keeps_test_word (own) | at most 2 mV | 79.5 mV | ss_cold, 125 C | missed, listed |
+| tenup_mux_off, tenup_pin_trim (own) | at most 5 mV, 0.582 V to 0.618 V | 0.015 mV, 0.5980 V | every corner | met |
+| testmode_half, testmode_veb (own) | at most 1 mV | 792 mV, 507 mV | ff_hot | missed, listed |
+| ota_saturation (own) | at least 50 mV | 169.8 mV | ff_hot, -40 C | met |
+
+The model, the logic bench, the controller's OpenROAD flow and the drawn core are not built yet, so their rows stand in signoff/pending with every miss above, and the verdict of that run is SIGNOFF OPEN. The run took longer than the 30 minutes aimed at for CI: the test-mode, trim and temperature benches take 10 to 30 minutes each.
 
 ## Running it
 
