@@ -71,7 +71,7 @@ Every figure below comes from one run of `make ci` (`signoff run signoff/pregap.
 | start_bias | at least 0.1 uA | | | not printed yet, listed |
 | tc_trimmed | at most 60 ppm/C | 63768 ppm/C | ff_hot (a false operating point at 45 C) | missed, listed |
 | trim_error | -0.5% to 0.5% | -152% | 30 samples at tt | missed, listed |
-| testmode_settle | at most 1 mV | 0.0019 mV | ff_hot | met |
+| testmode_settle | at most 1 mV | 0.0019 mV | ff_hot | met (printed in mV, see below) |
 | testmode_disturb | at most 0.5 mV | 0.10 mV | tt | met |
 | noise (stretch) | at most 100 uVrms | 1019 uVrms | tt | missed; the OTA's folding sinks give most of it as flicker noise |
 | vrr_band (own) | 1.45 V to 1.85 V | met at every corner | | met |
@@ -81,7 +81,7 @@ Every figure below comes from one run of `make ci` (`signoff run signoff/pregap.
 | testmode_half, testmode_veb (own) | at most 1 mV | 792 mV, 507 mV | ff_hot | missed, listed |
 | ota_saturation (own) | at least 50 mV | 169.8 mV | ff_hot, -40 C | met |
 
-The model, the logic bench, the controller's OpenROAD flow and the drawn core are not built yet, so their rows stand in signoff/pending with every miss above, and the verdict of that run is SIGNOFF OPEN. The run took longer than the 30 minutes aimed at for CI: the test-mode, trim and temperature benches take 10 to 30 minutes each.
+The model, the logic bench, the controller's OpenROAD flow and the drawn core are not built yet, so their rows stand in signoff/pending with every miss above. That run itself ended SIGNOFF FAIL, because its commit did not yet hold the pending list and signoff doubted the unit of testmode_settle's 0.0019 mV; the list and an as_printed entry for that bench were added afterwards, and the whole run was not repeated. The planted faults (swapped OTA inputs, reversed trim bus) were both caught in it. The run took longer than the 30 minutes aimed at for CI: the test-mode, trim and temperature benches take 10 to 30 minutes each.
 
 ## Running it
 
