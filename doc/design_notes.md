@@ -56,6 +56,12 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Zero-current operating point.** A plain operating point of the core lands in its zero-current state. The block benches set `.nodeset` on VREF, the Q1 and Q2 nodes and VEB, and print the operating V_REF beside the transient one.
 
+**Core loop margin in the macro.** The core loop read 31 degrees in the macro against 71 to 74 degrees in its own bench. The legs draw from VRR while the gate line follows VRR, so a soft VRR (3.4 pF) adds a near-unity path with 180 degrees of phase. VRR now has about 133 pF of split NMOS and PMOS capacitance, and the pre-regulator's Miller capacitor is about 3 pF. A larger OTA compensation capacitor only moved the phase figure and left about 2 dB of gain margin.
+
+**All-PMOS VRR capacitor.** With the whole VRR capacitance in PMOS devices, the operating point at ff, -40 C found VRR at 4.88 V and V_REF at 6.9 V, and a start-up run jumped to -0.36 V. Splitting the capacitance between NMOS and PMOS devices removed both.
+
+**Start-up time with the larger VRR capacitor.** With 133 pF on VRR, V_REF settled in 53.4 us at ss, -40 C, 2.4 V. Halving the pre-regulator's start-up resistor gave 43.6 us in a run of that bench alone; that change is not yet in the design (see signoff/pending).
+
 ## Test mux and controller
 
 **VRR/2 settling.** The 2 MOhm Thevenin resistance of the always-on divider against the 100 pF tester load (200 us) left the pin 5 to 7 mV short of VRR/2 after 1 ms. A second divider of 2 x 2 MOhm is switched in parallel while VRR/2 is selected.
