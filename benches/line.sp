@@ -3,7 +3,7 @@
 .include wires_idle.spice
 .include trim_pins.spice
 .include loads.spice
-.param vtester=1.6 host_ramp=10u
+.param host_ramp=10u
 
 * start at 2.4 V, then sweep slowly to 5.5 V
 Vsupply supply_drive 0 PWL(0 0 10u 2.4 150u 2.4 450u 5.5 550u 5.5)

@@ -3,7 +3,7 @@
 .include teststep_wires.spice
 .include trim_pins.spice
 .include loads.spice
-.param vtester=1.6 host_ramp=10u
+.param host_ramp=10u
 
 * ramp to 5.5 V, then 1 us steps down to 2.4 V and back
 Vsupply supply_drive 0 PWL(0 0 10u 5.5 200u 5.5 201u 2.4 400u 2.4 401u 5.5 600u 5.5)

@@ -4,7 +4,7 @@
 .include trim_pins.spice
 .include loads.spice
 .include resistor_noise.spice
-.param vtester=1.6 host_ramp=10u
+.param host_ramp=10u
 
 * quiet supply
 Vsupply supply_drive 0 DC {vdd} AC 0

@@ -3,7 +3,7 @@
 .include wires_idle.spice
 .include trim_pins.spice
 .include loads.spice
-.param vtester=1.6 host_ramp=10u
+.param host_ramp=10u
 
 * supply with its AC drive
 Vsupply supply_drive 0 DC {vdd} AC 1

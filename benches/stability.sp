@@ -2,7 +2,7 @@
 .include wires_idle.spice
 .include trim_pins.spice
 .include loads.spice
-.param vtester=1.6 host_ramp=10u
+.param host_ramp=10u
 
 * the macro's blocks, wired as in spice/pregap.spice but with both loops broken
 Xprereg VDD 0 vrr_out vrr_sense VRRD VRR_OK pregap_prereg

@@ -3,7 +3,7 @@
 .include wires_idle.spice
 .include trim_pins.spice
 .include loads.spice
-.param vtester=1.6 host_ramp=10u
+.param host_ramp=10u
 
 * ramp to the corner supply
 Vsupply supply_drive 0 PWL(0 0 10u {vdd})

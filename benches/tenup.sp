@@ -2,7 +2,7 @@
 .include ../spice/pregap.spice
 .include trim_pins.spice
 .include loads.spice
-.param vtester=1.6 host_ramp=10u
+.param host_ramp=10u
 
 * TEN follows the tester rail from the start, TCK and TDI stay low
 Vten ten_drive 0 PWL(0 0 {host_ramp} {vtester})

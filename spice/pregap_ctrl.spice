@@ -3,12 +3,7 @@
 .subckt pregap_ctrl VRRD VSS VRR_OK TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T4 T3 T2 T1 T0 SELREF SELHALF SELVEB
 
 * Pull reference
-XMR1 VRRD VSS pull1 VRRD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; six long hvt devices in series set about 55 nA
-XMR2 pull1 VSS pull2 VRRD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMR1
-XMR3 pull2 VSS pull3 VRRD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMR1
-XMR4 pull3 VSS pull4 VRRD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMR1
-XMR5 pull4 VSS pull5 VRRD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMR1
-XMR6 pull5 VSS pullbias VRRD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMR1
+XRREF VRRD pullbias VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1760 ; 13 MOhm sets about 75 nA, no floating series nodes
 XMD pullbias pullbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; diode of the pull-down mirror, long L for low output conductance
 
 * Tester pull-downs
@@ -21,11 +16,10 @@ XMT3 TRIM3 pullbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 
 XMT2 TRIM2 pullbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMTEN
 XMT1 TRIM1 pullbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMTEN
 XMT0 TRIM0 pullbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMTEN
-XMU1 VRRD VSS up1 VRRD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; five long hvt devices in series stay under 0.2 uA when TRIM4 is driven low
-XMU2 up1 VSS up2 VRRD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMU1
-XMU3 up2 VSS up3 VRRD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMU1
-XMU4 up3 VSS up4 VRRD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMU1
-XMU5 up4 VSS TRIM4 VRRD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMU1
+
+* Pull TRIM4 up through poly on field oxide. A PMOS pull-up would put its drain junction between a driven
+* pin and an unpowered VRRD.
+XRUP VRRD TRIM4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1760 ; 13 MOhm, under 0.2 uA when driven low at the low resistor corner
 
 * Synthesised logic
 Xlogic VRRD VSS VRR_OK TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T4 T3 T2 T1 T0 SELREF SELHALF SELVEB pregap_ctrl_logic
