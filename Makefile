@@ -6,7 +6,7 @@ CONFIG := signoff/pregap.toml
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl wires main test signoff ci kit-check blocks clean
+.PHONY: all ctrl wires main test signoff ci kit-check blocks resistor-tc clean
 
 all: ctrl wires
 
@@ -44,6 +44,10 @@ ci: all test signoff
 # Run every block bench at the typical corner, outside CI (the controller bench takes about 15 minutes)
 blocks: ctrl
 	cd benches/blocks && for deck in *.sp; do echo "== $$deck"; ngspice -b $$deck 2>&1 | grep -E '^[a-z_0-9]+ *= ' ; done
+
+# Run startup, psrr and stability at both temperature ends with the res_xhigh_po body coefficient, outside CI
+resistor-tc: ctrl
+	$(PYTHON) scripts/resistor_tc_runs.py
 
 # Show that res_xhigh_po loses its temperature coefficient and its thermal noise in ngspice
 kit-check:

@@ -11,9 +11,14 @@ Rsupply supply_drive VDD 1
 Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 
 .control
-save v(VREF) v(xdut.vrr)
-tran 200n 1200u 0 100n uic
-meas tran vrr_v avg v(xdut.vrr) from=1150u to=1200u
-meas tran vref_v avg v(VREF) from=1150u to=1200u
+save v(VREF) v(xdut.vrr) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+tran 1u 1100u 0 1u uic
+
+* rail, bias current and reference once the ramp is over
+meas tran vrr_v avg v(xdut.vrr) from=1050u to=1100u
+meas tran vref_v avg v(VREF) from=1050u to=1100u
+meas tran ibias avg @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id] from=1050u to=1100u
+let ibias_ua = 1e6*ibias
+print ibias_ua
 .endc
 .end

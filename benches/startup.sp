@@ -12,9 +12,9 @@ Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 
 .control
 save v(VREF) v(xdut.vrr)
-tran 20n 150u 0 100n uic
-meas tran vref_final avg v(VREF) from=130u to=150u
-meas tran vrr_peak_v max v(xdut.vrr) from=0 to=150u
+tran 100n 110u 0 200n uic
+meas tran vref_final avg v(VREF) from=100u to=110u
+meas tran vrr_peak_v max v(xdut.vrr) from=0 to=110u
 wrdata startup_vref.txt v(VREF)
 .endc
 .end

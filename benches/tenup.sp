@@ -19,9 +19,9 @@ Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 
 .control
 save v(VREF) v(TEST)
-tran 50n 300u 0 100n uic
-meas tran vref_v avg v(VREF) from=280u to=300u
-meas tran pin_level avg v(TEST) from=280u to=300u
+tran 100n 150u 0 250n uic
+meas tran vref_v avg v(VREF) from=130u to=150u
+meas tran pin_level avg v(TEST) from=130u to=150u
 let test_pin_mv = 1e3*abs(pin_level)
 print test_pin_mv
 .endc

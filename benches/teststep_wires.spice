@@ -2,9 +2,9 @@
 * Written by scripts/tester_words.py; edit the word list there, not here.
 
 * raise TEN while TCK is low
-Vten ten_drive 0 PWL(0 0 0.0001 0 0.000100005 {vtester})
-Vtck tck_drive 0 PWL(0 0 0.0001015 0 0.000101505 {vtester} 0.000102 {vtester} 0.000102005 0 0.0001025 0 0.000102505 {vtester} 0.000103 {vtester} 0.000103005 0 0.0001035 0 0.000103505 {vtester} 0.000104 {vtester} 0.000104005 0 0.0001045 0 0.000104505 {vtester} 0.000105 {vtester} 0.000105005 0 0.0001055 0 0.000105505 {vtester} 0.000106 {vtester} 0.000106005 0 0.0001065 0 0.000106505 {vtester} 0.000107 {vtester} 0.000107005 0 0.0001075 0 0.000107505 {vtester} 0.000108 {vtester} 0.000108005 0 0.0001085 0 0.000108505 {vtester} 0.000109 {vtester} 0.000109005 0)
-Vtdi tdi_drive 0 PWL(0 0 0.000101 0 0.000101005 {vtester} 0.000103 {vtester} 0.000103005 0 0.000104 0 0.000104005 {vtester} 0.000105 {vtester} 0.000105005 0 0.000108 0 0.000108005 {vtester})
+Vten ten_drive 0 PWL(0 0 4e-05 0 4.0005e-05 {vtester})
+Vtck tck_drive 0 PWL(0 0 4.15e-05 0 4.1505e-05 {vtester} 4.2e-05 {vtester} 4.2005e-05 0 4.25e-05 0 4.2505e-05 {vtester} 4.3e-05 {vtester} 4.3005e-05 0 4.35e-05 0 4.3505e-05 {vtester} 4.4e-05 {vtester} 4.4005e-05 0 4.45e-05 0 4.4505e-05 {vtester} 4.5e-05 {vtester} 4.5005e-05 0 4.55e-05 0 4.5505e-05 {vtester} 4.6e-05 {vtester} 4.6005e-05 0 4.65e-05 0 4.6505e-05 {vtester} 4.7e-05 {vtester} 4.7005e-05 0 4.75e-05 0 4.7505e-05 {vtester} 4.8e-05 {vtester} 4.8005e-05 0 4.85e-05 0 4.8505e-05 {vtester} 4.9e-05 {vtester} 4.9005e-05 0)
+Vtdi tdi_drive 0 PWL(0 0 4.1e-05 0 4.1005e-05 {vtester} 4.3e-05 {vtester} 4.3005e-05 0 4.4e-05 0 4.4005e-05 {vtester} 4.5e-05 {vtester} 4.5005e-05 0 4.8e-05 0 4.8005e-05 {vtester})
 
 * drive through the channel resistance
 Rten ten_drive TEN 1k

@@ -117,23 +117,23 @@ def apply_code():
     return [f"alter etrim{bit} gain = $trim_gain{bit}" for bit in range(5)]
 
 
-def operating_point(name):
-    """Control lines of an operating point that print V_REF as name, and V_REF after a short transient from
-    that point, with the ramps held at their final values, as name_held. The two agree only if the
-    operating point is a true equilibrium. A reset brings the ramps back."""
-    supply, host = (float(environment(part)) for part in ("VDD", "VTESTER"))
-    return ["op", f"let {name} = v(vref)", f"print {name}",
-            f"alter @vsupply[pwl] = [ 0 {supply} 10u {supply} ]", f"alter @vhost[pwl] = [ 0 {host} 10u {host} ]",
-            f"tran 100n {HOLD:.6g} 0 1u", *settled_vref(f"{name}_held"), f"print {name}_held"]
+def settled_point(name):
+    """Control lines of a power-up transient that print V_REF at its end as name, and HOLD earlier as
+    name_early. Each point powers up from zero, since an operating point can land on the zero-current state
+    or on a false state of the poly resistors, and the two readings agree only once V_REF has settled."""
+    early = POWER_UP - HOLD
+    return [f"tran 500n {POWER_UP:.6g} 0 2u uic",
+            f"meas tran {name} find v(vref) at={POWER_UP:.6g}",
+            f"meas tran {name}_early find v(vref) at={early:.6g}"]
 
 
-def held(found, name, tolerance=1e-4):
-    """The operating point's V_REF, once the transient from it has stayed within tolerance."""
-    point, after = found.get(name), found.get(f"{name}_held")
-    if point is None or after is None:
-        raise SystemExit(f"Error: {name} or its transient check was not printed")
-    if abs(point - after) > tolerance:
-        raise SystemExit(f"Error: {name} moved from {point:.6g} V to {after:.6g} V in {HOLD * 1e6:g} us, so it is no equilibrium")
+def settled(found, name, tolerance=5e-5):
+    """The V_REF of a settled_point, once it has moved less than tolerance over its last HOLD."""
+    point, before = found.get(name), found.get(f"{name}_early")
+    if point is None or before is None:
+        raise SystemExit(f"Error: {name} or its earlier reading was not printed")
+    if abs(point - before) > tolerance:
+        raise SystemExit(f"Error: {name} moved from {before:.6g} V to {point:.6g} V in its last {HOLD * 1e6:g} us, so it has not settled")
     return point
 
 

@@ -10,8 +10,8 @@ TEMPERATURES = [-40, -20, 0, 27, 45, 65, 85, 105, 125]
 
 
 def sweep(label, res_corner):
-    """Control lines that trim at 27 C in a transient, then take an operating point at each temperature, with or
-    without the body coefficient."""
+    """Control lines that trim at 27 C in a transient, then power up at each temperature at the trimmed code,
+    with or without the body coefficient."""
     def scale(temperature):
         factor = macro_deck.resistor_factor(temperature, res_corner) if res_corner else 1.0
         return [f"alterparam rtk = {factor:.8f}", "reset"]
@@ -19,7 +19,7 @@ def sweep(label, res_corner):
     lines = [*scale(27), "set temp = 27", *macro_deck.trim_search(f"tcpoint_{label}")]
     for index, temperature in enumerate(TEMPERATURES):
         lines += [*scale(temperature), *macro_deck.apply_code(), f"set temp = {temperature}",
-                  *macro_deck.operating_point(f"tcpoint_{label}_{index}")]
+                  *macro_deck.settled_point(f"tcpoint_{label}_{index}")]
     return lines
 
 
@@ -42,11 +42,11 @@ def main():
 
     # Report the box TC of each sweep
     for label, suffix in (("plain", "_plain"), ("coefficient", "")):
-        volts = [macro_deck.held(found, f"tcpoint_{label}_{index}") for index in range(len(TEMPERATURES))]
-        # Check the operating point at 27 C against the trimmed transient, since res_xhigh_po can give a false one
+        volts = [macro_deck.settled(found, f"tcpoint_{label}_{index}") for index in range(len(TEMPERATURES))]
+        # Check the point at 27 C against the trimmed transient
         drift = abs(volts[TEMPERATURES.index(27)] - found.get(f"tcpoint_{label}_trimmed", float("nan")))
         if not drift < 3e-4:
-            raise SystemExit(f"Error: the {label} operating point at 27 C is {drift * 1e3:.3g} mV off the transient")
+            raise SystemExit(f"Error: the {label} point at 27 C is {drift * 1e3:.3g} mV off the trimmed transient")
         print(f"tc_ppm{suffix} = {measure.box_tc_ppm(TEMPERATURES, volts):.6g}")
         print(f"tc_code{suffix} = {macro_deck.code(found, f'tcpoint_{label}')}")
         print(f"tc_vref27_v{suffix} = {volts[TEMPERATURES.index(27)]:.6g}")

@@ -13,17 +13,17 @@ SELECT = {"off": 0, "vref": 1, "half": 2, "veb": 3}
 # Word sequences: (start time, trim override, trim code, mux select)
 SEQUENCES = {
     "testmode": [
-        (101e-6, 0, 16, "vref"),
-        (1120e-6, 0, 16, "off"),
-        (1330e-6, 0, 16, "half"),
-        (2340e-6, 0, 16, "veb"),
-        (3350e-6, 0, 16, "off"),
+        (71e-6, 0, 16, "vref"),
+        (1090e-6, 0, 16, "off"),
+        (1300e-6, 0, 16, "veb"),
+        (1620e-6, 0, 16, "off"),
+        (1640e-6, 0, 16, "half"),
     ],
     "teststep": [
-        (101e-6, 1, 20, "vref"),
+        (41e-6, 1, 20, "vref"),
     ],
 }
-TEN_RISE = 100e-6
+TEN_RISE = {"testmode": 70e-6, "teststep": 40e-6}
 
 
 def word_bits(override, code, select):
@@ -60,7 +60,7 @@ def write(name, sequence):
         "* Written by scripts/tester_words.py; edit the word list there, not here.",
         "",
         "* raise TEN while TCK is low",
-        f"Vten ten_drive 0 PWL({pwl([(TEN_RISE, 1)])})",
+        f"Vten ten_drive 0 PWL({pwl([(TEN_RISE[name], 1)])})",
         f"Vtck tck_drive 0 PWL({clock})",
         f"Vtdi tdi_drive 0 PWL({data})",
         "",

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Pregap runs with the res_xhigh_po body coefficient"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import macro_deck
+
+ROOT = macro_deck.ROOT
+CELLS = ["pregap_prereg", "pregap_bias", "pregap_ota", "pregap_core", "pregap_mux"]
+RES_CORNER = {"tt": "typ", "ss_cold": "high", "ff_hot": "low"}
+POINTS = [("tt", -40), ("ss_cold", -40), ("tt", 125), ("ff_hot", 125)]
+BENCHES = {
+    "startup": ["--at", "vdd=2.4"],
+    "psrr": ["--at", "vdd=3.3"],
+    "stability": [],
+}
+
+
+def scaled_cells(folder, factor):
+    """Copy the cells with every res_xhigh_po length scaled by factor, the kit's head length left as it is."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in CELLS:
+        lines = []
+        for line in (ROOT / "spice" / f"{cell}.spice").read_text().splitlines():
+            if macro_deck.RESISTOR in line:
+                line = re.sub(r"(?i)(\bl\s*=\s*)([0-9.eE+-]+)",
+                              lambda match: f"{match[1]}{(float(match[2]) - 0.0592) * factor + 0.0592:.6g}", line)
+            lines.append(line)
+        (folder / f"{cell}.spice").write_text("\n".join(lines) + "\n")
+
+
+def configuration(path, cells):
+    """A configuration with the corners, options and benches of signoff/pregap.toml on the scaled cells."""
+    limits = (ROOT / "signoff/pregap.limits.toml").read_text()
+    project = (ROOT / "signoff/pregap.toml").read_text()
+    corners = "".join(re.findall(r"(?ms)^\[\[corner\]\].*?(?=^\[\[|\Z)", limits))
+    benches = "".join(block for block in re.findall(r"(?ms)^\[\[bench\]\].*?(?=^\[\[|^#|\Z)", project)
+                      if re.search(r'name = "(%s)"' % "|".join(BENCHES), block))
+    options = re.search(r"(?ms)^\[spice\].*?(?=^#|^\[\[|\Z)", project)[0]
+    text = f'''kind = "models"
+kit = "sky130"
+
+[models]
+no_liberty = "runs with the resistor coefficient, outside sign-off"
+
+{corners}
+[library]
+cells = {CELLS + ["pregap_ctrl"]}
+schematic = "{cells.relative_to(ROOT)}/{{cell}}.spice"
+
+[[cell]]
+name = "pregap_ctrl"
+schematic = "build/ctrl/pregap_ctrl.spice"
+netlist = "build/ctrl/pregap_ctrl.spice"
+
+{options}
+{benches}'''
+    path.write_text(text.replace("'", '"'))
+
+
+def main():
+    summary = ["| corner | temp | bench | figures |", "|---|---|---|---|"]
+    for corner, temperature in POINTS:
+        factor = macro_deck.resistor_factor(temperature, RES_CORNER[corner])
+        folder = ROOT / "build/rtc" / f"{corner}_{temperature}"
+        scaled_cells(folder / "spice", factor)
+        config = folder / "rtc.toml"
+        configuration(config, folder / "spice")
+        for bench, extra in BENCHES.items():
+            print(f"running {bench} at {corner}, {temperature} C, resistor lengths x {factor:.4f}", flush=True)
+            command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
+                       "--at", f"temp={temperature}", *extra]
+            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+            lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
+            if done.returncode != 0 or not lines:
+                print(done.stdout + done.stderr, file=sys.stderr)
+                raise SystemExit(f"Error: {bench} at {corner}, {temperature} C gave no figures")
+            for line in lines:
+                print(line, flush=True)
+                summary.append(f"| {corner} | {temperature} | {bench} | {line.split(':', 1)[1].strip()} |")
+    (ROOT / "build/rtc/summary.md").write_text("\n".join(summary) + "\n")
+    print("wrote build/rtc/summary.md")
+
+
+if __name__ == "__main__":
+    main()

@@ -16,6 +16,12 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Initial solution at -40 C.** The main bench at tt, -40 C stalled for over 10 minutes in the initial transient solution, with the supply at 0 V. Every power-up deck now starts from zero with `uic`, which is also the physical state before the ramp.
 
+**Operating points land on false states.** A plain operating point of the macro at tt, -40 C, 2.4 V converged to VRR = 1.38 V and V_REF = 0.45 V with the power-good flag low, a state that a transient leaves at once, and three nodesets (VREF, VRR and the pre-regulator reference) did not help. A second operating point taken after a good one converged to VRR = -1.26 V, and a temperature step of the tc sweep to -40 C held R3's internal nodes at 2e9 V. Every operating point of the macro benches (psrr, noise, stability, loopstep, line) is now a transient operating point from a supply step (`optran 0 0 0 1u 80u 0`), and each bench prints the V_REF it found. The tc sweep powers the macro up at each temperature instead of taking operating points.
+
+**Trim pin in operating points.** A PWL source with a DC value beside it still gave 0 V in the operating point under signoff's ngspice settings, so the operating-point benches read code 0. Those benches take their trim pins from benches/trim_pins_steady.spice, plain DC sources.
+
+**Flip-flops flip on a falling clock edge.** With signoff's ngspice settings (ngbehavior=hsa) and the default trtol of 7, latches of the sky130_fd_sc_hd flip-flops changed state with no drive on a falling TCK edge, which framed the test words four bits late at ff_hot. The pass devices of those latches are special_nfet_01v8 devices, and the flips disappear with a smaller trtol, without hsa or with a standard nfet in their place, so they are a truncation-error artefact of the solver and not a circuit fault. With trtol = 2 the controller counted correctly over 96 clocks at tt, ss_cold and ff_hot with largest steps of 20 ns, 200 ns and 1 us, and every bench now runs with trtol = 2.
+
 ## Pre-regulator
 
 **Compensation.** A PMOS pass device with a 15 uA load has a gain of about 40, so a dominant pole or Miller capacitor on the pass gate needs about 100 pF, and a Miller capacitor from the gate to VRR cut the rejection at 10 kHz to 18 dB. The compensation current is fed from VRR into the amplifier's low-impedance mirror node instead.
@@ -75,3 +81,7 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 **Invalid model result.** An nfet_01v8 of l = 20 um gave 3 mA at ss, 125 C. Every device stays at l of 15 um or less.
 
 **Reset at time zero in Icarus.** With reset_n already low at time 0 there is no falling edge, so the RTL flip-flops stay unknown. A logic bench must toggle TEN or VRR_OK after time 0.
+
+**Test word lost across supply steps.** The supply-step bench read V_REF 20 us before the step and 80 us after the word that selects VREF, while V_REF was still recovering from sharing its charge with the 100 pF pin (R3 against 115 pF, about 70 us). The 41 mV to 78 mV it recorded were that recovery, not a lost word. The word now comes at 41 us and the first step at 800 us.
+
+**Slow power-up at 125 C.** The power-up at 125 C took about 2,400 time points in its first 10 us, most of them where the TRIM4 pull-up stack of five series PMOS devices had floating internal nodes swinging to -1.9 V while VRRD was still near 0 V and the pin was driven. The pull-up is now a 13 MOhm poly resistor, which has no floating node and no junction that a driven pin could forward-bias into VRRD.
