@@ -52,11 +52,18 @@ XR3B3 NR2 NR3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
 XR3B4 NR3 NT4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
 
 * binary trim segments at the ground end
-XR3T4 NT4 NT3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=33.8 ; 8% of nominal
-XR3T3 NT3 NT2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=16.88 ; 4% of nominal
-XR3T2 NT2 NT1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.4 ; 2% of nominal
-XR3T1 NT1 NT0 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=4.17 ; 1% of nominal
-XR3T0 NT0 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=2.05 ; 0.5% of nominal
+* Build the segments from an 8.41 um unit (2% of nominal), with the 4% and 8% segments as single runs
+* of two and four unit lengths. A node between series units meets nothing but poly, and the solver
+* can park it at -5e8 V, where the body term of res_xhigh_po turns negative (V_REF then reads 2.85 V).
+XR3T4 NT4 NT3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=33.69 ; 8%, four unit lengths
+XR3T3 NT3 NT2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=16.84 ; 4%, two unit lengths
+XR3T2 NT2 NT1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41 ; 2%, one unit
+XR3T1A NT1 NT0 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41 ; 1%, two units in parallel
+XR3T1B NT1 NT0 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41
+XR3T0A NT0 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41 ; 0.5%, four units in parallel
+XR3T0B NT0 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41
+XR3T0C NT0 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41
+XR3T0D NT0 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41
 
 * segment shorts, on while the bit is 0
 XMS4 NT4 TB4 NT3 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; under 60 ohm at 1.45 V gate drive
