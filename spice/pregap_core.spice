@@ -2,14 +2,18 @@
 .subckt pregap_core VRR VSS VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN
 
 * cascoded PMOS legs
-XMP1 NS1 VG VRR VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; 64 um2 for 0.4% leg match, V_SD near 0.3 V
-XMP2 NS2 VG VRR VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; matched to XMP1
-XMP3 NS3 VG VRR VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; matched to XMP1
-XMP4 NS4 VG VRR VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; matched to XMP1
-XMC1 VA VCP NS1 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; cascode, eight times the VCP diode in XM6 of the bias
-XMC2 VB VCP NS2 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; matched to XMC1
-XMC3 VREF VCP NS3 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; matched to XMC1
-XMC4 VEB VCP NS4 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; matched to XMC1
+XRL1 VRR NL1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13 ; one R3 base unit, about 0.14 V of degeneration
+XRL2 VRR NL2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
+XRL3 VRR NL3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
+XRL4 VRR NL4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
+XMP1 NS1 VG NL1 VRR sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 ; 256 um2 with degeneration, 0.4% leg match
+XMP2 NS2 VG NL2 VRR sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XMP3 NS3 VG NL3 VRR sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XMP4 NS4 VG NL4 VRR sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XMC1 VA VCP NS1 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 ; wide and short, so its V_SG sits about 0.1 V under the VCP replica and the mirror keeps room for its degeneration
+XMC2 VB VCP NS2 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+XMC3 VREF VCP NS3 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+XMC4 VEB VCP NS4 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
 
 * pnp pair, Q1 against eight Q2 units
 XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40 ; centre of the 3 x 3 array
