@@ -2,14 +2,18 @@
 .subckt pregap_core VRR VSS VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN
 
 * cascoded PMOS legs
-XMP1 NS1 VG VRR VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; 64 um2 for 0.4% leg match, V_SD near 0.3 V
-XMP2 NS2 VG VRR VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; matched to XMP1
-XMP3 NS3 VG VRR VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; matched to XMP1
-XMP4 NS4 VG VRR VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; matched to XMP1
-XMC1 VA VCP NS1 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; cascode, eight times the VCP diode in XM6 of the bias
-XMC2 VB VCP NS2 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; matched to XMC1
-XMC3 VREF VCP NS3 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; matched to XMC1
-XMC4 VEB VCP NS4 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; matched to XMC1
+XRL1 VRR NL1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13 ; one R3 base unit, about 0.14 V of degeneration
+XRL2 VRR NL2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
+XRL3 VRR NL3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
+XRL4 VRR NL4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
+XMP1 NS1 VG NL1 VRR sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 ; 256 um2 with degeneration, 0.4% leg match
+XMP2 NS2 VG NL2 VRR sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XMP3 NS3 VG NL3 VRR sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XMP4 NS4 VG NL4 VRR sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XMC1 VA VCP NS1 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 ; wide and short, so its V_SG sits about 0.1 V under the VCP replica and the mirror keeps room for its degeneration
+XMC2 VB VCP NS2 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+XMC3 VREF VCP NS3 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+XMC4 VEB VCP NS4 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
 
 * pnp pair, Q1 against eight Q2 units
 XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40 ; centre of the 3 x 3 array
@@ -52,11 +56,18 @@ XR3B3 NR2 NR3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
 XR3B4 NR3 NT4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13
 
 * binary trim segments at the ground end
-XR3T4 NT4 NT3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=33.8 ; 8% of nominal
-XR3T3 NT3 NT2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=16.88 ; 4% of nominal
-XR3T2 NT2 NT1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.4 ; 2% of nominal
-XR3T1 NT1 NT0 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=4.17 ; 1% of nominal
-XR3T0 NT0 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=2.05 ; 0.5% of nominal
+* Build the segments from an 8.41 um unit (2% of nominal), with the 4% and 8% segments as single runs
+* of two and four unit lengths. A node between series units meets nothing but poly, and the solver
+* can park it at -5e8 V, where the body term of res_xhigh_po turns negative (V_REF then reads 2.85 V).
+XR3T4 NT4 NT3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=33.69 ; 8%, four unit lengths
+XR3T3 NT3 NT2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=16.84 ; 4%, two unit lengths
+XR3T2 NT2 NT1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41 ; 2%, one unit
+XR3T1A NT1 NT0 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41 ; 1%, two units in parallel
+XR3T1B NT1 NT0 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41
+XR3T0A NT0 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41 ; 0.5%, four units in parallel
+XR3T0B NT0 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41
+XR3T0C NT0 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41
+XR3T0D NT0 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=8.41
 
 * segment shorts, on while the bit is 0
 XMS4 NT4 TB4 NT3 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; under 60 ohm at 1.45 V gate drive
