@@ -6,9 +6,9 @@ CONFIG := signoff/pregap.toml
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl wires main test signoff ci kit-check blocks resistor-tc clean
+.PHONY: all ctrl wires layout main test signoff ci kit-check blocks resistor-tc clean
 
-all: ctrl wires
+all: ctrl wires layout
 
 # Synthesise the test controller and write its transistor netlist
 ctrl: build/ctrl/pregap_ctrl.spice
@@ -23,6 +23,14 @@ wires:
 	$(PYTHON) scripts/tester_words.py
 	$(PYTHON) scripts/resistor_noise.py
 	git diff --exit-code -- benches/testmode_wires.spice benches/teststep_wires.spice benches/resistor_noise.spice
+
+# Draw the core and write its GDS
+layout: build/layout/pregap_core.gds
+
+build/layout/pregap_core.gds: layout/pregap_core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc < layout/pregap_core.tcl > build/layout/magic.log
+	test -s $@
 
 # Run the main bench at one corner and print V_REF
 main: ctrl
