@@ -1,7 +1,6 @@
 # Pregap core layout
 
 drc off
-snap internal
 load pregap_core -silent
 box 0 0 0 0
 
@@ -24,7 +23,7 @@ proc via {type x y} {
 # Draw a track on metal3 between two x positions
 proc track {y x1 x2 {width 0.4}} {
     set half [expr {$width / 2.0}]
-    rect m3 [expr {min($x1, $x2) - 0.2}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.2}] [expr {$y + $half}]
+    rect m3 [expr {min($x1, $x2) - 0.35}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.35}] [expr {$y + $half}]
 }
 
 # Take a metal1 pin up to a metal3 track through a metal2 stub
@@ -47,6 +46,7 @@ proc stack {x y} {
     via via1 $x $y
     via via2 $x $y
     via via3 $x $y
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
 }
 
 proc label_on {name layer x y} {
@@ -399,8 +399,12 @@ foreach bit {4 3 2 1 0} {
     via via1 [expr {$x + 1.3}] $inverter_p
     rect m2 [expr {$x + 1.15}] 81.85 [expr {$x + 1.45}] $inverter_p
     rect m2 [expr {$x - 0.15}] 81.85 [expr {$x + 1.45}] 82.15
-    via via1 $x [gate_y nfet 20 $switch_y top]
-    rect m2 [expr {$x - 0.15}] [gate_y nfet 20 $switch_y top] [expr {$x + 0.15}] 82.15
+    # Raise the gate via off the drain and source ends, and widen the unused gate contact to the minimum area
+    set gate [expr {[gate_y nfet 20 $switch_y top] + 0.05}]
+    via via1 $x $gate
+    rect m2 [expr {$x - 0.15}] $gate [expr {$x + 0.15}] 82.15
+    set gate [gate_y nfet 20 $switch_y bottom]
+    rect m1 [expr {$x - 0.25}] [expr {$gate - 0.115}] [expr {$x + 0.25}] [expr {$gate + 0.115}]
     via via1 $x [gate_y nfet 0.42 $inverter_n top]
     set input_y [expr {104.5 + 0.8 * $m}]
     stub $x [gate_y pfet 0.42 $inverter_p bottom] $input_y
