@@ -99,7 +99,7 @@ proc pnp {name x y {dummy 0}} {
     rect li [expr {$x + 0.13}] [expr {$y + 3.2}] [expr {$x + ($dummy ? 1.8 : 1.305)}] [expr {$y + 3.5}]
 }
 
-# Place a guard junction with drain, gate and source joined; its pin is the top gate contact
+# Place a guard junction with drain, gate and source joined, reached at its top gate contact
 proc junction {name x y} {
     mos $name nfet_01v8 0.42 0.5 $x $y
     rect m1 [expr {$x - 0.51}] [expr {$y - 0.6}] [expr {$x + 0.51}] [expr {$y - 0.37}]
@@ -216,18 +216,18 @@ trunk 111.65 $rail_vss $top_a
 # Place the guard junctions beside their tracks
 set junction_low -10.5
 set junction_high 117.0
-foreach {name column y} {
-    XJR1 5 -3.5  XJA1 7 -3.5  XJB1 8 -4.5  XJA3 11 -3.5  XJB3 12 -4.5
-    XJB5 16 -4.5 XJA5 17 -3.5 XJB7 20 -4.5 XJA7 21 -3.5  XJR3 24 -3.5
-} {
+foreach {name column y} [list \
+    XJR1 5 $bottom_a  XJA1 7 $bottom_a  XJB1 8 $bottom_b  XJA3 11 $bottom_a  XJB3 12 $bottom_b \
+    XJB5 16 $bottom_b XJA5 17 $bottom_a XJB7 20 $bottom_b XJA7 21 $bottom_a  XJR3 24 $bottom_a \
+] {
     set x [expr {[bar_x $column] + 2.05}]
     junction $name $x $junction_low
     stub $x [expr {$junction_low + 0.485}] $y
 }
-foreach {name column y} {
-    XJR2 6 114.5  XJA2 9 111.5  XJB2 10 112.5  XJTA 13 111.5
-    XJTB 14 112.5 XJB6 18 112.5 XJA6 19 111.5
-} {
+foreach {name column y} [list \
+    XJR2 6 $top_nr2  XJA2 9 $top_a  XJB2 10 $top_b  XJTA 13 $top_a \
+    XJTB 14 $top_b   XJB6 18 $top_b XJA6 19 $top_a \
+] {
     set x [expr {[bar_x $column] + 2.05}]
     junction $name $x $junction_high
     stub $x [expr {$junction_high + 0.485}] $y
