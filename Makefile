@@ -6,7 +6,7 @@ CONFIG := signoff/pregap.toml
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl wires main test signoff ci kit-check blocks resistor-tc clean
+.PHONY: all ctrl wires main test signoff ci kit-check blocks resistor-tc crossings clean
 
 all: ctrl wires
 
@@ -48,6 +48,10 @@ blocks: ctrl
 # Run startup, psrr and stability at both temperature ends with the res_xhigh_po body coefficient, outside CI
 resistor-tc: ctrl
 	$(PYTHON) scripts/resistor_tc_runs.py
+
+# Run main, startup and stability where the corners do not cross, outside CI
+crossings: ctrl
+	$(PYTHON) scripts/crossing_runs.py
 
 # Show that res_xhigh_po loses its temperature coefficient and its thermal noise in ngspice
 kit-check:

@@ -11,7 +11,7 @@ Rsupply supply_drive VDD 1
 Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 
 .control
-save v(VREF) v(xdut.vrr) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+save v(VREF) v(xdut.vrr) v(xdut.xcore.nx) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 1u 1100u 0 1u uic
 
 * rail, bias current and reference once the ramp is over
@@ -20,5 +20,30 @@ meas tran vref_v avg v(VREF) from=1050u to=1100u
 meas tran ibias avg @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id] from=1050u to=1100u
 let ibias_ua = 1e6*ibias
 print ibias_ua
+
+* core start-up detector transitions after its first release
+* Count from the first release that follows an engaged injection. Before the bias runs, the detector
+* node follows the rail and reads as released with no injection to cut.
+let released = v(xdut.xcore.nx) gt v(xdut.vrr)/2
+let last = length(released) - 1
+let detector_transitions = 0
+let engaged = 0
+let freed = 0
+let index = 1
+while index le last
+  if released[index] ne released[index - 1]
+    if freed eq 1
+      let detector_transitions = detector_transitions + 1
+    end
+    if released[index] eq 0
+      let engaged = 1
+    end
+    if released[index] eq 1 and engaged eq 1
+      let freed = 1
+    end
+  end
+  let index = index + 1
+end
+print detector_transitions
 .endc
 .end

@@ -32,13 +32,14 @@ def scaled_cells(folder, factor):
         (folder / f"{cell}.spice").write_text("\n".join(lines) + "\n")
 
 
-def configuration(path, cells):
-    """A configuration with the corners, options and benches of signoff/pregap.toml on the scaled cells."""
+def configuration(path, cells, corners=None, benches=BENCHES):
+    """A configuration with the options and benches of signoff/pregap.toml on the given cells, at the
+    sign-off corners unless others are given."""
     limits = (ROOT / "signoff/pregap.limits.toml").read_text()
     project = (ROOT / "signoff/pregap.toml").read_text()
-    corners = "".join(re.findall(r"(?ms)^\[\[corner\]\].*?(?=^\[\[|\Z)", limits))
+    corners = corners or "".join(re.findall(r"(?ms)^\[\[corner\]\].*?(?=^\[\[|\Z)", limits))
     benches = "".join(block for block in re.findall(r"(?ms)^\[\[bench\]\].*?(?=^\[\[|^#|\Z)", project)
-                      if re.search(r'name = "(%s)"' % "|".join(BENCHES), block))
+                      if re.search(r'name = "(%s)"' % "|".join(benches), block))
     options = re.search(r"(?ms)^\[spice\].*?(?=^#|^\[\[|\Z)", project)[0]
     text = f'''kind = "models"
 kit = "sky130"

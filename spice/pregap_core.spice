@@ -101,18 +101,14 @@ XCF6 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
 XCF7 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
 XCF8 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
 
-* start-up sense, Q1 current against a pnp biased from VBP
-XMSS VS VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; quarter slice of the bias leg, about 0.125 uA
-XQS VSS VSS VS sky130_fd_pr__pnp_05v5_W3p40L3p40 ; CTAT reference, same device as Q1
-XMNA NX VA NC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; wide pair stays in weak inversion, compares V_EB of Q1
-XMNB NY VS NC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; matched to XMNA
-XMNT NC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; tail near 0.1 uA from the bias NMOS gate line
-XMPY NY NY VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; diode of the reference side
-XMPX NX NY VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; mirror onto the detector node
-
-* hysteresis, extra pull-up while starting
-XMPH NH NY VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; doubles the release threshold
-XMPHS NX NXB NH VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; switch
+* start-up sense, a quarter leg against a sink from the bias
+* Sense a copy of the leg current that neither the injection nor the test pin loads. Sensing V_EB of Q1
+* let the injection feed the sensed node, so cutting it re-armed the detector.
+XRL5 VRR NL5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=98.13 ; four times XRL1, same degeneration drop at a quarter of the current
+XMP5 NX VG NL5 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; quarter of a leg, about 0.22 uA when running
+XMDS NX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; about 30% of the quarter leg at 27 C, where it re-arms (22% to 39% over the corners)
+XMDH NH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=14 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; a further 30% while starting, so it releases near 60% (50% to 74% over the corners)
+XMDHS NX NXB NH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; switch, on while starting
 
 * detector inverter
 XMXP NXB NX VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
@@ -120,26 +116,6 @@ XMXN NXB NX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 
 * injection into the Q1 node while starting
 XMIS NI VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; one bias leg, 0.5 uA
-XMISW VA NXB NI VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; off leaves only leakage
+XMISW VA NX NI VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; off once NX is high, leaves only leakage
 
-* solver guard junctions
-* Give the R3 string and the R2 strings small junctions to VSS, the same on both R2 halves. Without them the operating point at -40 C can
-* drive these resistor-only nodes to hundreds of volts, where the res_xhigh_po model turns negative.
-XJR1 NR1 NR1 NR1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJR2 NR2 NR2 NR2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJR3 NR3 NR3 NR3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJTA VTA VTA VTA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction, same on both taps
-XJTB VTB VTB VTB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction, same on both taps
-XJA1 NA1 NA1 NA1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJA2 NA2 NA2 NA2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJA3 NA3 NA3 NA3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJA5 NA5 NA5 NA5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJA6 NA6 NA6 NA6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJA7 NA7 NA7 NA7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJB1 NB1 NB1 NB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJB2 NB2 NB2 NB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJB3 NB3 NB3 NB3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJB5 NB5 NB5 NB5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJB6 NB6 NB6 NB6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
-XJB7 NB7 NB7 NB7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; smallest junction
 .ends pregap_core

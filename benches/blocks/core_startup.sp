@@ -29,7 +29,7 @@ CLOAD VREF 0 0.2p
 
 .control
 set num_threads=1
-save v(VRR) v(VREF) v(xcore.nxb) @m.xcore.xmp4.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(VRR) v(VREF) v(xcore.nx) @m.xcore.xmp4.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * fast rail ramp
 echo step ramp 10 us
@@ -44,7 +44,7 @@ print settle_fast_us residual_fast_na
 * leg current at which the start-up lets go, against its final value
 let leg = abs(@m.xcore.xmp4.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran leg_final find leg at=299u
-meas tran t_release when v(xcore.nxb)=0.7 rise=last
+meas tran t_release when v(xcore.nx)=0.7 rise=last
 meas tran leg_release find leg at=t_release
 let release_pct = leg_release/leg_final*100
 print release_pct
