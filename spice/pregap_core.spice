@@ -92,14 +92,14 @@ XMIN4 TB4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 XQR VSS VSS VEB sky130_fd_pr__pnp_05v5_W3p40L3p40 ; same device as Q1
 
 * output filter capacitor, eight MIM units
-XCF1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
-XCF2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
-XCF3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
-XCF4 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
-XCF5 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
-XCF6 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
-XCF7 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
-XCF8 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=30 ; about 1.9 pF
+XCF1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
+XCF2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
+XCF3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
+XCF4 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
+XCF5 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
+XCF6 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
+XCF7 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
+XCF8 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 
 * start-up sense, a quarter leg against a sink from the bias
 * Sense a copy of the leg current that neither the injection nor the test pin loads. Sensing V_EB of Q1
