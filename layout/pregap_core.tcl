@@ -84,9 +84,11 @@ proc jogs {l x y reach} {
 
 # Place a res_xhigh_po bar by its column, body bottom at y = 0
 proc bar_x {column} { return [expr {3.0 + 4.1 * $column}] }
-proc bar {name l column} {
-    box [um [expr {[bar_x $column] - 1.425}]] [um -2.08] [um [expr {[bar_x $column] - 1.425}]] [um -2.08]
-    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_2p85 $name w 2.85 l $l nx 1 guard 0
+proc bar {name l column {width 2.85}} {
+    set left [expr {[bar_x $column] - $width / 2.0}]
+    box [um $left] [um -2.08] [um $left] [um -2.08]
+    set device sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $width]]
+    magic::gencell sky130::$device $name w $width l $l nx 1 guard 0
 }
 proc head_top {l} { return [expr {$l + 1.0}] }
 set head_bottom -1.0
@@ -99,20 +101,14 @@ proc pnp {name x y {dummy 0}} {
     rect li [expr {$x + 0.13}] [expr {$y + 3.2}] [expr {$x + ($dummy ? 1.8 : 1.305)}] [expr {$y + 3.5}]
 }
 
-# Place a guard junction with drain, gate and source joined, reached at its top gate contact
-proc junction {name x y} {
-    mos $name nfet_01v8 0.42 0.5 $x $y
-    rect m1 [expr {$x - 0.51}] [expr {$y - 0.6}] [expr {$x + 0.51}] [expr {$y - 0.37}]
-    rect m1 [expr {$x - 0.51}] [expr {$y - 0.6}] [expr {$x - 0.28}] [expr {$y + 0.1}]
-    rect m1 [expr {$x + 0.28}] [expr {$y - 0.6}] [expr {$x + 0.51}] [expr {$y + 0.1}]
-}
-
 # Resistor array
 # Columns 0 and 26 are dummies, 1 to 4 the leg degeneration, 5, 6, 24 and 25 the R3 base,
 # 7 to 23 the two R2 halves interleaved with R1 in the middle, 27 to 35 the trim and 36 a dummy.
+# The start-up leg's narrow bar sits in column -1, outside the dummy.
 set long 108.2
 set leg 98.13
 set unit 8.41
+bar XRL5 $leg -1 0.69
 bar XRD0 $long 0
 bar XRL3 $leg 1
 bar XRL1 $leg 2
@@ -167,7 +163,7 @@ proc bottoms {y columns} {
     }
     track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
-bottoms $bottom_a {1 2 3 4}
+bottoms $bottom_a {-1 1 2 3 4}
 bottoms $bottom_a {5 6}
 bottoms $bottom_a {7 9}
 bottoms $bottom_a {11 13}
@@ -212,26 +208,6 @@ track $top_a [bar_x 26] 111.65
 # Tie the dummy and VSS ends to the rail
 trunk 0.95 $rail_vss $top_a
 trunk 111.65 $rail_vss $top_a
-
-# Place the guard junctions beside their tracks
-set junction_low -10.5
-set junction_high 117.0
-foreach {name column y} [list \
-    XJR1 5 $bottom_a  XJA1 7 $bottom_a  XJB1 8 $bottom_b  XJA3 11 $bottom_a  XJB3 12 $bottom_b \
-    XJB5 16 $bottom_b XJA5 17 $bottom_a XJB7 20 $bottom_b XJA7 21 $bottom_a  XJR3 24 $bottom_a \
-] {
-    set x [expr {[bar_x $column] + 2.05}]
-    junction $name $x $junction_low
-    stub $x [expr {$junction_low + 0.485}] $y
-}
-foreach {name column y} [list \
-    XJR2 6 $top_nr2  XJA2 9 $top_a  XJB2 10 $top_b  XJTA 13 $top_a \
-    XJTB 14 $top_b   XJB6 18 $top_b XJA6 19 $top_a \
-] {
-    set x [expr {[bar_x $column] + 2.05}]
-    junction $name $x $junction_high
-    stub $x [expr {$junction_high + 0.485}] $y
-}
 
 # Tracks of the leg outputs
 set track_va 120.0
@@ -293,6 +269,21 @@ foreach j {0 1 2 3} {
     lappend mirror_pins($k) [expr {$x - 9.5}] [expr {$x + 9.5}]
 }
 
+# Place the start-up quarter leg beside the mirror halves, fed from its own narrow bar
+set track_nx 170.2
+set track_nl5 172.0
+set x -9.0
+mos XMP5 pfet_01v8_lvt 4 16 $x $row_a
+jogs 16 $x $row_a 9.5
+stub [expr {$x - 9.5}] $row_a $track_nx
+lappend start_pins(NX) [expr {$x - 9.5}]
+stub [expr {$x + 9.5}] $row_a $track_nl5
+stub $x [gate_y pfet 4 $row_a top] 182.5
+stub [expr {$x + 4.0}] [ring_y pfet 4 $row_a top] 183.5
+stack [bar_x -1] [head_top $leg]
+trunk [bar_x -1] [head_top $leg] $track_nl5
+track $track_nl5 [bar_x -1] [expr {$x + 9.5}]
+
 # Degeneration resistors up to the sources, cascode sources up to the drains
 foreach k {1 2 3 4} column {2 3 1 4} {
     set x [bar_x $column]
@@ -313,10 +304,10 @@ foreach k {1 2 3 4} column {2 3 1 4} {
 
 # Gate lines and the mirror wells
 track 151.5 13.0 90.0
-track 182.5 12.0 90.0
+track 182.5 -9.0 90.0
 trunk 90.0 151.5 182.5
 track 150.5 17.0 153.0
-track 183.5 16.0 92.0
+track 183.5 -5.0 92.0
 trunk 92.0 150.5 183.5
 trunk 21.45 $bottom_a 150.5
 track $bottom_a [bar_x 4] 21.45
@@ -358,19 +349,16 @@ rect m3 [expr {$column_3 - 0.2}] $row_1 [expr {$column_3 + 0.2}] $row_3
 trunk $column_1 $row_1 $bottom_ve2
 track $bottom_ve2 [bar_x 15] $column_1
 set q1_x [expr {100.0 + 2 * $pitch + 3.35}]
-trunk $q1_x $track_va 174.8
+trunk $q1_x $track_va 174.2
 
 # Tie the dummy row to the start-up VSS track
 rect m2 103.35 [expr {$row_4 - 0.15}] [expr {100.0 + 4 * $pitch + 3.35}] [expr {$row_4 + 0.15}]
 rect m2 103.2 $row_4 103.5 162.0
 via via2 103.35 162.0
 
-# Replica and start-up pnp
+# Replica pnp
 pnp XQR 140.0 124.0
 stub 143.35 127.35 $track_veb
-pnp XQS 140.0 140.0
-stack 143.35 143.35
-trunk 143.35 143.35 172.4
 
 # Trim switches, one column for each bit from 4 down to 0
 set switch_y 70.0
@@ -440,29 +428,21 @@ via via3 111.65 44.0
 # Start-up, NMOS row below and PMOS row above a shared channel
 set start_n 166.0
 set start_p 182.0
-set start_track(NC) 170.0
-set start_track(NX) 170.8
-set start_track(NY) 171.6
-set start_track(VS) 172.4
-set start_track(NXB) 173.2
-set start_track(NI) 174.0
-set start_track(VA) 174.8
-set start_track(VBP) 175.6
-set start_track(VBN) 176.4
-set start_track(NH) 177.2
+set start_track(NX) $track_nx
+set start_track(NH) 171.0
+set start_track(VBN) 171.8
+set start_track(NXB) 172.6
+set start_track(NI) 173.4
+set start_track(VA) 174.2
+set start_track(VBP) 175.0
 foreach {name model w l x reach source drain gate} {
-    XMNT nfet_01v8 0.42 8 108.0 6.0 VSS NC VBN
-    XMNA nfet_01v8 4 1 118.8 2.4 NC NX VA
-    XMNB nfet_01v8 4 1 126.0 2.4 NC NY VS
-    XMXN nfet_01v8 0.42 1 133.2 2.4 VSS NXB NX
-    XMSS pfet_01v8_lvt 0.5 8 108.6 6.0 VRR VS VBP
-    XMIS pfet_01v8_lvt 2 8 123.0 6.0 VRR NI VBP
-    XMPY pfet_01v8_lvt 1 4 135.0 3.6 VRR NY NY
-    XMPX pfet_01v8_lvt 1 4 143.4 3.6 VRR NX NY
-    XMPH pfet_01v8_lvt 1 4 151.8 3.6 VRR NH NY
-    XMXP pfet_01v8 0.42 1 159.0 2.4 VRR NXB NX
-    XMPHS pfet_01v8 0.42 0.5 165.0 2.4 NH NX NXB
-    XMISW pfet_01v8 0.42 0.5 171.0 2.4 NI VA NXB
+    XMDS nfet_01v8 0.42 6.7 108.0 5.35 VSS NX VBN
+    XMDH nfet_01v8 0.84 14 123.85 9.0 VSS NH VBN
+    XMDHS nfet_01v8 0.42 0.5 135.95 1.6 NH NX NXB
+    XMXN nfet_01v8 0.42 1 141.45 2.4 VSS NXB NX
+    XMXP pfet_01v8 0.42 1 105.0 2.4 VRR NXB NX
+    XMIS pfet_01v8_lvt 2 8 115.9 6.0 VRR NI VBP
+    XMISW pfet_01v8 0.42 0.5 125.0 1.6 NI VA NX
 } {
     set nmos [string match nfet* $model]
     set y [expr {$nmos ? $start_n : $start_p}]
@@ -486,13 +466,12 @@ foreach {name model w l x reach source drain gate} {
     }
 }
 lappend start_pins(VA) $q1_x
-lappend start_pins(VS) 143.35
 foreach net [array names start_pins] {
     track $start_track($net) [tcl::mathfunc::min {*}$start_pins($net)] [tcl::mathfunc::max {*}$start_pins($net)]
 }
-track 162.0 102.0 130.8
+track 162.0 102.0 139.05
 trunk 111.65 $top_a 162.0
-track 187.0 102.6 171.6
+track 187.0 102.6 153.0
 trunk 153.0 103.0 187.0
 via via3 153.0 150.5
 
@@ -520,7 +499,7 @@ label_on VTA m3 64.0 $top_a
 label_on VTB m3 64.0 $top_b
 label_on VREF m3 80.0 $track_vref
 label_on VEB m3 80.0 $track_veb
-label_on VBP m3 115.0 $start_track(VBP)
+label_on VBP m3 115.9 $start_track(VBP)
 label_on VBN m3 108.0 $start_track(VBN)
 
 # Write the GDS
