@@ -8,7 +8,7 @@
 Xprereg VDD 0 VRR VRRS VRRD VRR_OK pregap_prereg
 Xbias VRR 0 VBP VBN VBNC VCP pregap_bias
 Xota VRR 0 VTB VTA vg_drive VBP VBN VBNC pregap_ota
-Xcore VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN pregap_core
+Xcore VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VINJ pregap_core
 Xctrl VRRD 0 VRR_OK TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T4 T3 T2 T1 T0 SELREF SELHALF SELVEB pregap_ctrl
 Xmux VRR 0 VREF VEB TEST SELREF SELHALF SELVEB pregap_mux
 Cw_vrr VRR 0 200f
@@ -19,6 +19,9 @@ Cw_vtb VTB 0 20f
 Cw_vref VREF 0 40f
 Cw_veb VEB 0 30f
 Cw_test TEST 0 60f
+
+* feed of the core's start-up injection, read once the core runs
+Vinj VRR VINJ 0
 
 * Tian probes, a series source and a shunt current at each break
 Vprobe_core VG vg_drive DC 0 AC 0
@@ -36,7 +39,7 @@ Rsupply supply_drive VDD 1
 * Take every operating point from a power-up transient. The macro has a zero-current state, and a plain
 * operating point also lands on unstable equilibria of the pre-regulator or on false states of the poly resistors.
 optran 0 0 0 1u 80u 0
-save v(VREF) v(VRR) v(VG) v(vg_drive) v(VTA) v(VTB) v(VRRS) i(Vprobe_core) i(Vprobe_prereg)
+save i(Vinj) v(VREF) v(VRR) v(VG) v(vg_drive) v(VTA) v(VTB) v(VRRS) i(Vprobe_core) i(Vprobe_prereg)
 
 * core loop, voltage then current injection
 alter @vprobe_core[acmag] = 1
@@ -47,7 +50,7 @@ setplot op1
 let vref_op_v = v(VREF)
 let vrr_op_v = v(VRR)
 print vref_op_v vrr_op_v
-let core_start_na = 1e9*abs(@m.xcore.xmisw.msky130_fd_pr__pfet_01v8[id])
+let core_start_na = 1e9*abs(i(Vinj))
 let prereg_start_na = 1e9*abs(@m.xprereg.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id])
 print core_start_na prereg_start_na
 

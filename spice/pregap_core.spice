@@ -1,5 +1,5 @@
 * Pregap Banba core
-.subckt pregap_core VRR VSS VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN
+.subckt pregap_core VRR VSS VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VINJ
 
 * cascoded PMOS legs
 XRL1 VRR NL1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13 ; one R3 base unit, about 0.14 V of degeneration
@@ -115,7 +115,9 @@ XMXP NXB NX VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 XMXN NXB NX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
 
 * injection into the Q1 node while starting
-XMIS NI VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; one bias leg, 0.5 uA
+* Feed the injection from a pin of its own, which the top ties to VRR, so that a bench can read what is
+* left of it once the core runs.
+XMIS NI VBP VINJ VRR sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; one bias leg, 0.5 uA
 XMISW VA NX NI VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; off once NX is high, leaves only leakage
 
 .ends pregap_core

@@ -23,7 +23,7 @@ RT0 B0 T0 1k
 VOFF VTAO VTA DC 0 PWL(0 0 300u 0 301u 1m)
 XBIAS VRR 0 VBP VBN VBNC VCP pregap_bias
 XOTA VRR 0 VTB VTAO VG VBP VBN VBNC pregap_ota
-XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN pregap_core
+XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VRR pregap_core
 CLOAD VREF 0 1p
 
 .control

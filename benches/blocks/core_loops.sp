@@ -25,7 +25,7 @@ RT0 B0 T0 1k
 XPRE VDD 0 VRR VRRS VRRD VRR_OK pregap_prereg
 XBIAS VRR 0 VBP VBN VBNC VCP pregap_bias
 XOTA VRR 0 VTB VTA OUT VBP VBN VBNC pregap_ota
-XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN pregap_core
+XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VRR pregap_core
 XMUX VRR 0 VREF VEB TEST 0 0 0 pregap_mux
 RCTL VRRD 0 8Meg
 CNEXT VREF 0 1p
