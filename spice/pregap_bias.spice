@@ -11,7 +11,7 @@ XRS NS VSS VSS sky130_fd_pr__res_xhigh_po w=0.5 l=45 ; sets the PTAT current nea
 * NMOS cascode gate for the OTA folding nodes
 XM7 VBNC VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; half slice, 0.25 uA
 XM8 VBNC VBNC NQ VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; same density as the OTA cascodes
-XRNC NQ VSS VSS sky130_fd_pr__res_xhigh_po w=0.5 l=250 ; 1 Mohm sets the folding V_DS near 0.25 V
+XRNC NQ VSS VSS sky130_fd_pr__res_xhigh_po w=0.5 l=290 ; 1.16 Mohm puts the folding nodes near 0.3 V, above the sink degeneration
 
 * PMOS cascode gate for the core legs
 XM5 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; half slice, 0.25 uA

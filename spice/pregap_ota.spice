@@ -1,26 +1,58 @@
 * Pregap core loop OTA
 .subckt pregap_ota VRR VSS INP INN OUT VBP VBN VBNC
 
-* input pair and tail
-XM1 NT VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; four slices of the bias leg, 1 uA
-XM2 NFP INP NT VRR sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; large area for 0.5 mV offset, n-well on VRR lifts the source
-XM3 NFN INN NT VRR sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; matched to XM2
+* tail
+XMT NT VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; two slices of the bias leg, 1 uA
 
-* folding current sinks and NMOS cascodes
-XM4 NFP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 uA, long L
-XM5 NFN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; matched to XM4
-XM6 O1 VBNC NFP VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, density of the bias replica
-XM7 ND VBNC NFN VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; matched to XM6
+* input pair, four fingers a side
+XMP1 NFP INP NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 nf=1 ; 780 um2 a side for 0.55 mV pair sigma
+XMP2 NFP INP NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 nf=1
+XMP3 NFP INP NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 nf=1
+XMP4 NFP INP NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 nf=1
+XMN1 NFN INN NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 nf=1
+XMN2 NFN INN NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 nf=1
+XMN3 NFN INN NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 nf=1
+XMN4 NFN INN NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 nf=1
 
-* load mirror referenced to VRR
-XM8 ND ND VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; diode, 0.5 uA
-XM9 O1 ND VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; matched to XM8
+* sink bias replica at a third of a sink
+XMRP NR VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; half a bias slice, 0.25 uA
+XMRN NR NR SR VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; a third of XMSP
+XRR1 SR RR1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=225 ; three times the sink degeneration
+XRR2 RR1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=225
+
+* degenerated folding sinks
+XMSP NFP NR SP VSS sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 ; 0.75 uA, 480 um2 against flicker noise
+XRSP1 SP RSP1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=152 ; two units of 108 kohm, 0.16 V
+XRSP2 RSP1 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=152
+XMSN NFN NR SN VSS sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+XRSN1 SN RSN1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=152
+XRSN2 RSN1 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=152
+
+* NMOS cascodes
+XMCP O1 VBNC NFP VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; density of the bias replica
+XMCN ND VBNC NFN VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* degenerated load mirror
+XRLD1 VRR RLD1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=140 ; two units of 205 kohm, 0.1 V
+XRLD2 RLD1 LD VSS sky130_fd_pr__res_xhigh_po w=1.41 l=140
+XMLD ND ND LD VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; diode, 0.25 uA
+XRLO1 VRR RLO1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=140
+XRLO2 RLO1 LO VSS sky130_fd_pr__res_xhigh_po w=1.41 l=140
+XMLO O1 ND LO VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * PMOS common-source output stage
-XM10 OUT O1 VRR VRR sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 ; three times XM9 density match, 1.5 uA
-XM11 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 ; 1.5 uA sink
+XMO OUT O1 VRR VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 13 uS at 1.7 uA, V_SG leaves XMLO 0.1 V at ff_hot
+XMK OUT NK VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; 1.7 uA, 200 um2 against flicker noise
+
+* filter the output sink gate
+* Feed XMK from VBN through a low-pass near 12 kHz. Noise of the bias diode on VBN otherwise
+* reaches VG unsuppressed above the loop bandwidth and dominates V_REF noise.
+XRK NK VBN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=250 ; about 1.8 Mohm
+XCK1 VSS NK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; MOS capacitor, about 3.4 pF
+XCK2 VSS NK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 
 * Miller compensation
-XCC NC OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; about 1.3 pF
-XRZ O1 NC VSS sky130_fd_pr__res_xhigh_po w=0.5 l=10 ; zero nulling, about 40 kohm
+XCC1 NC OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 10 pF in all
+XCC2 NC OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XRZ O1 NC VSS sky130_fd_pr__res_xhigh_po w=1.41 l=160 ; about 230 kohm, zero near 100 kHz for phase with 8 pF on VG
 .ends pregap_ota
