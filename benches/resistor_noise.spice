@@ -47,134 +47,167 @@ Gthermal12 xdut.xprereg.nh 0 thermal12 0 3.7698e-07
 Rthermal13 thermal13 0 202436
 Gthermal13 xdut.xbias.ns 0 thermal13 0 4.93983e-06
 * xdut.xbias.xrnc
-Rthermal14 thermal14 0 1.12586e+06
-Gthermal14 xdut.xbias.nq 0 thermal14 0 8.8821e-07
+Rthermal14 thermal14 0 1.30604e+06
+Gthermal14 xdut.xbias.nq 0 thermal14 0 7.65674e-07
 * xdut.xbias.xrcp
 Rthermal15 thermal15 0 1.35108e+06
 Gthermal15 xdut.vrr xdut.xbias.np thermal15 0 7.40146e-07
+* xdut.xota.xrr1
+Rthermal16 thermal16 0 332261
+Gthermal16 xdut.xota.sr xdut.xota.rr1 thermal16 0 3.00968e-06
+* xdut.xota.xrr2
+Rthermal17 thermal17 0 332261
+Gthermal17 xdut.xota.rr1 0 thermal17 0 3.00968e-06
+* xdut.xota.xrsp1
+Rthermal18 thermal18 0 108762
+Gthermal18 xdut.xota.sp xdut.xota.rsp1 thermal18 0 9.19437e-06
+* xdut.xota.xrsp2
+Rthermal19 thermal19 0 108762
+Gthermal19 xdut.xota.rsp1 0 thermal19 0 9.19437e-06
+* xdut.xota.xrsn1
+Rthermal20 thermal20 0 108762
+Gthermal20 xdut.xota.sn xdut.xota.rsn1 thermal20 0 9.19437e-06
+* xdut.xota.xrsn2
+Rthermal21 thermal21 0 108762
+Gthermal21 xdut.xota.rsn1 0 thermal21 0 9.19437e-06
+* xdut.xota.xrld1
+Rthermal22 thermal22 0 206707
+Gthermal22 xdut.vrr xdut.xota.rld1 thermal22 0 4.83776e-06
+* xdut.xota.xrld2
+Rthermal23 thermal23 0 206707
+Gthermal23 xdut.xota.rld1 xdut.xota.ld thermal23 0 4.83776e-06
+* xdut.xota.xrlo1
+Rthermal24 thermal24 0 206707
+Gthermal24 xdut.vrr xdut.xota.rlo1 thermal24 0 4.83776e-06
+* xdut.xota.xrlo2
+Rthermal25 thermal25 0 206707
+Gthermal25 xdut.xota.rlo1 xdut.xota.lo thermal25 0 4.83776e-06
+* xdut.xota.xrk
+Rthermal26 thermal26 0 1.70028e+06
+Gthermal26 xdut.xota.nk xdut.vbn thermal26 0 5.88139e-07
 * xdut.xota.xrz
-Rthermal16 thermal16 0 44778.4
-Gthermal16 xdut.xota.o1 xdut.xota.nc thermal16 0 2.23322e-05
+Rthermal27 thermal27 0 236249
+Gthermal27 xdut.xota.o1 xdut.xota.nc thermal27 0 4.23282e-06
 * xdut.xcore.xrl1
-Rthermal17 thermal17 0 70201
-Gthermal17 xdut.vrr xdut.xcore.nl1 thermal17 0 1.42448e-05
+Rthermal28 thermal28 0 70201
+Gthermal28 xdut.vrr xdut.xcore.nl1 thermal28 0 1.42448e-05
 * xdut.xcore.xrl2
-Rthermal18 thermal18 0 70201
-Gthermal18 xdut.vrr xdut.xcore.nl2 thermal18 0 1.42448e-05
+Rthermal29 thermal29 0 70201
+Gthermal29 xdut.vrr xdut.xcore.nl2 thermal29 0 1.42448e-05
 * xdut.xcore.xrl3
-Rthermal19 thermal19 0 70201
-Gthermal19 xdut.vrr xdut.xcore.nl3 thermal19 0 1.42448e-05
+Rthermal30 thermal30 0 70201
+Gthermal30 xdut.vrr xdut.xcore.nl3 thermal30 0 1.42448e-05
 * xdut.xcore.xrl4
-Rthermal20 thermal20 0 70201
-Gthermal20 xdut.vrr xdut.xcore.nl4 thermal20 0 1.42448e-05
+Rthermal31 thermal31 0 70201
+Gthermal31 xdut.vrr xdut.xcore.nl4 thermal31 0 1.42448e-05
 * xdut.xcore.xr1
-Rthermal21 thermal21 0 61876
-Gthermal21 xdut.xcore.vb xdut.xcore.ve2 thermal21 0 1.61613e-05
+Rthermal32 thermal32 0 61876
+Gthermal32 xdut.xcore.vb xdut.xcore.ve2 thermal32 0 1.61613e-05
 * xdut.xcore.xr2a1
-Rthermal22 thermal22 0 77409.3
-Gthermal22 xdut.xcore.va xdut.xcore.na1 thermal22 0 1.29183e-05
-* xdut.xcore.xr2a2
-Rthermal23 thermal23 0 77409.3
-Gthermal23 xdut.xcore.na1 xdut.xcore.na2 thermal23 0 1.29183e-05
-* xdut.xcore.xr2a3
-Rthermal24 thermal24 0 77409.3
-Gthermal24 xdut.xcore.na2 xdut.xcore.na3 thermal24 0 1.29183e-05
-* xdut.xcore.xr2a4
-Rthermal25 thermal25 0 77409.3
-Gthermal25 xdut.xcore.na3 xdut.vta thermal25 0 1.29183e-05
-* xdut.xcore.xr2a5
-Rthermal26 thermal26 0 77409.3
-Gthermal26 xdut.vta xdut.xcore.na5 thermal26 0 1.29183e-05
-* xdut.xcore.xr2a6
-Rthermal27 thermal27 0 77409.3
-Gthermal27 xdut.xcore.na5 xdut.xcore.na6 thermal27 0 1.29183e-05
-* xdut.xcore.xr2a7
-Rthermal28 thermal28 0 77409.3
-Gthermal28 xdut.xcore.na6 xdut.xcore.na7 thermal28 0 1.29183e-05
-* xdut.xcore.xr2a8
-Rthermal29 thermal29 0 77409.3
-Gthermal29 xdut.xcore.na7 0 thermal29 0 1.29183e-05
-* xdut.xcore.xr2b1
-Rthermal30 thermal30 0 77409.3
-Gthermal30 xdut.xcore.vb xdut.xcore.nb1 thermal30 0 1.29183e-05
-* xdut.xcore.xr2b2
-Rthermal31 thermal31 0 77409.3
-Gthermal31 xdut.xcore.nb1 xdut.xcore.nb2 thermal31 0 1.29183e-05
-* xdut.xcore.xr2b3
-Rthermal32 thermal32 0 77409.3
-Gthermal32 xdut.xcore.nb2 xdut.xcore.nb3 thermal32 0 1.29183e-05
-* xdut.xcore.xr2b4
 Rthermal33 thermal33 0 77409.3
-Gthermal33 xdut.xcore.nb3 xdut.vtb thermal33 0 1.29183e-05
-* xdut.xcore.xr2b5
+Gthermal33 xdut.xcore.va xdut.xcore.na1 thermal33 0 1.29183e-05
+* xdut.xcore.xr2a2
 Rthermal34 thermal34 0 77409.3
-Gthermal34 xdut.vtb xdut.xcore.nb5 thermal34 0 1.29183e-05
-* xdut.xcore.xr2b6
+Gthermal34 xdut.xcore.na1 xdut.xcore.na2 thermal34 0 1.29183e-05
+* xdut.xcore.xr2a3
 Rthermal35 thermal35 0 77409.3
-Gthermal35 xdut.xcore.nb5 xdut.xcore.nb6 thermal35 0 1.29183e-05
-* xdut.xcore.xr2b7
+Gthermal35 xdut.xcore.na2 xdut.xcore.na3 thermal35 0 1.29183e-05
+* xdut.xcore.xr2a4
 Rthermal36 thermal36 0 77409.3
-Gthermal36 xdut.xcore.nb6 xdut.xcore.nb7 thermal36 0 1.29183e-05
-* xdut.xcore.xr2b8
+Gthermal36 xdut.xcore.na3 xdut.vta thermal36 0 1.29183e-05
+* xdut.xcore.xr2a5
 Rthermal37 thermal37 0 77409.3
-Gthermal37 xdut.xcore.nb7 0 thermal37 0 1.29183e-05
+Gthermal37 xdut.vta xdut.xcore.na5 thermal37 0 1.29183e-05
+* xdut.xcore.xr2a6
+Rthermal38 thermal38 0 77409.3
+Gthermal38 xdut.xcore.na5 xdut.xcore.na6 thermal38 0 1.29183e-05
+* xdut.xcore.xr2a7
+Rthermal39 thermal39 0 77409.3
+Gthermal39 xdut.xcore.na6 xdut.xcore.na7 thermal39 0 1.29183e-05
+* xdut.xcore.xr2a8
+Rthermal40 thermal40 0 77409.3
+Gthermal40 xdut.xcore.na7 0 thermal40 0 1.29183e-05
+* xdut.xcore.xr2b1
+Rthermal41 thermal41 0 77409.3
+Gthermal41 xdut.xcore.vb xdut.xcore.nb1 thermal41 0 1.29183e-05
+* xdut.xcore.xr2b2
+Rthermal42 thermal42 0 77409.3
+Gthermal42 xdut.xcore.nb1 xdut.xcore.nb2 thermal42 0 1.29183e-05
+* xdut.xcore.xr2b3
+Rthermal43 thermal43 0 77409.3
+Gthermal43 xdut.xcore.nb2 xdut.xcore.nb3 thermal43 0 1.29183e-05
+* xdut.xcore.xr2b4
+Rthermal44 thermal44 0 77409.3
+Gthermal44 xdut.xcore.nb3 xdut.vtb thermal44 0 1.29183e-05
+* xdut.xcore.xr2b5
+Rthermal45 thermal45 0 77409.3
+Gthermal45 xdut.vtb xdut.xcore.nb5 thermal45 0 1.29183e-05
+* xdut.xcore.xr2b6
+Rthermal46 thermal46 0 77409.3
+Gthermal46 xdut.xcore.nb5 xdut.xcore.nb6 thermal46 0 1.29183e-05
+* xdut.xcore.xr2b7
+Rthermal47 thermal47 0 77409.3
+Gthermal47 xdut.xcore.nb6 xdut.xcore.nb7 thermal47 0 1.29183e-05
+* xdut.xcore.xr2b8
+Rthermal48 thermal48 0 77409.3
+Gthermal48 xdut.xcore.nb7 0 thermal48 0 1.29183e-05
 * xdut.xcore.xr3b1
-Rthermal38 thermal38 0 70201
-Gthermal38 vref xdut.xcore.nr1 thermal38 0 1.42448e-05
+Rthermal49 thermal49 0 70201
+Gthermal49 vref xdut.xcore.nr1 thermal49 0 1.42448e-05
 * xdut.xcore.xr3b2
-Rthermal39 thermal39 0 70201
-Gthermal39 xdut.xcore.nr1 xdut.xcore.nr2 thermal39 0 1.42448e-05
+Rthermal50 thermal50 0 70201
+Gthermal50 xdut.xcore.nr1 xdut.xcore.nr2 thermal50 0 1.42448e-05
 * xdut.xcore.xr3b3
-Rthermal40 thermal40 0 70201
-Gthermal40 xdut.xcore.nr2 xdut.xcore.nr3 thermal40 0 1.42448e-05
+Rthermal51 thermal51 0 70201
+Gthermal51 xdut.xcore.nr2 xdut.xcore.nr3 thermal51 0 1.42448e-05
 * xdut.xcore.xr3b4
-Rthermal41 thermal41 0 70201
-Gthermal41 xdut.xcore.nr3 xdut.xcore.nt4 thermal41 0 1.42448e-05
+Rthermal52 thermal52 0 70201
+Gthermal52 xdut.xcore.nr3 xdut.xcore.nt4 thermal52 0 1.42448e-05
 * xdut.xcore.xr3t4
-Rthermal42 thermal42 0 24073.6
-Gthermal42 xdut.xcore.nt4 xdut.xcore.nt3 thermal42 0 4.15393e-05
+Rthermal53 thermal53 0 24073.6
+Gthermal53 xdut.xcore.nt4 xdut.xcore.nt3 thermal53 0 4.15393e-05
 * xdut.xcore.xr3t3
-Rthermal43 thermal43 0 12012
-Gthermal43 xdut.xcore.nt3 xdut.xcore.nt2 thermal43 0 8.32499e-05
+Rthermal54 thermal54 0 12012
+Gthermal54 xdut.xcore.nt3 xdut.xcore.nt2 thermal54 0 8.32499e-05
 * xdut.xcore.xr3t2
-Rthermal44 thermal44 0 5977.67
-Gthermal44 xdut.xcore.nt2 xdut.xcore.nt1 thermal44 0 0.000167289
+Rthermal55 thermal55 0 5977.67
+Gthermal55 xdut.xcore.nt2 xdut.xcore.nt1 thermal55 0 0.000167289
 * xdut.xcore.xr3t1a
-Rthermal45 thermal45 0 5977.67
-Gthermal45 xdut.xcore.nt1 xdut.xcore.nt0 thermal45 0 0.000167289
+Rthermal56 thermal56 0 5977.67
+Gthermal56 xdut.xcore.nt1 xdut.xcore.nt0 thermal56 0 0.000167289
 * xdut.xcore.xr3t1b
-Rthermal46 thermal46 0 5977.67
-Gthermal46 xdut.xcore.nt1 xdut.xcore.nt0 thermal46 0 0.000167289
+Rthermal57 thermal57 0 5977.67
+Gthermal57 xdut.xcore.nt1 xdut.xcore.nt0 thermal57 0 0.000167289
 * xdut.xcore.xr3t0a
-Rthermal47 thermal47 0 5977.67
-Gthermal47 xdut.xcore.nt0 0 thermal47 0 0.000167289
+Rthermal58 thermal58 0 5977.67
+Gthermal58 xdut.xcore.nt0 0 thermal58 0 0.000167289
 * xdut.xcore.xr3t0b
-Rthermal48 thermal48 0 5977.67
-Gthermal48 xdut.xcore.nt0 0 thermal48 0 0.000167289
+Rthermal59 thermal59 0 5977.67
+Gthermal59 xdut.xcore.nt0 0 thermal59 0 0.000167289
 * xdut.xcore.xr3t0c
-Rthermal49 thermal49 0 5977.67
-Gthermal49 xdut.xcore.nt0 0 thermal49 0 0.000167289
+Rthermal60 thermal60 0 5977.67
+Gthermal60 xdut.xcore.nt0 0 thermal60 0 0.000167289
 * xdut.xcore.xr3t0d
-Rthermal50 thermal50 0 5977.67
-Gthermal50 xdut.xcore.nt0 0 thermal50 0 0.000167289
+Rthermal61 thermal61 0 5977.67
+Gthermal61 xdut.xcore.nt0 0 thermal61 0 0.000167289
 * xdut.xcore.xrl5
-Rthermal51 thermal51 0 309372
-Gthermal51 xdut.vrr xdut.xcore.nl5 thermal51 0 3.23236e-06
+Rthermal62 thermal62 0 309372
+Gthermal62 xdut.vrr xdut.xcore.nl5 thermal62 0 3.23236e-06
 * xdut.xctrl.xrref
-Rthermal52 thermal52 0 1.19724e+07
-Gthermal52 xdut.vrrd xdut.xctrl.pullbias thermal52 0 8.35255e-08
+Rthermal63 thermal63 0 1.19724e+07
+Gthermal63 xdut.vrrd xdut.xctrl.pullbias thermal63 0 8.35255e-08
 * xdut.xctrl.xrup
-Rthermal53 thermal53 0 1.19724e+07
-Gthermal53 xdut.vrrd trim4 thermal53 0 8.35255e-08
+Rthermal64 thermal64 0 1.19724e+07
+Gthermal64 xdut.vrrd trim4 thermal64 0 8.35255e-08
 * xdut.xmux.xrht
-Rthermal54 thermal54 0 3.68667e+06
-Gthermal54 xdut.vrr xdut.xmux.half thermal54 0 2.71247e-07
+Rthermal65 thermal65 0 3.68667e+06
+Gthermal65 xdut.vrr xdut.xmux.half thermal65 0 2.71247e-07
 * xdut.xmux.xrhb
-Rthermal55 thermal55 0 3.68667e+06
-Gthermal55 xdut.xmux.half 0 thermal55 0 2.71247e-07
+Rthermal66 thermal66 0 3.68667e+06
+Gthermal66 xdut.xmux.half 0 thermal66 0 2.71247e-07
 * xdut.xmux.xrbt
-Rthermal56 thermal56 0 1.84313e+06
-Gthermal56 xdut.xmux.boost_top xdut.xmux.half thermal56 0 5.42554e-07
+Rthermal67 thermal67 0 1.84313e+06
+Gthermal67 xdut.xmux.boost_top xdut.xmux.half thermal67 0 5.42554e-07
 * xdut.xmux.xrbb
-Rthermal57 thermal57 0 1.84313e+06
-Gthermal57 xdut.xmux.half xdut.xmux.boost_bottom thermal57 0 5.42554e-07
+Rthermal68 thermal68 0 1.84313e+06
+Gthermal68 xdut.xmux.half xdut.xmux.boost_bottom thermal68 0 5.42554e-07

@@ -54,15 +54,15 @@ let core_start_na = 1e9*abs(i(Vinj))
 let prereg_start_na = 1e9*abs(@m.xprereg.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id])
 print core_start_na prereg_start_na
 
-* smallest margin above saturation in the OTA
+* smallest margin above saturation in the OTA, its diodes and capacitors left out
 let ota_margin_mv = 1e4
-foreach device xm1 xm2 xm3 xm8 xm9 xm10
+foreach device xmt xmp1 xmp2 xmp3 xmp4 xmn1 xmn2 xmn3 xmn4 xmrp xmlo xmo
   let margin = 1e3*(abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   if margin < ota_margin_mv
     let ota_margin_mv = margin
   end
 end
-foreach device xm4 xm5 xm6 xm7 xm11
+foreach device xmsp xmsn xmcp xmcn xmk
   let margin = 1e3*(abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
   if margin < ota_margin_mv
     let ota_margin_mv = margin
