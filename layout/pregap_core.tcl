@@ -49,10 +49,16 @@ proc stack {x y} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
 }
 
+# Label a port on metal
 proc label_on {name layer x y} {
+    name_net $name $layer $x $y
+    port make
+}
+
+# Name an inner net so that the extracted netlist keeps the schematic's name
+proc name_net {name layer x y} {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
-    port make
 }
 
 # Place a MOSFET by its centre
@@ -154,7 +160,7 @@ set top_vb 113.5
 set top_nr2 114.5
 
 # Join bar ends on the tracks below
-proc bottoms {y columns} {
+proc bottoms {y columns {net ""}} {
     global head_bottom
     set xs {}
     foreach column $columns {
@@ -162,46 +168,52 @@ proc bottoms {y columns} {
         lappend xs [bar_x $column]
     }
     track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    if {$net ne ""} {
+        name_net $net m3 [lindex $xs 0] $y
+    }
 }
 bottoms $bottom_a {-1 1 2 3 4}
-bottoms $bottom_a {5 6}
-bottoms $bottom_a {7 9}
-bottoms $bottom_a {11 13}
-bottoms $bottom_a {17 19}
-bottoms $bottom_a {21 23}
-bottoms $bottom_a {24 25}
+bottoms $bottom_a {5 6} NR1
+bottoms $bottom_a {7 9} NA1
+bottoms $bottom_a {11 13} NA3
+bottoms $bottom_a {17 19} NA5
+bottoms $bottom_a {21 23} NA7
+bottoms $bottom_a {24 25} NR3
 bottoms $bottom_a {27 28}
 bottoms $bottom_a {29 30 31}
-bottoms $bottom_b {8 10}
-bottoms $bottom_b {12 14}
-bottoms $bottom_b {16 18}
-bottoms $bottom_b {20 22}
-bottoms $bottom_ve2 {15}
+bottoms $bottom_b {8 10} NB1
+bottoms $bottom_b {12 14} NB3
+bottoms $bottom_b {16 18} NB5
+bottoms $bottom_b {20 22} NB7
+bottoms $bottom_ve2 {15} VE2
 foreach column {0 26 32 33 34 35 36} {
     stub [bar_x $column] $head_bottom $rail_vss
 }
 track $rail_vss 0.95 [expr {214.0 + 15.67}] 0.8
 
 # Join bar ends on the tracks above
-proc tops {y l columns} {
+proc tops {y l columns {net ""}} {
     set xs {}
     foreach column $columns {
         stub [bar_x $column] [head_top $l] $y
         lappend xs [bar_x $column]
     }
     track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    if {$net ne ""} {
+        name_net $net m3 [lindex $xs 0] $y
+    }
 }
-tops $top_a $long {9 11}
+tops $top_a $long {9 11} NA2
 tops $top_a $long {13 17}
-tops $top_a $long {19 21}
+tops $top_a $long {19 21} NA6
 tops $top_a $long {22 23 26}
 tops $top_a $long {0}
-tops $top_b $long {10 12}
+tops $top_b $long {10 12} NB2
 tops $top_b $long {14 16}
-tops $top_b $long {18 20}
+tops $top_b $long {18 20} NB6
 tops $top_vb $long {8}
 tops $top_vb 86.5 {15}
-tops $top_nr2 $leg {6 24}
+tops $top_nr2 $leg {6 24} NR2
 track $top_a 0.95 [bar_x 0]
 track $top_a [bar_x 26] 111.65
 
@@ -239,6 +251,8 @@ foreach x $cascode_x k $cascode_leg {
 }
 track $track_va [lindex $output_pins(1) 0] [expr {100.0 + 2 * 6.44 + 3.35}]
 track $track_vb [lindex $output_pins(2) 0] [lindex $output_pins(2) 1]
+name_net VA m3 [lindex $output_pins(1) 0] $track_va
+name_net VB m3 [lindex $output_pins(2) 0] $track_vb
 track $track_vref [bar_x 5] 157.0
 track $track_veb [lindex $output_pins(4) 0] 143.35
 track 149.5 24.0 55.5
@@ -283,6 +297,7 @@ stub [expr {$x + 4.0}] [ring_y pfet 4 $row_a top] 183.5
 stack [bar_x -1] [head_top $leg]
 trunk [bar_x -1] [head_top $leg] $track_nl5
 track $track_nl5 [bar_x -1] [expr {$x + 9.5}]
+name_net NL5 m3 [bar_x -1] $track_nl5
 
 # Degeneration resistors up to the sources, cascode sources up to the drains
 foreach k {1 2 3 4} column {2 3 1 4} {
@@ -292,6 +307,7 @@ foreach k {1 2 3 4} column {2 3 1 4} {
     trunk $x [head_top $leg] $y 0.4
     set sources [list [lindex $mirror_pins($k) 0] [lindex $mirror_pins($k) 2] $x]
     track $y [tcl::mathfunc::min {*}$sources] [tcl::mathfunc::max {*}$sources]
+    name_net NL$k m3 [lindex $mirror_pins($k) 0] $y
 
     set y [lindex $channel [expr {$k + 3}]]
     set drains [list [lindex $mirror_pins($k) 1] [lindex $mirror_pins($k) 3]]
@@ -300,6 +316,7 @@ foreach k {1 2 3 4} column {2 3 1 4} {
         lappend drains $x
     }
     track $y [tcl::mathfunc::min {*}$drains] [tcl::mathfunc::max {*}$drains]
+    name_net NS$k m3 [lindex $mirror_pins($k) 1] $y
 }
 
 # Gate lines and the mirror wells
@@ -387,6 +404,7 @@ foreach bit {4 3 2 1 0} {
     via via1 [expr {$x + 1.3}] $inverter_p
     rect m2 [expr {$x + 1.15}] 81.85 [expr {$x + 1.45}] $inverter_p
     rect m2 [expr {$x - 0.15}] 81.85 [expr {$x + 1.45}] 82.15
+    name_net TB$bit m2 [expr {$x + 0.65}] 82.0
     # Raise the gate via off the drain and source ends, and widen the unused gate contact to the minimum area
     set gate [expr {[gate_y nfet 20 $switch_y top] + 0.05}]
     via via1 $x $gate
@@ -421,6 +439,7 @@ lappend trim_pins(3) 123.95
 lappend trim_pins(4) [bar_x 30] [bar_x 35]
 foreach m {0 1 2 3 4} {
     track [lindex $trim_track $m] [tcl::mathfunc::min {*}$trim_pins($m)] [tcl::mathfunc::max {*}$trim_pins($m)]
+    name_net NT[expr {4 - $m}] m3 [lindex $trim_pins($m) 0] [lindex $trim_track $m]
 }
 track 44.0 111.65 [bar_x 36]
 via via3 111.65 44.0
@@ -435,13 +454,14 @@ set start_track(NXB) 172.6
 set start_track(NI) 173.4
 set start_track(VA) 174.2
 set start_track(VBP) 175.0
+set start_track(VINJ) 185.5
 foreach {name model w l x reach source drain gate} {
     XMDS nfet_01v8 0.42 6.7 108.0 5.35 VSS NX VBN
     XMDH nfet_01v8 0.84 14 123.85 9.0 VSS NH VBN
     XMDHS nfet_01v8 0.42 0.5 135.95 1.6 NH NX NXB
     XMXN nfet_01v8 0.42 1 141.45 2.4 VSS NXB NX
     XMXP pfet_01v8 0.42 1 105.0 2.4 VRR NXB NX
-    XMIS pfet_01v8_lvt 2 8 115.9 6.0 VRR NI VBP
+    XMIS pfet_01v8_lvt 2 8 115.9 6.0 VINJ NI VBP
     XMISW pfet_01v8 0.42 0.5 125.0 1.6 NI VA NX
 } {
     set nmos [string match nfet* $model]
@@ -468,6 +488,9 @@ foreach {name model w l x reach source drain gate} {
 lappend start_pins(VA) $q1_x
 foreach net [array names start_pins] {
     track $start_track($net) [tcl::mathfunc::min {*}$start_pins($net)] [tcl::mathfunc::max {*}$start_pins($net)]
+}
+foreach net {NX NXB NH NI} {
+    name_net $net m3 [lindex $start_pins($net) 0] $start_track($net)
 }
 track 162.0 102.0 139.05
 trunk 111.65 $top_a 162.0
@@ -501,6 +524,7 @@ label_on VREF m3 80.0 $track_vref
 label_on VEB m3 80.0 $track_veb
 label_on VBP m3 115.9 $start_track(VBP)
 label_on VBN m3 108.0 $start_track(VBN)
+label_on VINJ m3 [expr {115.9 - 6.0}] $start_track(VINJ)
 
 # Write the GDS
 select top cell
