@@ -13,7 +13,7 @@ Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 .control
 * Take the first point from a power-up transient at 2.4 V, because a plain operating point can land on a
 * false state; the sweep then follows the running state up to 5.5 V.
-optran 0 0 0 1u 80u 0
+optran 0 0 0 2u 300u 0
 save v(VREF) v(xdut.vrr)
 dc Vsupply 2.4 5.5 0.05
 let last = length(v(VREF)) - 1

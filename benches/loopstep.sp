@@ -32,7 +32,7 @@ Rsupply supply_drive VDD 1
 
 .control
 * Take the operating point from a power-up transient, because a plain one can land on a false state.
-optran 0 0 0 1u 80u 0
+optran 0 0 0 2u 300u 0
 save v(VREF) v(VRR) v(VG)
 tran 20n 110u 0 50n
 

@@ -13,7 +13,7 @@ Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 
 .control
 * Take the operating point from a power-up transient, because a plain one can land on a false state.
-optran 0 0 0 1u 80u 0
+optran 0 0 0 2u 300u 0
 save v(VREF) v(xdut.vrr)
 ac dec 20 100 10meg
 wrdata psrr_ac.txt v(VREF) v(xdut.vrr)

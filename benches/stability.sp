@@ -38,7 +38,7 @@ Rsupply supply_drive VDD 1
 .control
 * Take every operating point from a power-up transient. The macro has a zero-current state, and a plain
 * operating point also lands on unstable equilibria of the pre-regulator or on false states of the poly resistors.
-optran 0 0 0 1u 80u 0
+optran 0 0 0 2u 300u 0
 save i(Vinj) v(VREF) v(VRR) v(VG) v(vg_drive) v(VTA) v(VTB) v(VRRS) i(Vprobe_core) i(Vprobe_prereg)
 
 * core loop, voltage then current injection

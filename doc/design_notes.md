@@ -16,11 +16,13 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Initial solution at -40 C.** The main bench at tt, -40 C stalled for over 10 minutes in the initial transient solution, with the supply at 0 V. Every power-up deck now starts from zero with `uic`, which is also the physical state before the ramp.
 
-**Operating points land on false states.** A plain operating point of the macro at tt, -40 C, 2.4 V converged to VRR = 1.38 V and V_REF = 0.45 V with the power-good flag low, a state that a transient leaves at once, and three nodesets (VREF, VRR and the pre-regulator reference) did not help. A second operating point taken after a good one converged to VRR = -1.26 V, and a temperature step of the tc sweep to -40 C held R3's internal nodes at 2e9 V. Every operating point of the macro benches (psrr, noise, stability, loopstep, line) is now a transient operating point from a supply step (`optran 0 0 0 1u 80u 0`), and each bench prints the V_REF it found. The tc sweep powers the macro up at each temperature instead of taking operating points.
+**Operating points land on false states.** A plain operating point of the macro at tt, -40 C, 2.4 V converged to VRR = 1.38 V and V_REF = 0.45 V with the power-good flag low, a state that a transient leaves at once, and three nodesets (VREF, VRR and the pre-regulator reference) did not help. A second operating point taken after a good one converged to VRR = -1.26 V, and a temperature step of the tc sweep to -40 C held R3's internal nodes at 2e9 V. Every operating point of the macro benches (psrr, noise, stability, loopstep, line) is now a transient operating point from a supply step (`optran 0 0 0 2u 300u 0`), and each bench prints the V_REF it found. The tc sweep powers the macro up at each temperature instead of taking operating points.
 
 **Trim pin in operating points.** A PWL source with a DC value beside it still gave 0 V in the operating point under signoff's ngspice settings, so the operating-point benches read code 0. Those benches take their trim pins from benches/trim_pins_steady.spice, plain DC sources.
 
 **Flip-flops flip on a falling clock edge.** With signoff's ngspice settings (ngbehavior=hsa) and the default trtol of 7, latches of the sky130_fd_sc_hd flip-flops changed state with no drive on a falling TCK edge, which framed the test words four bits late at ff_hot. The pass devices of those latches are special_nfet_01v8 devices, and the flips disappear with a smaller trtol, without hsa or with a standard nfet in their place, so they are a truncation-error artefact of the solver and not a circuit fault. With trtol = 2 the controller counted correctly over 96 clocks at tt, ss_cold and ff_hot with largest steps of 20 ns, 200 ns and 1 us, and every bench now runs with trtol = 2.
+
+**Transient operating point too short.** ngspice keeps the last state of its operating-point transient as the operating point, with no settling check. With 80 us, the state at ss_cold, -40 C was still 4% low (V_REF 0.576 V against 0.601 V after a power-up ramp), and a transient started from it drifted to 0.601 V. With 300 us the operating point and the transient agree to 10 uV at ss_cold and tt.
 
 ## Pre-regulator
 
@@ -68,6 +70,22 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Start-up time with the larger VRR capacitor.** With 133 pF on VRR, V_REF settled in 53.4 us at ss, -40 C, 2.4 V. Halving the pre-regulator's start-up resistor gave 43.6 us in a run of that bench alone; that change is not yet in the design (see signoff/pending).
 
+**Poly-only node between series trim units.** With the 8% and 4% trim segments as 8.41 um units in series, trim sample 18 at tt parked the node between two units at -4.7e8 V, where the body term of res_xhigh_po is negative, and read V_REF = 2.85 V. A node that meets nothing but poly can sit there. The series segments are single runs of two and four unit lengths, and the 1% and 0.5% segments are two and four units in parallel.
+
+**Leg matching.** The 8 x 8 um lvt legs gave 0.66% to 0.98% sigma between legs over 30 samples. Each leg now has a res_xhigh_po source resistor (0.14 V) and a 16 x 16 um mirror, which gives 0.28% to 0.33% at tt and 0.32% to 0.38% at ss_cold with VRR at 1.45 V. The old 4/1 cascode then left 40 mV of mirror margin at ss_cold, so the cascodes are 40 x 0.5 um.
+
+**False states in block operating points.** A second operating point of the leg bench after an offset step landed with R1's body near -8.7e8 V and VRR at 13.5 V, and another seed converged through gmin stepping with R3's body at 1e10 V although its junction guard was in place (a junction clamps only negative swings). The leg bench reads its gains from a power-up transient.
+
+**Start-up detector fed by its own injection.** The first detector compared V_EB of Q1 with a sense pnp while the injection fed Q1, and its release bench showed no hysteresis at -40 C and 27 C; sensing VB instead released at 85% to 93% with about 3 mV of hysteresis. VEB and VREF cannot be sensed either, because selecting them on the test pin pulls them down. The detector now compares a quarter leg of its own with a sink from the bias, and a second sink is switched in while starting. It releases at 50%, 60% and 74% of the leg current at ss_cold, tt and ff_hot, and engages again at 22%, 29% and 39%. With that detector and without the core's junction guards, 30 mismatch samples powered up at -40 C and 2.4 V, and the 1 ms ramp counted no detector change after the release at tt, -40 C.
+
+**OTA offset.** The 12 x 4 um lvt pair, the 1 x 4 um load and the 2 x 4 um sinks gave 3 mV to 4.4 mV of input offset by the kit's constants, about 10% on V_REF. The pair is now four 13 x 15 um lvt units a side, and the load and the folding sinks are long devices degenerated by res_xhigh_po, which gives 0.60 mV sigma over 30 samples at tt.
+
+**OTA output stage.** An lvt output device of w = 2, l = 8 um in strong inversion put a right-half-plane zero and the output pole near 100 kHz and left 35.5 degrees with 8 pF on VG. A standard-threshold device left the cascode 55 mV and a wide lvt one drove the load mirror out of saturation at ff_hot, 125 C. The output device is lvt w = 4, l = 3 um, and the nulling resistor rose from 57 kOhm to 230 kOhm.
+
+**Flicker noise.** The 8 x 15 um folding sinks with 108 kOhm of degeneration gave 313 nV/rtHz each at 10 Hz, and noise of the bias diode on VBN reached VG through the output sink (190 of 317 uVrms at V_REF). The sinks are 24 x 20 um with 217 kOhm, and the output sink's gate is filtered by 1.8 MOhm and 6.8 pF. The output noise fell from 1019 uVrms to 225 uVrms, still above the 100 uVrms stretch row.
+
+**Folding node over temperature.** The folding node rises from about 0.27 V at -40 C to 0.40 V at 125 C and squeezed the input pair at ff_hot, 125 C. The cascode bias resistor is 1.16 MOhm as the compromise.
+
 ## Test mux and controller
 
 **VRR/2 settling.** The 2 MOhm Thevenin resistance of the always-on divider against the 100 pF tester load (200 us) left the pin 5 to 7 mV short of VRR/2 after 1 ms. A second divider of 2 x 2 MOhm is switched in parallel while VRR/2 is selected.
@@ -85,3 +103,9 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 **Test word lost across supply steps.** The supply-step bench read V_REF 20 us before the step and 80 us after the word that selects VREF, while V_REF was still recovering from sharing its charge with the 100 pF pin (R3 against 115 pF, about 70 us). The 41 mV to 78 mV it recorded were that recovery, not a lost word. The word now comes at 41 us and the first step at 800 us.
 
 **Slow power-up at 125 C.** The power-up at 125 C took about 2,400 time points in its first 10 us, most of them where the TRIM4 pull-up stack of five series PMOS devices had floating internal nodes swinging to -1.9 V while VRRD was still near 0 V and the pin was driven. The pull-up is now a 13 MOhm poly resistor, which has no floating node and no junction that a driven pin could forward-bias into VRRD.
+
+## Layout of the core
+
+**MIM generator width.** The kit's generator refuses a MIM capacitor wider than 30 um, so the VREF capacitor units are 30 x 31 um, the same area.
+
+**Drawing slips.** The VA track first ended at a mistyped Q1 emitter position, a capacitor column was left open where a metal 3 link stopped 0.1 um short of its via, a switch's gate via sat 0.115 um from its source and drain (m1.2), and lone via pads were under the minimum metal 1 and metal 3 areas (m1.6, m3.6). Each was found by LVS or DRC and mended in the script.
