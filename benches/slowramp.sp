@@ -22,24 +22,29 @@ let ibias_ua = 1e6*ibias
 print ibias_ua
 
 * core start-up detector transitions after its first release
-* Count from the first release that follows an engaged injection. Before the bias runs, the detector
-* node follows the rail and reads as released with no injection to cut.
+* Count only while VRR is above 1.3 V. Lower down the bias that sets the detector's threshold is not yet
+* running, and the detector node follows the rail with no injection to cut.
 let released = v(xdut.xcore.nx) gt v(xdut.vrr)/2
+let valid = v(xdut.vrr) gt 1.3
 let last = length(released) - 1
 let detector_transitions = 0
-let engaged = 0
+let started = 0
 let freed = 0
 let index = 1
 while index le last
-  if released[index] ne released[index - 1]
-    if freed eq 1
-      let detector_transitions = detector_transitions + 1
-    end
-    if released[index] eq 0
-      let engaged = 1
-    end
-    if released[index] eq 1 and engaged eq 1
-      let freed = 1
+  if valid[index] eq 1
+    if started eq 0
+      let started = 1
+      let freed = released[index]
+    else
+      if released[index] ne released[index - 1]
+        if freed eq 1
+          let detector_transitions = detector_transitions + 1
+        end
+        if released[index] eq 1
+          let freed = 1
+        end
+      end
     end
   end
   let index = index + 1

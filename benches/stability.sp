@@ -13,11 +13,6 @@ Xctrl VRRD 0 VRR_OK TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T4 T3 T2 T1 T0 SEL
 Xmux VRR 0 VREF VEB TEST SELREF SELHALF SELVEB pregap_mux
 Cw_vrr VRR 0 200f
 Cw_vrrd VRRD 0 50f
-Cw_vg VG 0 30f
-Cw_vta VTA 0 20f
-Cw_vtb VTB 0 20f
-Cw_vref VREF 0 40f
-Cw_veb VEB 0 30f
 Cw_test TEST 0 60f
 
 * feed of the core's start-up injection, read once the core runs

@@ -88,7 +88,7 @@ def trim_search(prefix):
     end = POWER_UP + 6 * SETTLE
     lines = [*(f"set trim_gain{bit} = 0" for bit in range(5)), "set trim_gain4 = 1", *apply_code(),
              f"stop when time = {POWER_UP:.6g}",
-             f"tran 20n {end:.6g} 0 100n uic", *settled_vref(f"{prefix}_untrimmed"), f"print {prefix}_untrimmed"]
+             f"tran 100n {end:.6g} 0 500n uic", *settled_vref(f"{prefix}_untrimmed"), f"print {prefix}_untrimmed"]
     stop = POWER_UP
     for bit in range(4, -1, -1):
         if bit != 4:

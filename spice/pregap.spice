@@ -14,12 +14,8 @@ Xctrl VRRD VSS VRR_OK TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T4 T3 T2 T1 T0 S
 Xmux VRR VSS VREF VEB TEST SELREF SELHALF SELVEB pregap_mux
 
 * estimated wire loads between the blocks
+* The core's nets (VG, VTA, VTB, VREF, VEB) carry their wiring in the core's extraction.
 Cw_vrr VRR VSS 200f
 Cw_vrrd VRRD VSS 50f
-Cw_vg VG VSS 30f
-Cw_vta VTA VSS 20f
-Cw_vtb VTB VSS 20f
-Cw_vref VREF VSS 40f
-Cw_veb VEB VSS 30f
 Cw_test TEST VSS 60f
 .ends pregap
