@@ -14,11 +14,13 @@ XMN2 NFN INN NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.
 XMN3 NFN INN NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 nf=1
 XMN4 NFN INN NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 nf=1
 
-* sink bias replica at a third of a sink
-XMRP NR VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; half a bias slice, 0.25 uA
-XMRN NR NR SR VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; a third of XMSP
-XRR1 SR RR1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=225 ; three times the sink degeneration
-XRR2 RR1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=225
+* sink bias replica at four thirds of a sink
+* Feed the replica 1 uA, so that it charges the 14 pF of sink gates on NR in about 10 us at power-up.
+* With 0.25 uA the folding stage stayed dead for about 15 us after the rail came up, and the core waited.
+XMRP NR VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; two bias slices, 1 uA
+XMRN NR NR SR VSS sky130_fd_pr__nfet_01v8 w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; four thirds of XMSP
+XRR1 SR RR1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=114 ; three quarters of the sink degeneration
+XRR2 RR1 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=114
 
 * degenerated folding sinks
 XMSP NFP NR SP VSS sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 ; 0.75 uA, 480 um2 against flicker noise
@@ -47,12 +49,11 @@ XMK OUT NK VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=2
 * filter the output sink gate
 * Feed XMK from VBN through a low-pass near 12 kHz. Noise of the bias diode on VBN otherwise
 * reaches VG unsuppressed above the loop bandwidth and dominates V_REF noise.
-XRK NK VBN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=250 ; about 1.8 Mohm
+XRK NK VBN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50 ; about 360 kohm
 XCK1 VSS NK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; MOS capacitor, about 3.4 pF
 XCK2 VSS NK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 
 * Miller compensation
-XCC1 NC OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 10 pF in all
-XCC2 NC OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCC1 NC OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, sets the core loop's slew during start-up
 XRZ O1 NC VSS sky130_fd_pr__res_xhigh_po w=1.41 l=160 ; about 230 kohm, zero near 100 kHz for phase with 8 pF on VG
 .ends pregap_ota
