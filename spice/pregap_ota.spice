@@ -14,13 +14,12 @@ XMN2 NFN INN NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.
 XMN3 NFN INN NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 nf=1
 XMN4 NFN INN NT VRR sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 nf=1
 
-* sink bias replica at four thirds of a sink
-* Feed the replica 1 uA, so that it charges the 14 pF of sink gates on NR in about 10 us at power-up.
-* With 0.25 uA the folding stage stayed dead for about 15 us after the rail came up, and the core waited.
-XMRP NR VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; two bias slices, 1 uA
-XMRN NR NR SR VSS sky130_fd_pr__nfet_01v8 w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; four thirds of XMSP
-XRR1 SR RR1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=114 ; three quarters of the sink degeneration
-XRR2 RR1 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=114
+* sink bias replica at two thirds of a sink
+* Feed the replica 0.5 uA, so that it charges the sink gates on NR twice as fast at power-up.
+XMRP NR VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; one bias slice, 0.5 uA
+XMRN NR NR SR VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 ; two thirds of XMSP
+XRR1 SR RR1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=228 ; one and a half times the sink degeneration
+XRR2 RR1 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=228
 
 * degenerated folding sinks
 XMSP NFP NR SP VSS sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 ; 0.75 uA, 480 um2 against flicker noise

@@ -86,6 +86,8 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Folding node over temperature.** The folding node rises from about 0.27 V at -40 C to 0.40 V at 125 C and squeezed the input pair at ff_hot, 125 C. The cascode bias resistor is 1.16 MOhm as the compromise.
 
+**Slow core power-up with the new OTA.** With the OTA resized for offset and noise, V_REF took 90 us to settle at tt, -40 C, 2.4 V against 43 us before. The sink replica charged the 10 pF of folding-sink gates from 0.25 uA, so the folding stage stayed dead for about 15 us after VRR came up, and the 10 pF Miller capacitor then slewed VG at about 25 mV/us. The Miller capacitor is now 5 pF, and V_REF, which follows the legs with R3 against the VREF capacitor (about 6 us with 15 pF), has 8 pF. A replica at 1 uA (four thirds of a sink) gave 61 us, but a power-up from a supply step at tt, 125 C then stalled in the solver for over 10 minutes; a replica at 0.5 uA (two thirds of a sink) powers up there in about 40 s and gives 66.5 us at tt, -40 C and 51.3 us at 125 C in runs of the startup bench alone, still above the 50 us limit.
+
 ## Test mux and controller
 
 **VRR/2 settling.** The 2 MOhm Thevenin resistance of the always-on divider against the 100 pF tester load (200 us) left the pin 5 to 7 mV short of VRR/2 after 1 ms. A second divider of 2 x 2 MOhm is switched in parallel while VRR/2 is selected.
