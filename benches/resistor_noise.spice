@@ -53,11 +53,11 @@ Gthermal14 xdut.xbias.nq 0 thermal14 0 7.65674e-07
 Rthermal15 thermal15 0 1.35108e+06
 Gthermal15 xdut.vrr xdut.xbias.np thermal15 0 7.40146e-07
 * xdut.xota.xrr1
-Rthermal16 thermal16 0 332261
-Gthermal16 xdut.xota.sr xdut.xota.rr1 thermal16 0 3.00968e-06
+Rthermal16 thermal16 0 163164
+Gthermal16 xdut.xota.sr xdut.xota.rr1 thermal16 0 6.12878e-06
 * xdut.xota.xrr2
-Rthermal17 thermal17 0 332261
-Gthermal17 xdut.xota.rr1 0 thermal17 0 3.00968e-06
+Rthermal17 thermal17 0 163164
+Gthermal17 xdut.xota.rr1 0 thermal17 0 6.12878e-06
 * xdut.xota.xrsp1
 Rthermal18 thermal18 0 108762
 Gthermal18 xdut.xota.sp xdut.xota.rsp1 thermal18 0 9.19437e-06
@@ -83,8 +83,8 @@ Gthermal24 xdut.vrr xdut.xota.rlo1 thermal24 0 4.83776e-06
 Rthermal25 thermal25 0 206707
 Gthermal25 xdut.xota.rlo1 xdut.xota.lo thermal25 0 4.83776e-06
 * xdut.xota.xrk
-Rthermal26 thermal26 0 1.70028e+06
-Gthermal26 xdut.xota.nk xdut.vbn thermal26 0 5.88139e-07
+Rthermal26 thermal26 0 339733
+Gthermal26 xdut.xota.nk xdut.vbn thermal26 0 2.94349e-06
 * xdut.xota.xrz
 Rthermal27 thermal27 0 236249
 Gthermal27 xdut.xota.o1 xdut.xota.nc thermal27 0 4.23282e-06
