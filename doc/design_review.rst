@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it and had only the requirements
 and the plan. They worked concrete cases through it by hand and reported only faults they could show.
-A second reading of the plan added cases C1 to C4. Each row gives the failing case, its severity, the fix
+A second reading of the plan added cases C1 to C4, and a review of the first cut added findings F1 to F9. Each row gives the failing case, its severity, the fix
 (or the reason for none) and the run that covers it. Rows of the project's own configuration are named
 as in ``signoff/pregap.toml``.
 
@@ -96,20 +96,77 @@ as in ``signoff/pregap.toml``.
        are judged with resistors 18% too low when cold and 22% too high when hot.
      - serious
      - The tc bench scales every res_xhigh_po length at each temperature. The plain decks cannot, because
-       ngspice drops the coefficient and the kit's sheet-resistance parameter cannot be altered. The pre-regulator,
-       core and mux were also simulated with scaled lengths in block runs outside CI, at every corner and both
-       temperature ends. Still open for the plain decks of the macro.
+       ngspice drops the coefficient and the kit's sheet-resistance parameter cannot be altered. The macro's startup,
+       psrr and stability benches were run once with scaled lengths outside CI (see F9). Still open for the
+       plain decks of the macro.
      - ``tc_trimmed`` and ``tc_plain``; the rest is listed in ``signoff/pending`` under ``resistor-tc``.
    * - C3
      - At ss, -40 C, standard 1.8 V transmission gates on VRR/2 (0.73 V) and VEB (0.8 V) are nearly off, so
        the tester cannot observe those nodes.
      - serious
      - Low-threshold devices in those gates, and a second VRR/2 divider switched in while it is selected.
-       The pin follows both nodes at tt and ss_cold; at ff_hot it does not yet (listed in ``signoff/pending``).
+       At ff_hot the pin first missed both nodes, a solver artefact in the controller (see F8).
      - ``testmode_half`` and ``testmode_veb`` at every corner.
    * - C4
      - An allowed VRR dip to 1.35 V on a falling supply step drops VRR_OK and loses the test word.
      - serious
      - VRR_OK falls below 1.25 V only, with at least 0.1 V of hysteresis, sensed on the filtered VRRD.
-       The whole macro still loses the test word across the steps (listed in ``signoff/pending``).
+       The bench first read V_REF before it had recovered from the pin (see F8).
      - ``step_keeps_test_word`` and ``step_keeps_selection`` in the linestep bench.
+   * - F1
+     - The OTA's input offset (3 mV to 4.4 mV by the kit's constants) and the 8 x 8 um legs (about 1.5%) spread
+       the untrimmed V_REF with a sigma of 8.5% to 10%, wider than the trim range of about 7.6%.
+     - serious
+     - Input pair of four 13 x 15 um lvt units a side, long degenerated load and folding sinks (0.60 mV sigma
+       over 30 samples); legs of 16 x 16 um with res_xhigh_po source resistors (0.28% to 0.38%). The taps stay
+       at mid-point and N stays 8.
+     - benches/blocks/ota_offset.sp and core_legs.sp over 30 samples; ``trim_error`` and ``untrimmed_spread``
+       over 30 samples, with the chosen code per sample.
+   * - F2
+     - The stability bench opened both loops at once, so each loop was read with the other's load moved.
+     - serious
+     - Tian's double injection at the OTA output and at the pre-regulator's sense line, one loop at a time with
+       the other closed, and a closed-loop step per loop.
+     - ``stability_core``, ``stability_prereg``; ``prereg_step_overshoot`` and ``core_step_overshoot`` (loopstep).
+   * - F3
+     - The core's start-up detector sensed the node that its injection fed, so cutting the injection could re-arm it.
+     - serious
+     - The detector compares a quarter leg of its own with a sink from the bias, with a second sink while
+       starting, so neither the injection nor the test pin loads the sensed node.
+     - ``core_start_transitions`` (slowramp) and ``start_core`` at every corner, -40 C and 125 C.
+   * - F4
+     - Flicker noise of the short NMOS folding sinks gave about 1 mVrms at V_REF.
+     - minor
+     - 24 x 20 um degenerated sinks and a filtered output-sink gate; the noise bench also prints the density
+       at 10 Hz and 1 kHz. The 100 uVrms stretch row is still missed (about 200 uVrms).
+     - ``noise`` (stretch).
+   * - F5
+     - A 2 um trim segment held a negative-resistance equilibrium of res_xhigh_po, with V_REF below zero.
+     - serious
+     - Every trim segment is built from 8.41 um units of the base's width, series segments as single runs,
+       and the core's solver junctions are gone.
+     - ``tc_trimmed``, ``trim_error`` and ``start_core_mismatch`` at every corner and sample.
+   * - F6
+     - Operating-point benches did not check which state they found.
+     - serious
+     - Every operating point is a transient one from a supply step (300 us), and each bench prints V_REF there.
+     - ``stability_state_core``, ``stability_state_prereg``, ``psrr_state``, ``noise_state``, ``line_state``.
+   * - F7
+     - CI took 75 minutes on 8 cores, with two 30-minute time-outs.
+     - serious
+     - TRIM4 pull-up as a poly resistor, power-up only where a row judges power-up, line regulation as a DC
+       sweep, shorter transients with larger steps, tc by power-ups at each temperature.
+     - the whole .ci/run timed on a clean clone (README).
+   * - F8
+     - At ff_hot the bit counter jumped on a falling clock edge, and a supply step seemed to lose the test word.
+     - serious
+     - The jump is a truncation-error artefact of the solver with the hd cells' latches; every run uses
+       trtol = 2. The lost word was the bench reading V_REF before it had recovered from sharing its charge with
+       the pin; the supply steps now come 750 us after the word.
+     - ``testmode_half``, ``testmode_veb``, ``step_keeps_test_word`` and ``step_keeps_selection`` at every corner.
+   * - F9
+     - Hot and cold figures other than TC used the resistor without its coefficient.
+     - minor
+     - startup, psrr and stability were run once with scaled resistor lengths at both temperature ends
+       (``make resistor-tc``), and the figures are in the design notes.
+     - that run; ``resistor-tc`` stays listed in ``signoff/pending``.

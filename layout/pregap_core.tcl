@@ -189,7 +189,7 @@ bottoms $bottom_ve2 {15} VE2
 foreach column {0 26 32 33 34 35 36} {
     stub [bar_x $column] $head_bottom $rail_vss
 }
-track $rail_vss 0.95 [expr {178.0 + 15.67}] 0.8
+track $rail_vss 0.95 [expr {214.0 + 15.67}] 0.8
 
 # Join bar ends on the tracks above
 proc tops {y l columns {net ""}} {
@@ -498,15 +498,18 @@ track 187.0 102.6 153.0
 trunk 153.0 103.0 187.0
 via via3 153.0 150.5
 
-# Output filter capacitors, one column of four
-set x 178.0
-foreach row {0 1 2 3} y {16.0 50.0 84.0 118.0} {
-    box [um [expr {$x - 15.93}]] [um [expr {$y - 15.7}]] [um [expr {$x - 15.93}]] [um [expr {$y - 15.7}]]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCF[expr {$row + 1}] w 30 l 31 lmax 31
+# Output filter capacitors, two columns of four
+foreach column {0 1} x {178.0 214.0} {
+    foreach row {0 1 2 3} y {16.0 50.0 84.0 118.0} {
+        box [um [expr {$x - 15.93}]] [um [expr {$y - 15.7}]] [um [expr {$x - 15.93}]] [um [expr {$y - 15.7}]]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCF[expr {4 * $column + $row + 1}] w 30 l 31 lmax 31
+    }
+    rect m4 [expr {$x - 5.5}] 1.0 [expr {$x - 4.5}] 136.0
+    via via3 [expr {$x - 5.0}] 136.0
+    rect m4 [expr {$x + 15.43}] $rail_vss [expr {$x + 15.91}] 133.64
+    via via3 [expr {$x + 15.67}] $rail_vss
 }
-rect m4 [expr {$x - 5.5}] 1.0 [expr {$x - 4.5}] 122.2
-rect m4 [expr {$x + 15.43}] $rail_vss [expr {$x + 15.91}] 133.64
-via via3 [expr {$x + 15.67}] $rail_vss
+track 136.0 173.0 209.0
 via via3 157.0 $track_vref
 rect m4 156.8 121.8 173.0 122.2
 

@@ -72,6 +72,8 @@ Vhost host_rail 0 DC {{vtester}} PWL(0 0 10u {{vtester}})
 POWER_UP = 120e-6
 SETTLE = 30e-6
 HOLD = 20e-6
+# Length of a settled point's power-up, which at ss_cold, -40 C with the coefficient takes about 95 us
+POINT = 200e-6
 
 
 def settled_vref(name):
@@ -121,9 +123,9 @@ def settled_point(name):
     """Control lines of a power-up transient that print V_REF at its end as name, and HOLD earlier as
     name_early. Each point powers up from zero, since an operating point can land on the zero-current state
     or on a false state of the poly resistors, and the two readings agree only once V_REF has settled."""
-    early = POWER_UP - HOLD
-    return [f"tran 500n {POWER_UP:.6g} 0 2u uic",
-            f"meas tran {name} find v(vref) at={POWER_UP:.6g}",
+    early = POINT - HOLD
+    return [f"tran 500n {POINT:.6g} 0 2u uic",
+            f"meas tran {name} find v(vref) at={POINT:.6g}",
             f"meas tran {name}_early find v(vref) at={early:.6g}"]
 
 

@@ -86,7 +86,7 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Folding node over temperature.** The folding node rises from about 0.27 V at -40 C to 0.40 V at 125 C and squeezed the input pair at ff_hot, 125 C. The cascode bias resistor is 1.16 MOhm as the compromise.
 
-**Slow core power-up with the new OTA.** With the OTA resized for offset and noise, V_REF took 90 us to settle at tt, -40 C, 2.4 V against 43 us before. The sink replica charged the 10 pF of folding-sink gates from 0.25 uA, so the folding stage stayed dead for about 15 us after VRR came up, and the 10 pF Miller capacitor then slewed VG at about 25 mV/us. The Miller capacitor is now 5 pF, and V_REF, which follows the legs with R3 against the VREF capacitor (about 6 us with 15 pF), has 8 pF. A replica at 1 uA (four thirds of a sink) gave 61 us, but a power-up from a supply step at tt, 125 C then stalled in the solver for over 10 minutes; a replica at 0.5 uA (two thirds of a sink) powers up there in about 40 s and gives 66.5 us at tt, -40 C and 51.3 us at 125 C in runs of the startup bench alone, still above the 50 us limit.
+**Slow core power-up with the new OTA.** With the OTA resized for offset and noise, V_REF took 90 us to settle at tt, -40 C, 2.4 V against 43 us before. The sink replica charged the 10 pF of folding-sink gates from 0.25 uA, so the folding stage stayed dead for about 15 us after VRR came up, and the 10 pF Miller capacitor then slewed VG at about 25 mV/us. The Miller capacitor is now 5 pF. V_REF follows the legs with R3 against the VREF capacitor (about 6 us with 15 pF), and 8 pF there saved about 9 us, but the whole run then gave 0.67 mV of V_REF movement while the mux switched at ss_cold, against 0.5 mV, so the capacitor is back at 15 pF. A replica at 1 uA (four thirds of a sink) gave 61 us, but a power-up from a supply step at tt, 125 C then stalled in the solver for over 10 minutes; a replica at 0.5 uA (two thirds of a sink) powers up there in about 40 s and gave 66.5 us at tt, -40 C and 51.3 us at 125 C with 8 pF in runs of the startup bench alone, still above the 50 us limit.
 
 ## Test mux and controller
 
@@ -111,3 +111,7 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 **MIM generator width.** The kit's generator refuses a MIM capacitor wider than 30 um, so the VREF capacitor units are 30 x 31 um, the same area.
 
 **Drawing slips.** The VA track first ended at a mistyped Q1 emitter position, a capacitor column was left open where a metal 3 link stopped 0.1 um short of its via, a switch's gate via sat 0.115 um from its source and drain (m1.2), and lone via pads were under the minimum metal 1 and metal 3 areas (m1.6, m3.6). Each was found by LVS or DRC and mended in the script.
+
+## Resistor coefficient
+
+**Hot and cold runs with the coefficient.** ngspice drops the body coefficient of res_xhigh_po, so `make resistor-tc` (scripts/resistor_tc_runs.py) ran startup, psrr and stability once on the schematic with every res_xhigh_po length scaled by the coefficient (x1.18 to x1.22 at -40 C, x0.78 to x0.80 at 125 C), at commit dc59ca7. At -40 C the start-up slowed to 77.8 us at tt and 94.0 us at ss_cold (against 66.5 us and 79.9 us without the coefficient), which adds to the listed startup_time miss. PSRR at 10 kHz stayed at 85.9 dB or more, the core loop kept 71.8 degrees or more and the OTA 110 mV of saturation margin. The pre-regulator's margin fell to 53.3 degrees at tt, 125 C and 45.6 degrees at ff_hot, 125 C, just above the 45 degree limit, so no row misses there.
