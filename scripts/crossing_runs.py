@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Pregap runs at crossings that the sign-off corners do not reach"""
 
-import subprocess
-import sys
-
 import resistor_tc_runs
 
 ROOT = resistor_tc_runs.ROOT
@@ -56,14 +53,10 @@ def main():
     for corner in ("ss_cold_high_supply", "ff_hot_low_supply", "ss_passives_low", "ff_passives_high"):
         for bench in BENCHES:
             print(f"running {bench} at {corner}", flush=True)
-            done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner],
-                                  cwd=ROOT, capture_output=True, text=True)
-            lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
+            lines = resistor_tc_runs.figures(config, bench, corner)
             if not lines:
-                print(done.stdout + done.stderr, file=sys.stderr)
                 lines = [f"{bench} {corner}: no figures, see build/signoff/crossings.sim.{bench}"]
             for line in lines:
-                print(line, flush=True)
                 summary.append(f"| {corner} | {bench} | {line.split(':', 1)[1].strip()} |")
     (folder / "summary.md").write_text("\n".join(summary) + "\n")
     print("wrote build/crossings/summary.md")

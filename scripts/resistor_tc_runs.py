@@ -62,6 +62,19 @@ netlist = "build/ctrl/pregap_ctrl.spice"
     path.write_text(text.replace("'", '"'))
 
 
+def figures(config, bench, corner, *extra):
+    """The figure lines that one signoff sim run of a bench prints, echoed as they come; none if it failed."""
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, *extra]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
+    if done.returncode != 0 or not lines:
+        print(done.stdout + done.stderr, file=sys.stderr)
+        return []
+    for line in lines:
+        print(line, flush=True)
+    return lines
+
+
 def main():
     summary = ["| corner | temp | bench | figures |", "|---|---|---|---|"]
     for corner, temperature in POINTS:
@@ -72,15 +85,10 @@ def main():
         configuration(config, folder / "spice")
         for bench, extra in BENCHES.items():
             print(f"running {bench} at {corner}, {temperature} C, resistor lengths x {factor:.4f}", flush=True)
-            command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
-                       "--at", f"temp={temperature}", *extra]
-            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-            lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
-            if done.returncode != 0 or not lines:
-                print(done.stdout + done.stderr, file=sys.stderr)
+            lines = figures(config, bench, corner, "--at", f"temp={temperature}", *extra)
+            if not lines:
                 raise SystemExit(f"Error: {bench} at {corner}, {temperature} C gave no figures")
             for line in lines:
-                print(line, flush=True)
                 summary.append(f"| {corner} | {temperature} | {bench} | {line.split(':', 1)[1].strip()} |")
     (ROOT / "build/rtc/summary.md").write_text("\n".join(summary) + "\n")
     print("wrote build/rtc/summary.md")

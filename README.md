@@ -29,6 +29,10 @@ with one pnp_05v5 against eight, res_xhigh_po resistors throughout and a 5-bit b
 
 Each block is one hand-written SPICE subcircuit in spice/, and spice/pregap.spice is the macro top. The test controller is SystemVerilog in rtl/pregap_ctrl.sv. The build maps it to sky130_fd_sc_hd cells with Yosys and writes build/ctrl/pregap_ctrl.spice, which the benches simulate on the kit's transistor models.
 
+The core (pregap_core) is drawn by layout/pregap_core.tcl, a Magic script on the kit's device generators: the 3 x 3 pnp array with Q1 at the centre inside a ring of dummies, interdigitated res_xhigh_po units for R1, the two R2 halves and R3 with its trim, and the four legs in common centroid. `make layout` writes build/layout/pregap_core.gds, and signoff/pregap_core.toml checks it in DRC and LVS. Every macro bench simulates the core's extracted netlist; the other blocks are still simulated from their schematics, with estimated wire loads between them.
+
+![Core layout](doc/pregap_core_layout.png)
+
 ## Ports
 
 | Port | Direction | Level | Use |
@@ -95,9 +99,12 @@ Run the tests, which is what .ci/run calls:
 
     make ci
 
-`make ci` builds the controller netlist from source, runs the pytest cases of the measurement code in scripts/, and then runs `signoff run` on every configuration in signoff/.
+`make ci` builds the controller netlist and the core's GDS from source, runs the pytest cases of the measurement code in scripts/, and then runs `signoff run` on every configuration in signoff/.
+
+Two longer sweeps run outside CI. `make crossings` runs the main, startup and stability benches where the corners do not reach (doc/crossings.md), and `make resistor-tc` runs startup, psrr and stability at both temperature ends with the res_xhigh_po body coefficient applied by length scaling (doc/design_notes.md).
 
 ## Documents
 
 - doc/design_review.rst: the cases found in the plan before design, their fixes and the runs that cover them.
 - doc/design_notes.md: failures met during design, with cause and fix.
+- doc/crossings.md: the runs outside the sign-off corners.
