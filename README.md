@@ -58,34 +58,54 @@ While TEN is high, TDI shifts in on each rising edge of TCK, most significant bi
 
 ## Results
 
-Every figure below comes from one run of `make ci` (`signoff run signoff/pregap.toml`) in a clean clone of the commit that added the OTA margin rows, on 2026-12-25. All figures are from the schematic, with the controller as its synthesised gate netlist on the kit's transistor models; no block is drawn or extracted yet. The worst value over the row's corners and temperatures is given.
+Every figure below comes from one run of `.ci/run` in a clean clone of commit 9d5b6a1 on 2026-12-25, which took 21.6 minutes on 8 cores and ended SIGNOFF OPEN for signoff/pregap.toml (every failure listed in signoff/pending) and SIGNOFF PASS for signoff/pregap_core.toml. The core is simulated from its extracted layout (marked extracted); the other blocks from their schematics, with the controller as its synthesised gate netlist on the kit's transistor models. The worst value over the row's corners, temperatures and samples is given.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| vref_typical | 0.594 V to 0.606 V | 0.6019 V | tt, 27 C | met |
-| vref_corners | 0.582 V to 0.618 V | 0.5980 V to 0.6019 V | every corner, -40 C and 125 C | met |
-| idd_typical | at most 30 uA | 16.4 uA | tt, 3.3 V | met |
-| line_regulation | at most 2 mV | 0.0099 mV | every corner, 2.4 V to 5.5 V | met |
-| psrr_10k | at least 55 dB | 103.2 dB | ss_cold, -40 C | met |
-| psrr_1m (stretch) | at least 30 dB | 80.9 dB | ff_hot, -40 C | met |
-| stability_core | at least 45 deg | 88.0 deg | ff_hot, -40 C | met |
-| stability_prereg | at least 45 deg | 71.9 deg | ff_hot, 125 C, 5.5 V | met |
-| startup_time | at most 50 us | 53.4 us | ss_cold, -40 C, 2.4 V | missed, listed |
-| start_prereg, start_core | 1.45 V to 1.85 V, 0.552 V to 0.648 V | 1.601 V, 0.6014 V at -40 C | 125 C timed out | not measured at 125 C, listed |
-| start_bias | at least 0.1 uA | | | not printed yet, listed |
-| tc_trimmed | at most 60 ppm/C | 63768 ppm/C | ff_hot (a false operating point at 45 C) | missed, listed |
-| trim_error | -0.5% to 0.5% | -152% | 30 samples at tt | missed, listed |
-| testmode_settle | at most 1 mV | 0.0019 mV | ff_hot | met (printed in mV, see below) |
-| testmode_disturb | at most 0.5 mV | 0.10 mV | tt | met |
-| noise (stretch) | at most 100 uVrms | 1019 uVrms | tt | missed; the OTA's folding sinks give most of it as flicker noise |
-| vrr_band (own) | 1.45 V to 1.85 V | met at every corner | | met |
-| vrr_peak_step, vrr_min_step (own) | at most 1.95 V, at least 1.35 V | 1.690 V, 1.491 V | ff_hot -40 C, ss_cold 125 C | met |
-| step_keeps_test_word (own) | at most 2 mV | 79.5 mV | ss_cold, 125 C | missed, listed |
-| tenup_mux_off, tenup_pin_trim (own) | at most 5 mV, 0.582 V to 0.618 V | 0.015 mV, 0.5980 V | every corner | met |
-| testmode_half, testmode_veb (own) | at most 1 mV | 792 mV, 507 mV | ff_hot | missed, listed |
-| ota_saturation (own) | at least 50 mV | 169.8 mV | ff_hot, -40 C | met |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| vref_typical | 0.594 V to 0.606 V | 0.6013 V | tt, 27 C | extracted | met |
+| vref_corners | 0.582 V to 0.618 V | 0.5960 V to 0.6013 V | every corner, -40 C and 125 C | extracted | met |
+| idd_typical | at most 30 uA | 15.9 uA | tt, 3.3 V | extracted | met |
+| tc_trimmed | at most 60 ppm/C | 29.2 ppm/C | ss_cold | extracted | met |
+| line_regulation | at most 2 mV | 0.0002 mV | every corner, 2.4 V to 5.5 V | extracted | met |
+| psrr_10k | at least 55 dB | 88.7 dB | ss_cold, 125 C | extracted | met |
+| psrr_1m (stretch) | at least 30 dB | 100.0 dB | ff_hot, -40 C | extracted | met |
+| startup_time | at most 50 us | 90.6 us | ss_cold, -40 C, 2.4 V (47.9 us at ff_hot, 125 C) | extracted | missed, listed |
+| start_prereg | 1.45 V to 1.85 V | 1.567 V | ss_cold, 125 C | extracted | met |
+| start_bias | at least 0.1 uA | 0.400 uA | ss_cold, -40 C | extracted | met |
+| start_core | 0.552 V to 0.648 V | 0.5960 V | ff_hot, 125 C | extracted | met |
+| stability_core | at least 45 deg | 72.9 deg | ff_hot, 125 C | extracted | met |
+| stability_prereg | at least 45 deg | 47.9 deg | ff_hot, 125 C, 5.5 V | extracted | met |
+| trim_error | -0.5% to 0.5% | -0.23% to 0.23% | 30 samples at tt | extracted | met |
+| untrimmed_spread (stretch) | -8% to 8% at 3 sigma | -3.8% to 5.1% | 30 samples at tt | extracted | met |
+| testmode_settle | at most 1 mV | 0.0019 mV | ff_hot | extracted | met |
+| testmode_disturb | at most 0.5 mV | 0.35 mV | ss_cold | extracted | met |
+| noise (stretch) | at most 100 uVrms | 266 uVrms | ff_hot | extracted | missed |
+| model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | | | | | not built, listed |
+| vrr_band (own) | 1.45 V to 1.85 V | 1.567 V | ss_cold, 125 C | extracted | met |
+| vrr_peak_ramp, vrr_peak_startup, vrr_peak_step (own) | at most 1.95 V | 1.649 V, 1.644 V, 1.689 V | ff_hot, -40 C | extracted | met |
+| vrr_min_step (own) | at least 1.35 V | 1.494 V | ss_cold, 125 C | extracted | met |
+| step_keeps_test_word, step_keeps_selection (own) | at most 2 mV, 1 mV | 0.0009 mV, 0.0025 mV | ss_cold, 125 C | extracted | met |
+| tenup_mux_off, tenup_pin_trim (own) | at most 5 mV, 0.582 V to 0.618 V | 0.015 mV, 0.5960 V | ff_hot, 125 C | extracted | met |
+| testmode_half, testmode_veb (own) | at most 1 mV | 0.0014 mV, 0.0011 mV | ff_hot | extracted | met |
+| psrr_prereg_10k, psrr_core_10k (own, stretch) | at least 30 dB, 35 dB | 47.1 dB, 41.5 dB | ss_cold | extracted | met |
+| tc_plain (own, stretch) | at most 60 ppm/C | 49.1 ppm/C | ff_hot | extracted | met |
+| stability, psrr, noise and line state rows (own) | 0.582 V to 0.618 V | 0.5960 V to 0.6017 V | every run | extracted | met |
+| prereg_step_overshoot, core_step_overshoot (own) | at most 25% | 22.0%, 0.002% | ff_hot, 125 C; tt, 125 C | extracted | met |
+| core_start_transitions (own) | at most 1 | 0 | every corner, -40 C and 125 C | extracted | met |
+| start_core_mismatch (own) | 0.552 V to 0.648 V | 0.584 V to 0.627 V | 30 samples at tt, -40 C, 2.4 V | extracted | met |
+| ota_saturation (own) | at least 50 mV | 110 mV | ss_cold, -40 C | extracted | met |
+| core_start_residual, prereg_start_residual (own) | at most 1 nA, 50 nA | 0.011 nA, 0.002 nA | ff_hot, 125 C | extracted | met |
 
-The model, the logic bench, the controller's OpenROAD flow and the drawn core are not built yet, so their rows stand in signoff/pending with every miss above. That run itself ended SIGNOFF FAIL, because its commit did not yet hold the pending list and signoff doubted the unit of testmode_settle's 0.0019 mV; the list and an as_printed entry for that bench were added afterwards, and the whole run was not repeated. The planted faults (swapped OTA inputs, reversed trim bus) were both caught in it. The run took longer than the 30 minutes aimed at for CI: the test-mode, trim and temperature benches take 10 to 30 minutes each.
+The pre-regulator's margin of 47.9 degrees at ff_hot agrees with the 22% overshoot of its step, which a 45 degree margin would put near 23%; the core loop's 73 degrees give no visible overshoot. The planted faults (swapped OTA inputs and a reversed trim bus in the top, a missing trim unit in the core's layout) were all caught. signoff/pregap_core.toml reports zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match of the core's devices and 16 ports, and V_REF of its block bench within 0.582 V to 0.618 V at every corner.
+
+The two rows that name the core were also run on its schematic, with `signoff sim signoff/pregap.toml tc --corner tt,ss_cold,ff_hot --schematic` and the same for psrr, at commit 9d5b6a1:
+
+| Row | Schematic | Extracted |
+|---|---|---|
+| tc_trimmed | 24.6 to 29.3 ppm/C (worst at ss_cold) | 24.6 to 29.2 ppm/C (worst at ss_cold) |
+| psrr_10k | 88.7 to 95.9 dB (worst at ss_cold, 125 C) | 88.7 to 95.9 dB (worst at ss_cold, 125 C) |
+
+The start-up time stays above its limit after three recorded attempts (doc/design_notes.md): the core waits for the OTA's folding stage, whose large sink gates charge from the replica current, and for V_REF's own filter.
 
 ## Running it
 
