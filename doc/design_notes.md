@@ -42,7 +42,7 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Second DC state with VRR at VDD.** Above about 5.1 V, impact ionisation in the reference pair (about 1 uA of substrate current at 4.4 V drain-source) lifted the reference with VRR, and an operating point at tt, 27 C, 5.5 V landed at VRR = 5.49 V. A divider tap at 0.15 VRR now pulls the reference down once VRR passes about 3.5 V.
 
-**False operating points from res_xhigh_po.** The voltage coefficient of the kit's res_xhigh_po turns its body resistance negative at very high voltage, and operating points converged with divider taps at -2275 V or 1e9 V, or fell back to a transient operating point. Every resistor node that drives only gates has small junction devices to VSS and to the rail, in the pre-regulator and on the core's R2 and R3 strings (matched on both R2 halves).
+**False operating points from res_xhigh_po.** The voltage coefficient of the kit's res_xhigh_po turns its body resistance negative at very high voltage, and operating points converged with divider taps at -2275 V or 1e9 V, or fell back to a transient operating point. Every resistor node that drives only gates got small junction devices to VSS and to the rail, in the pre-regulator and on the core's R2 and R3 strings (matched on both R2 halves). The core's junctions were later removed, once every macro operating point came from a transient (see the kit section); the pre-regulator keeps its own, which were not rechecked.
 
 **Ramp overshoot and clamp oscillation.** The start-up left the pass device at about 70 uA at 5.5 V, and the clamp oscillated between 1.53 V and 1.89 V. A 0.15 pF capacitor from G to the pass gate lifts the pass gate in proportion to VDD when the start-up lets go; the ramp peak at ss, -40 C fell from 1.94 V to 1.80 V.
 
