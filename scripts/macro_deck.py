@@ -11,6 +11,8 @@ TARGET = 0.600
 # The search keeps the highest code at or below half a step over the target, so the error stays near +-0.25%
 STEP = 0.005
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
+# Length of res_xhigh_po that the kit takes off for its heads, which the coefficient leaves alone
+HEAD = 0.0592
 
 # Body coefficient of res_xhigh_po in the kit's model card, which ngspice drops
 TC2 = 2.7e-6
@@ -32,21 +34,24 @@ def resistor_factor(temperature, res_corner):
     return 1 + tc1 * delta + TC2 * delta * delta
 
 
-def scalable_netlist(source, target):
-    """Copy the cells' netlist with every res_xhigh_po length scaled by the parameter rtk."""
+def scale_resistors(text, length):
+    """The netlist text with each res_xhigh_po length l replaced by length(l), and how many were replaced."""
     count = 0
 
     def scale(match):
         nonlocal count
         count += 1
-        return f"{match[1]}{{({match[2]}-0.0592)*rtk+0.0592}}"
+        return f"{match[1]}{length(match[2])}"
 
-    lines = []
-    for line in Path(source).read_text().splitlines():
-        if RESISTOR in line:
-            line = re.sub(r"(?i)(\bl\s*=\s*)([0-9.eE+-]+)", scale, line)
-        lines.append(line)
-    Path(target).write_text(".param rtk=1\n" + "\n".join(lines) + "\n")
+    lines = [re.sub(r"(?i)(\bl\s*=\s*)([0-9.eE+-]+)", scale, line) if RESISTOR in line else line
+             for line in text.splitlines()]
+    return "\n".join(lines) + "\n", count
+
+
+def scalable_netlist(source, target):
+    """Copy the cells' netlist with every res_xhigh_po length scaled by the parameter rtk."""
+    text, count = scale_resistors(Path(source).read_text(), lambda l: f"{{({l}-{HEAD})*rtk+{HEAD}}}")
+    Path(target).write_text(".param rtk=1\n" + text)
     return count
 
 

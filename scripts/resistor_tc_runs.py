@@ -23,13 +23,9 @@ def scaled_cells(folder, factor):
     """Copy the cells with every res_xhigh_po length scaled by factor, the kit's head length left as it is."""
     folder.mkdir(parents=True, exist_ok=True)
     for cell in CELLS:
-        lines = []
-        for line in (ROOT / "spice" / f"{cell}.spice").read_text().splitlines():
-            if macro_deck.RESISTOR in line:
-                line = re.sub(r"(?i)(\bl\s*=\s*)([0-9.eE+-]+)",
-                              lambda match: f"{match[1]}{(float(match[2]) - 0.0592) * factor + 0.0592:.6g}", line)
-            lines.append(line)
-        (folder / f"{cell}.spice").write_text("\n".join(lines) + "\n")
+        text, _ = macro_deck.scale_resistors((ROOT / "spice" / f"{cell}.spice").read_text(),
+                                             lambda l: f"{(float(l) - macro_deck.HEAD) * factor + macro_deck.HEAD:.6g}")
+        (folder / f"{cell}.spice").write_text(text)
 
 
 def configuration(path, cells, corners=None, benches=BENCHES):

@@ -24,6 +24,10 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Transient operating point too short.** ngspice keeps the last state of its operating-point transient as the operating point, with no settling check. With 80 us, the state at ss_cold, -40 C was still 4% low (V_REF 0.576 V against 0.601 V after a power-up ramp), and a transient started from it drifted to 0.601 V. With 300 us the operating point and the transient agree to 10 uV at ss_cold and tt.
 
+**Temperature points not settled.** Powering up for 120 us at each temperature of the tc sweep left the -40 C point at ss_cold with the coefficient still moving (0.5950 V to 0.5965 V over its last 20 us), and the bench refused it. Each point now powers up for 200 us.
+
+**Device names in the extracted core.** Magic renumbers the devices of an extracted cell, so a probe such as @m.xcore.xmisw[id] finds nothing once the core is drawn. The start-up injection is fed from a pin of the core's own (VINJ, tied to VRR in the top), and the stability bench reads its residue as the current of a 0 V source on that pin. Every inner net of the core carries a label, so probes and the resistor noise sources find it by its schematic name.
+
 ## Pre-regulator
 
 **Compensation.** A PMOS pass device with a 15 uA load has a gain of about 40, so a dominant pole or Miller capacitor on the pass gate needs about 100 pF, and a Miller capacitor from the gate to VRR cut the rejection at 10 kHz to 18 dB. The compensation current is fed from VRR into the amplifier's low-impedance mirror node instead.
@@ -51,6 +55,8 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 **Loop break of the pre-regulator.** With the self-biased reference on VRR, the loop broken at VRRS read +19 dB with 180 degrees at low frequency: VRR also reached the error amplifier through the reference (about 60 mV/V), a path that the break left closed, so the bench measured a ratio and not the loop gain. The reference, its bias and the tap junctions now run from VRRS, which the top ties to VRR, so the break opens the whole loop.
 
 **VRR_OK over temperature.** Standard-threshold inverters failed below about 1.2 V at -40 C, and low-threshold ones leaked about 1 uA at ff, 125 C, enough to hold VRRD below the rising threshold. The first stages are low-threshold with long channels, the output stage standard.
+
+**Pre-regulator mismatch against start-up.** VRR spreads with a sigma of 3.2% over 30 samples, mostly from the reference's small mirrors and 1:8 pair. A trial with a larger pair, a wider bias resistor and mirrors of two 8/20 devices in series gave 0.87% and 86 to 99 degrees, but the mirrors put about 8 pF on VBP, the reference no longer started during the ramp at ss_cold, -40 C, and VRR peaked at 2.36 V. A stronger kick made it worse (83.5 us), the first-cut mirrors with the other changes gave 2.35% with a 2.04 V peak, and halving the VRR capacitor read 99 degrees in AC but oscillated in the transient. The first cut stays, and VRR's spread does not set a row.
 
 ## Core, OTA and bias
 
@@ -87,6 +93,10 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 **Folding node over temperature.** The folding node rises from about 0.27 V at -40 C to 0.40 V at 125 C and squeezed the input pair at ff_hot, 125 C. The cascode bias resistor is 1.16 MOhm as the compromise.
 
 **Slow core power-up with the new OTA.** With the OTA resized for offset and noise, V_REF took 90 us to settle at tt, -40 C, 2.4 V against 43 us before. The sink replica charged the 10 pF of folding-sink gates from 0.25 uA, so the folding stage stayed dead for about 15 us after VRR came up, and the 10 pF Miller capacitor then slewed VG at about 25 mV/us. The Miller capacitor is now 5 pF. V_REF follows the legs with R3 against the VREF capacitor (about 6 us with 15 pF), and 8 pF there saved about 9 us, but the whole run then gave 0.67 mV of V_REF movement while the mux switched at ss_cold, against 0.5 mV, so the capacitor is back at 15 pF. A replica at 1 uA (four thirds of a sink) gave 61 us, but a power-up from a supply step at tt, 125 C then stalled in the solver for over 10 minutes; a replica at 0.5 uA (two thirds of a sink) powers up there in about 40 s and gave 66.5 us at tt, -40 C and 51.3 us at 125 C with 8 pF in runs of the startup bench alone, still above the 50 us limit.
+
+**Detector count from a dead bias.** The first count of the slow ramp's detector changes gave 2 on the extracted core at tt, -40 C, where it had given 0 on the schematic. Before the bias runs, the detector node follows the rail, so it read a release and an engage at VRR = 0.94 V with no injection to cut. The bench counts only while VRR is above 1.3 V.
+
+**Core step read on VG.** The closed-loop step of the core read 50% overshoot on VG, because VG also follows the rail's own answer to the load change. The step bench reads the legs' gate drive VRR - VG, which settles with 3.7% overshoot at tt.
 
 ## Test mux and controller
 
