@@ -105,6 +105,8 @@ The two rows that name the core were also run on its schematic, with `signoff si
 | tc_trimmed | 24.6 to 29.3 ppm/C (worst at ss_cold) | 24.6 to 29.2 ppm/C (worst at ss_cold) |
 | psrr_10k | 88.7 to 95.9 dB (worst at ss_cold, 125 C) | 88.7 to 95.9 dB (worst at ss_cold, 125 C) |
 
+A second run of `.ci/run`, in a clean clone of commit 09d359b with an empty HOME, took 20.2 minutes on 8 cores, ended with the same two verdicts and printed every figure of the table unchanged.
+
 The start-up time stays above its limit after three recorded attempts (doc/design_notes.md): the core waits for the OTA's folding stage, whose large sink gates charge from the replica current, and for V_REF's own filter.
 
 ## Running it
