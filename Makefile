@@ -6,7 +6,7 @@ CONFIG := signoff/pregap.toml
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl wires layout main test signoff ci kit-check blocks resistor-tc crossings clean
+.PHONY: all ctrl wires layout main test signoff ci kit-check blocks resistor-tc crossings flow clean
 
 all: ctrl wires layout
 
@@ -60,6 +60,10 @@ resistor-tc: ctrl
 # Run main, startup and stability where the corners do not cross, outside CI
 crossings: ctrl
 	$(PYTHON) scripts/crossing_runs.py
+
+# Run the controller through the stock OpenROAD flow and print its slack and route violations
+flow:
+	$(PYTHON) flow/ctrl_flow.py
 
 # Show that res_xhigh_po loses its temperature coefficient and its thermal noise in ngspice
 kit-check:
