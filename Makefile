@@ -6,7 +6,7 @@ CONFIG := signoff/pregap.toml
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl wires layout main test signoff ci kit-check blocks resistor-tc crossings clean
+.PHONY: all ctrl wires layout main test logic signoff ci kit-check blocks resistor-tc crossings clean
 
 all: ctrl wires layout
 
@@ -39,6 +39,10 @@ main: ctrl
 # Measurement code tests
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Run the controller testbench and reset test in Icarus
+logic:
+	$(PYTHON) tests/logic/run_logic.py
 
 # Whole sign-off of every configuration
 signoff: all
