@@ -2,51 +2,55 @@
 
 `timescale 1ns / 1ps
 
+// The defaults are the parameters that scripts/model_bench.py wrote at tt; the bench overrides them at
+// each corner it runs. The output and test-path figures are estimates from the schematics' device sizes.
 module pregap_model #(
   // Core equation, from the pnp pair and resistor runs
-  parameter real BANDGAP_V       = 1.20,     // V_G0, V_EB extrapolated to 0 K
-  parameter real VEB_NOMINAL_V   = 0.6500,   // V_EB of Q1 at 27 C at the core's current
-  parameter real VEB_CURVATURE   = 3.0,      // eta - 1 of V_EB(T) at a PTAT current
-  parameter real LOG_RATIO       = 2.0794,   // ln N, from the pair's delta V_EB
-  parameter real R2_R1           = 10.0,     // R2 / R1 at 27 C
-  parameter real R2_R1_TC        = 0.0,      // relative change of R2 / R1 per kelvin
-  parameter real R3_R2           = 0.25,     // R3 / R2 at 27 C and trim code 16
-  parameter real R3_R2_TC        = 0.0,      // relative change of R3 / R2 per kelvin
-  parameter real TRIM_STEP       = 0.005,    // relative change of R3 per code
-  parameter real TAP_GAIN        = 2.0,      // R2 node voltage over its tap voltage
+  parameter real BANDGAP_V       = 1.13241,       // V_G0, V_EB extrapolated to 0 K
+  parameter real VEB_NOMINAL_V   = 0.676314,      // V_EB of Q1 at 27 C at the core's current
+  parameter real VEB_CURVATURE   = 2.96915,       // eta - 1 of V_EB(T) at a PTAT current
+  parameter real LOG_RATIO       = 2.10425,       // ln N at 27 C, from the pair's delta V_EB
+  parameter real LOG_RATIO_TC    = 1.35662e-05,   // change of ln N per kelvin
+  parameter real LOG_RATIO_TC2   = 2.28063e-07,   // change of ln N per kelvin squared
+  parameter real R2_R1           = 10.0071,       // R2 / R1 at 27 C
+  parameter real R2_R1_TC        = -1.04476e-06,  // relative change of R2 / R1 per kelvin
+  parameter real R3_R2           = 0.492749,      // R3 / R2 at 27 C and trim code 16
+  parameter real R3_R2_TC        = 3.1387e-06,    // relative change of R3 / R2 per kelvin
+  parameter real TRIM_STEP       = 0.00493369,    // relative change of R3 per code
+  parameter real TAP_GAIN        = 1.99982,       // R2 node voltage over its tap voltage
 
-  // OTA, from its own run with the bias
-  parameter real OTA_OFFSET_V    = 0.0,      // input offset at 27 C, INP - INN at balance
-  parameter real OTA_OFFSET_TC   = 0.0,      // offset change per kelvin
-  parameter real OTA_GAIN        = 1.0e5,    // DC gain to the leg gates
+  // OTA, from its own run with the bias, its output at the legs' running level
+  parameter real OTA_OFFSET_V    = -2.62293e-05,  // input offset at 27 C, INP - INN at balance, with the finite gain's share
+  parameter real OTA_OFFSET_TC   = -1.37887e-07,  // offset change per kelvin
+  parameter real OTA_OFFSET_TC2  = -1.63772e-09,  // offset change per kelvin squared
 
   // Supply paths, from the pre-regulator and core runs
-  parameter real VRR_NOMINAL_V   = 1.60,     // VRR at 3.3 V
-  parameter real VRR_DROPOUT_V   = 0.45,     // VDD - VRR while VDD is too low to regulate
-  parameter real PREREG_LINE     = 1.0e-4,   // low-frequency VRR change per volt of VDD
-  parameter real PREREG_ZERO_HZ  = 1.0e3,    // corner where the pre-regulator's rejection starts to fall
-  parameter real PREREG_POLE_HZ  = 1.0e6,    // where VRR's own capacitor takes over
-  parameter real CORE_LINE       = 1.0e-3,   // low-frequency V_REF change per volt of VRR
-  parameter real CORE_ZERO_HZ    = 1.0e3,
-  parameter real CORE_POLE_HZ    = 1.0e6,
+  parameter real VRR_NOMINAL_V   = 1.58635,       // VRR at 3.3 V
+  parameter real VRR_DROPOUT_V   = 0.413781,      // VDD - VRR while VDD is too low to regulate
+  parameter real PREREG_LINE     = 7.74194e-05,   // low-frequency VRR change per volt of VDD
+  parameter real PREREG_ZERO_HZ  = 141.254,       // corner where the pre-regulator's rejection starts to fall
+  parameter real PREREG_POLE_HZ  = 227955,        // where VRR's own capacitor takes over
+  parameter real CORE_LINE       = 0.000240883,   // low-frequency V_REF change per volt of VRR
+  parameter real CORE_ZERO_HZ    = 316.228,       // corner where the core's rejection starts to fall
+  parameter real CORE_POLE_HZ    = 19282.9,
 
   // Start-up, from ramp runs
-  parameter real VDD_START_V     = 1.8,      // supply at which the pre-regulator starts
-  parameter real PREREG_DELAY_NS = 20000.0,  // VDD past VDD_START_V to VRR_OK
-  parameter real CORE_DELAY_NS   = 20000.0,  // VRR_OK to the core's release
-  parameter real CORE_SETTLE_NS  = 5000.0,   // time constant of the last approach
+  parameter real VDD_START_V     = 2.0,           // supply at which the pre-regulator starts
+  parameter real PREREG_DELAY_NS = 44942.4,       // VDD past VDD_START_V to VRR_OK
+  parameter real CORE_DELAY_NS   = 40322.3,       // VRR_OK to the core's release
+  parameter real CORE_SETTLE_NS  = 5000.0,        // time constant of the last approach
 
   // Output and test path
-  parameter real VREF_OHM        = 3.0e5,    // V_REF source resistance
-  parameter real VREF_FARAD      = 15e-12,   // V_REF filter capacitor
-  parameter real LEG_AMPERE      = 2.0e-6,   // leg current, which limits V_REF's slew
-  parameter real PIN_FARAD       = 100e-12,  // tester load on TEST
-  parameter real HALF_OHM        = 1.0e6,    // VRR/2 source with the boost divider
-  parameter real VEB_OHM         = 2.0e4,    // replica V_EB source
-  parameter real SWITCH_OHM      = 2.0e4,    // one mux gate
-  parameter real OFF_NS          = 1000.0,   // pin discharge while no node is selected
+  parameter real VREF_OHM        = 3.0e5,         // V_REF source resistance
+  parameter real VREF_FARAD      = 15e-12,        // V_REF filter capacitor
+  parameter real LEG_AMPERE      = 1.97937e-06,   // leg current, which limits V_REF's slew
+  parameter real PIN_FARAD       = 100e-12,       // tester load on TEST
+  parameter real HALF_OHM        = 6.7e5,         // VRR/2 source with the boost divider
+  parameter real VEB_OHM         = 1.3e4,         // replica V_EB source
+  parameter real SWITCH_OHM      = 3.0e4,         // one mux gate
+  parameter real OFF_NS          = 1000.0,        // pin discharge while no node is selected
 
-  parameter real STEP_NS         = 20.0,     // update interval of the analog state
+  parameter real STEP_NS         = 20.0,          // update interval of the analog state
   parameter real TEMPERATURE_C   = 27.0
 ) (
   input  real  VDD,
@@ -113,19 +117,21 @@ module pregap_model #(
            - VEB_CURVATURE * thermal_voltage(celsius) * $ln(ratio);
   endfunction
 
-  // OTA input error at the taps
+  // OTA input offset at the taps
   function automatic real ota_error(input real celsius);
-    return OTA_OFFSET_V + OTA_OFFSET_TC * (celsius - Nominal);
+    real delta;
+    delta = celsius - Nominal;
+    return OTA_OFFSET_V + OTA_OFFSET_TC * delta + OTA_OFFSET_TC2 * delta * delta;
   endfunction
 
   // Core output, V_O = R3/R2 (V_EB + R2/R1 V_T ln N), with the trim and the OTA's error
   function automatic real core_output(input real celsius, input logic [4:0] code);
-    real r2_r1, r3_r2, error;
+    real r2_r1, r3_r2, log_ratio, error;
+    log_ratio = LOG_RATIO + LOG_RATIO_TC * (celsius - Nominal) + LOG_RATIO_TC2 * (celsius - Nominal) ** 2;
     r2_r1 = R2_R1 * (1.0 + R2_R1_TC * (celsius - Nominal));
     r3_r2 = R3_R2 * (1.0 + R3_R2_TC * (celsius - Nominal)) * (1.0 + TRIM_STEP * ($itor(code) - 16.0));
     error = TAP_GAIN * ota_error(celsius);
-    return r3_r2 * (emitter_base(celsius)
-                    + r2_r1 * (thermal_voltage(celsius) * LOG_RATIO + error) + error);
+    return r3_r2 * (emitter_base(celsius) + r2_r1 * (thermal_voltage(celsius) * log_ratio + error) + error);
   endfunction
 
   // First-order step of x towards target over dt with time constant tau
@@ -179,7 +185,7 @@ module pregap_model #(
         core_release = 1'b1;
     end
 
-    // Core: equation, line and ripple from VRR
+    // Core equation, with the rail's line and ripple
     core_lag = approach(core_lag, vrr - VRR_NOMINAL_V, dt, 1.0 / (2.0 * Pi * CORE_POLE_HZ));
     vref_target = core_release
         ? core_output(temperature, trim) + CORE_LINE * lead_lag(vrr - VRR_NOMINAL_V, core_lag, CORE_ZERO_HZ, CORE_POLE_HZ)

@@ -125,3 +125,17 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 ## Resistor coefficient
 
 **Hot and cold runs with the coefficient.** ngspice drops the body coefficient of res_xhigh_po, so `make resistor-tc` (scripts/resistor_tc_runs.py) ran startup, psrr and stability once on the schematic with every res_xhigh_po length scaled by the coefficient (x1.18 to x1.22 at -40 C, x0.78 to x0.80 at 125 C), at commit dc59ca7. At -40 C the start-up slowed to 77.8 us at tt and 94.0 us at ss_cold (against 66.5 us and 79.9 us without the coefficient), which adds to the listed startup_time miss. PSRR at 10 kHz stayed at 85.9 dB or more, the core loop kept 71.8 degrees or more and the OTA 110 mV of saturation margin. The pre-regulator's margin fell to 53.3 degrees at tt, 125 C and 45.6 degrees at ff_hot, 125 C, just above the 45 degree limit, so no row misses there.
+
+## Model
+
+**False operating points in the block runs.** The balanced core devices, held by an ideal amplifier, settled in the zero-current state at -40 C and -25 C even from a nodeset, and then in a state with negative leg current. The amplifier now has a floor of 0.1 uA (max in its expression), which leaves only the running state. The pre-regulator's AC run first took its operating point at VRR = -0.69 V, a false state of the poly resistors, because the supply source also carried the 10 us ramp, so the transient operating point ended at 2.4 V. The rejection is now run from a plain DC source, and the run stops unless VRR sits in its band.
+
+**Pre-regulator line from a DC sweep.** A DC sweep of the supply after the transient operating point gave VRR flat to ten digits from 2.0 V to 5.5 V, and its first point at -0.69 V. The line is taken from the ends of 10 us ramps to 2.0 V, 2.4 V, 3.3 V and 5.5 V instead (7.7e-5 V/V at tt).
+
+**Fit of ln N.** V_EB(Q1) - V_EB(Q2) over V_T is not constant (2.1039 to 2.1076 at tt, lowest near 5 C), and a straight fit left V_REF 0.41 mV low at -40 C against the transistors. A quadratic fit brings the largest difference to 0.26 mV.
+
+**OTA offset in the model.** The OTA's input offset at tt is -23 uV at -40 C and -58 uV at 125 C. Through the taps, R2/R1 and R3/R2 it moves V_REF by about 11 times that, so the OTA run holds the OTA's output at the level that gives the core's own leg current, and the model takes a quadratic in temperature.
+
+## Controller flow
+
+**Slow tester edges at the fast corner.** The tester's 5 ns edges exceed the fast library's 1.5 ns input transition limit, so the flow reports 9 slew violations at the input buffers and the clock root, where the timer extrapolates past its tables. The routed design still meets setup and hold with large margins at 1 MHz, but the delays of those buffers are not reliable at the fast corner.
