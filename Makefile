@@ -6,7 +6,7 @@ CONFIG := signoff/pregap.toml
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl wires layout main test signoff ci kit-check blocks resistor-tc crossings clean
+.PHONY: all ctrl wires layout main test signoff ci kit-check blocks resistor-tc crossings datasheet clean
 
 all: ctrl wires layout
 
@@ -60,6 +60,10 @@ resistor-tc: ctrl
 # Run main, startup and stability where the corners do not cross, outside CI
 crossings: ctrl
 	$(PYTHON) scripts/crossing_runs.py
+
+# Write the datasheet curves and results table from the whole run, with more run folders in RUNS
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/pregap $(RUNS) --name "$(or $(RUN_NAME),the whole run of commit $(shell git rev-parse --short HEAD))"
 
 # Show that res_xhigh_po loses its temperature coefficient and its thermal noise in ngspice
 kit-check:

@@ -36,5 +36,10 @@ meas tran vrr_bottom min v(xdut.vrr) from=1300u to=2660u
 let vref_disturb_mv = 1e3*vref_worst
 let vrr_dip_mv = 1e3*(vrr_start - vrr_bottom)
 print pin_error_mv pin_half_error_mv pin_veb_error_mv vref_disturb_mv vrr_dip_mv
+
+* VREF dip when it is selected, at the eighth rising edge of the first word (78.5 us)
+meas tran vref_select_min_v min v(VREF) from=78.5u to=1089u
+meas tran vref_select_90us_v find v(VREF) at=168.5u
+print vref_select_min_v vref_select_90us_v
 .endc
 .end

@@ -1,0 +1,129 @@
+# Pregap 0.6 V bandgap reference
+
+Pregap is a 0.600 V bandgap reference hard macro on SKY130. It runs from a raw supply of 2.4 V to 5.5 V over -40 C to 125 C and gives an unbuffered reference on VREF, which you trim to 0.600 V at 27 C. A self-biased pre-regulator built from g5v0d10v5 devices makes an internal 1.6 V rail (VRR). A Banba current-mode core in 1.8 V devices runs from that rail, so the core sees a supply that the regulator has already cleaned. Its output follows
+
+    V_REF = R3/R2 (V_EB + R2/R1 kT/q ln 8)
+
+with one pnp_05v5 against eight, res_xhigh_po resistors throughout and a 5-bit binary trim of R3. A production tester can override the trim code and observe V_REF, half of VRR or a replica V_EB on the TEST pin over three wires.
+
+## Block diagram
+
+    VDD 2.4-5.5 V
+      |
+    pregap_prereg ---- VRR 1.6 V ------+-----------------+-----------------+
+      pass PMOS, error amplifier,      |                 |          R_D 200 kOhm
+      self-biased reference,      pregap_bias        pregap_ota            |
+      start-up, clamp, VRR_OK     beta multiplier    folded stage 1,    VRRD, C_D
+                                  and start-up       PMOS stage 2          |
+                                    | VCP, bias        | VG                |
+                                    v                  v                   |
+                                  pregap_core <---- R2 taps         pregap_ctrl
+                                  Q1 and 8 x Q2, R1, two tapped R2,  TEN TCK TDI in
+                                  R3 with 5-bit trim, four cascoded  TRIM[4:0] in, VRR_OK
+                                  PMOS legs, start-up                trim code and selects out
+                                    | VREF     | VEB                       |
+                                    v          v                           v
+                                  pregap_mux: T-switch on VREF, gates on VRR/2 and VEB ---> TEST
+
+The test controller is logic from the sky130_fd_sc_hd library on a filtered copy of VRR (VRRD). It is held in reset while TEN is low or while VRR is out of its band, and then the mux is off and the core takes its code from TRIM[4:0].
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDD | supply | 2.4 V to 5.5 V | raw supply |
+| VSS | ground | 0 V | |
+| VREF | analog out | 0.600 V after trim | unbuffered reference, about 300 kOhm source resistance |
+| TEST | analog out | 0 V to VRR | test pin for the tester, pulled to VSS when no node is selected |
+| TEN | digital in | VRR | test enable with a weak pull-down, low in functional mode |
+| TCK | digital in | VRR | test clock with a weak pull-down |
+| TDI | digital in | VRR | serial test data with a weak pull-down |
+| TRIM[4:0] | digital in | 0 V or 1.5 V to 1.95 V | trim code, TRIM4 is the most significant bit |
+
+Open TRIM pins give code 16, the centre of the range. TEN, TCK and TDI can be left open in functional mode.
+
+## Operating conditions
+
+| Condition | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 2.4 | 3.3 | 5.5 | V |
+| Temperature | -40 | 27 | 125 | C |
+| DC load current on VREF | | | 10 | nA |
+| Load on TEST | | 100 | | pF |
+| TRIM[4:0] high level | 1.5 | | 1.95 | V |
+| TRIM[4:0] low level | | 0 | | V |
+| TEN, TCK and TDI high level | | VRR | | |
+| TCK frequency | | | 1 | MHz |
+
+VREF has a source resistance of about 300 kOhm, so you must buffer it or keep its DC load under 10 nA. A load of 10 nA to ground lowers V_REF by 3.05 mV at tt (3.3 V, 27 C), 3.51 mV at ss_cold (2.4 V, -40 C) and 2.59 mV at ff_hot (5.5 V, 125 C), in the load bench on the core's extracted netlist. Every figure in this datasheet was taken with 1 pF on VREF, the input of the next stage.
+
+TEN, TCK and TDI are 1.8 V inputs of the controller, so the tester drives them at the level of VRR (the benches use 1.5 V at ss_cold, 1.6 V at tt and 1.7 V at ff_hot) and never above 1.95 V. The supply may ramp up in 10 us or more slowly, and it may step between 2.4 V and 5.5 V in 1 us.
+
+## Electrical characteristics
+
+The table below is written from the sign-off run by scripts/datasheet.py (`make datasheet`). Each row is held at the corners, temperatures, supplies and mismatch samples named in signoff/pregap.toml, and the limit is the specification's. The three corners are tt (3.3 V, 27 C), ss_cold (ss devices, 2.4 V, -40 C, high resistors and capacitors) and ff_hot (ff devices, 5.5 V, 125 C, low resistors and capacitors). Rows marked stretch gate nothing, and rows marked own are the project's checks beside the specification's.
+
+<!-- results table: written by scripts/datasheet.py -->
+[Results table from the whole sign-off run, written by `make datasheet`.]
+<!-- end of results table -->
+
+## Typical curves
+
+The curves are drawn by the same script from the run's waveform files. Each title names the netlist that was simulated: the core's extracted layout with the other blocks as schematics, or the real-number model.
+
+[Curves of temperature, supply rejection, start-up, untrimmed spread and trim code from the whole sign-off run and the model bench, written by `make datasheet`.]
+
+![V_REF over temperature](datasheet/vref_temperature.png)
+
+![V_REF over supply](datasheet/vref_supply.png)
+
+![Supply rejection](datasheet/psrr.png)
+
+![Start-up](datasheet/startup.png)
+
+![V_REF before trim](datasheet/untrimmed_spread.png)
+
+![V_REF against load](datasheet/vref_load.png)
+
+![V_REF against trim code](datasheet/vref_trim.png)
+
+## Trimming
+
+The trim code sets a segment of R3 in binary steps of 0.5%, so each step of the code moves V_REF by about 3 mV, and a higher code gives a higher V_REF. Code 16 is the centre. Code 0 lies about 8% below it and code 31 about 7.5% above, which covers the untrimmed spread shown above.
+
+You trim at 27 C in test mode:
+
+1. Power up with TRIM[4:0] at code 16 (or open) and wait until V_REF has settled.
+2. Raise TEN while TCK is low, and shift word 0x01, which selects VREF onto TEST and keeps the pin code.
+3. Wait 1 ms and read TEST, which then follows V_REF within 1 mV.
+4. Try codes with override words (0x81 + 4 x code, which keeps VREF selected), waiting 1 ms after each, and keep the highest code whose V_REF does not exceed 0.6015 V.
+5. Put that code on TRIM[4:0] and lower TEN.
+
+The override lasts only while TEN is high. Once TEN falls the controller resets and the core takes TRIM[4:0] again, so the code must be held on the pins (from fuses or the host) in functional mode.
+
+## Test mode
+
+While TEN is high, TDI is sampled on each rising edge of TCK, most significant bit first, and every eighth rising edge applies the word. The controller counts edges from the rise of TEN, so raise TEN only while TCK is low, and change TDI while TCK is low. TCK runs at up to 1 MHz, so a word takes at least 8 us. Words shifted while VRR is still out of its band are lost, because the controller is held in reset until the pre-regulator is up.
+
+| Bits | Field | Values |
+|---|---|---|
+| 7 | trim override | 1 uses bits 6:2 in place of TRIM[4:0] |
+| 6:2 | trim code | 0 to 31, 16 is the centre |
+| 1:0 | mux select | 0 off (TEST to VSS), 1 VREF, 2 VRR/2, 3 VEB |
+
+With the pin code kept, word 0x00 turns the mux off, and words 0x01, 0x02 and 0x03 select VREF, VRR/2 and VEB.
+
+VREF reaches the pin through a T-switch whose middle node is grounded while it is off. VRR/2 comes from a divider of two 4 MOhm resistors that is always on, and VEB is the emitter of a replica pnp leg, so selecting either of them switches nothing inside the core loop. While the mux steps among off, VRR/2 and VEB, V_REF moves by no more than the testmode_disturb row of the table.
+
+## Selecting VREF onto the test pin
+
+The TEST pin sits at VSS while it is deselected. When VREF is selected, the tester's 100 pF shares its charge with the 15 pF filter capacitor on VREF, so V_REF dips sharply and then recovers through the core's output resistance with a time constant near 35 us. Every circuit that uses V_REF must therefore ignore it for about 1 ms after VREF is selected.
+
+The testmode bench, with 100 pF on TEST, the words shifted at 1 MHz and the core's extracted netlist, gives these figures, timed from the eighth rising edge of TCK, which applies the word:
+
+| Corner | Lowest V_REF | V_REF 90 us later |
+|---|---|---|
+| tt, 3.3 V, 27 C | 0.116 V | 0.557 V |
+| ff_hot, 5.5 V, 125 C | 0.121 V | 0.567 V |
+
+After 1 ms the pin is within 1 mV of V_REF (testmode_settle in the table).
