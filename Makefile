@@ -6,7 +6,7 @@ CONFIG := signoff/pregap.toml
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl wires layout main test logic signoff ci kit-check blocks resistor-tc crossings flow clean
+.PHONY: all ctrl wires layout main test logic signoff ci kit-check blocks resistor-tc crossings flow datasheet clean
 
 all: ctrl wires layout
 
@@ -68,6 +68,10 @@ crossings: ctrl
 # Run the controller through the stock OpenROAD flow and print its slack and route violations
 flow:
 	$(PYTHON) flow/ctrl_flow.py
+
+# Write the datasheet curves and results table from the whole run, with more run folders in RUNS
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/pregap $(RUNS) --name "$(or $(RUN_NAME),the whole run of commit $(shell git rev-parse --short HEAD))"
 
 # Show that res_xhigh_po loses its temperature coefficient and its thermal noise in ngspice
 kit-check:
