@@ -459,6 +459,18 @@ def typical(where):
     return float(found.get("temp", 27)) == 27 and float(found.get("vdd", 3.3)) == 3.3
 
 
+def bench_netlist(runs, bench):
+    """What a bench simulated: the RTL, the routed controller, the model against the macro, or the macro's cells."""
+    words = {"logic": "RTL in Icarus", "flow": "routed controller"}
+    if bench in words:
+        return words[bench]
+    paths = [path for path in runs.runs.get(bench, {}).values() if (path / "cells.spice").is_file()]
+    if not paths:
+        raise DatasheetError(f"no run of bench {bench} holds cells.spice, so its netlist is unknown")
+    cells = netlist(paths)
+    return f"model against {cells}" if bench == "model" else cells
+
+
 def results_table(runs, rows, name):
     lines = [f"Figures from {name}. Min and max are taken over every corner, temperature, supply and mismatch sample "
              "of the row, and typical is the tt corner at 27 C and 3.3 V.", "",
@@ -475,7 +487,7 @@ def results_table(runs, rows, name):
             continue
         values = [value for _, value, _ in found]
         middle = [value for where, value, _ in found if typical(where)]
-        netlists = sorted({kind for _, _, kind in found})
+        netlists = [bench_netlist(runs, row["figure"].split(".")[0])]
         verdict = runs.verdicts.get(row.get("about"), "no verdict")
         status = verdict.split()[0] if verdict.split()[:1] in (["met"], ["missed"]) else verdict
         lines.append(f"| {title} | {limit_text(row)} | {number(min(values))}{unit} | "

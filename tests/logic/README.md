@@ -26,7 +26,6 @@ The tester drives TCK at 1 MHz, changes TDI on the falling edge and raises TEN w
 
 In RTL the controller frames the word from the first rising edge after TEN, whatever the level of TCK when TEN rises. An edge a few nanoseconds before TEN is ignored and an edge a few nanoseconds after it is the first bit. Note that this says nothing about the recovery and removal times of the synthesised flip-flops, which only the netlist's timing can show. Testers must keep to the datasheet rule and raise TEN while TCK is low.
 
-The model's default parameters give V_REF = 0.297 V at code 16, so only ratios of V_REF are checked.
 
 ## Reset test
 
