@@ -79,7 +79,9 @@ as in ``signoff/pregap.toml``.
        TCK edge can misframe every later word.
      - minor
      - VRR_OK also resets the controller; TEN must rise only while TCK is low.
-     - ``tenup_mux_off`` and ``tenup_pin_trim`` on transistors.
+     - ``tenup_mux_off`` and ``tenup_pin_trim`` on transistors; the logic bench's cases with TEN high through
+       power-up and TEN rising 5 ns to 495 ns either side of a TCK edge (``logic_bench``), and the reset test
+       (``logic_reset``); recovery and removal from TEN and VRR_OK in the flow (``flow_setup``, ``flow_hold``).
    * - R10
      - Open TRIM inputs float to mid-rail and each draws tens of uA from VRRD.
      - minor
@@ -95,11 +97,13 @@ as in ``signoff/pregap.toml``.
      - Only the tc bench corrects the resistor coefficient, so start-up time, PSRR, stability and the model
        are judged with resistors 18% too low when cold and 22% too high when hot.
      - serious
-     - The tc bench scales every res_xhigh_po length at each temperature. The plain decks cannot, because
+     - The tc and model benches scale every res_xhigh_po length at each temperature, in the macro and in the
+       model's block runs. The plain decks cannot, because
        ngspice drops the coefficient and the kit's sheet-resistance parameter cannot be altered. The macro's startup,
        psrr and stability benches were run once with scaled lengths outside CI (see F9). Still open for the
        plain decks of the macro.
-     - ``tc_trimmed`` and ``tc_plain``; the rest is listed in ``signoff/pending`` under ``resistor-tc``.
+     - ``tc_trimmed``, ``tc_plain`` and ``model_agreement``; the rest is listed in ``signoff/pending`` under
+       ``resistor-tc``.
    * - C3
      - At ss, -40 C, standard 1.8 V transmission gates on VRR/2 (0.73 V) and VEB (0.8 V) are nearly off, so
        the tester cannot observe those nodes.

@@ -358,13 +358,19 @@ def rejection_curve(runs, corners):
     plot.save(CURVES / "psrr.png")
 
 
-def startup_curve(runs):
-    paths = runs.every("startup", "startup_vref.txt")
-    plot = Plot(f"Start-up after a 10 us supply ramp ({netlist(paths)})", "Time (us)", "V_REF (V)")
+def run_curves(runs, bench, file_name, title, x_label, y_label, x_scale, image):
+    """One line for each run of bench, from the two columns of file_name."""
+    paths = runs.every(bench, file_name)
+    plot = Plot(f"{title} ({netlist(paths)})", x_label, y_label)
     for path in paths:
-        rows = measure.read_columns(path / "startup_vref.txt", 2)
-        plot.line([row[0] * 1e6 for row in rows], [row[1] for row in rows], runs.label(path.name))
-    plot.save(CURVES / "startup.png")
+        rows = measure.read_columns(path / file_name, 2)
+        plot.line([row[0] * x_scale for row in rows], [row[1] for row in rows], runs.label(path.name))
+    plot.save(CURVES / image)
+
+
+def startup_curve(runs):
+    run_curves(runs, "startup", "startup_vref.txt", "Start-up after a 10 us supply ramp", "Time (us)", "V_REF (V)",
+               1e6, "startup.png")
 
 
 def spread_histogram(runs):
@@ -391,12 +397,8 @@ def spread_histogram(runs):
 
 
 def load_curve(runs):
-    paths = runs.every("load", "vref_load.txt")
-    plot = Plot(f"V_REF against a DC load to ground ({netlist(paths)})", "Load current (nA)", "V_REF (V)")
-    for path in paths:
-        rows = measure.read_columns(path / "vref_load.txt", 2)
-        plot.line([row[0] * 1e9 for row in rows], [row[1] for row in rows], runs.label(path.name))
-    plot.save(CURVES / "vref_load.png")
+    run_curves(runs, "load", "vref_load.txt", "V_REF against a DC load to ground", "Load current (nA)", "V_REF (V)",
+               1e9, "vref_load.png")
 
 
 def trim_curve(runs):

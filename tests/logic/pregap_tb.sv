@@ -79,13 +79,17 @@ module pregap_tb;
   endtask
 
   // Tester
+  task automatic clock_pulse();
+    #(HalfPeriodNs);
+    tck = 1'b1;
+    #(HalfPeriodNs);
+    tck = 1'b0;
+  endtask
+
   task automatic shift_bits(input logic [7:0] value, input int count);
     for (int index = count - 1; index >= 0; index--) begin
       tdi = value[index];
-      #(HalfPeriodNs);
-      tck = 1'b1;
-      #(HalfPeriodNs);
-      tck = 1'b0;
+      clock_pulse();
     end
   endtask
 
@@ -93,40 +97,25 @@ module pregap_tb;
     shift_bits(word, 8);
   endtask
 
-  task automatic enter_test();
+  // Move TEN in the middle of the low half of TCK
+  task automatic set_ten(input logic level);
     #(HalfPeriodNs / 2.0);
-    ten = 1'b1;
-    #(HalfPeriodNs / 2.0);
-  endtask
-
-  task automatic leave_test();
-    #(HalfPeriodNs / 2.0);
-    ten = 1'b0;
+    ten = level;
     #(HalfPeriodNs / 2.0);
   endtask
 
   task automatic clock_idle(input int edges);
     repeat (edges) begin
       tdi = ~tdi;
-      #(HalfPeriodNs);
-      tck = 1'b1;
-      #(HalfPeriodNs);
-      tck = 1'b0;
+      clock_pulse();
     end
   endtask
 
-  // Wait for VRR_OK within a simulated time limit
-  task automatic wait_vrr_ok(input real limit_ns);
+  // Wait for VRR_OK, or for the core's release, within a simulated time limit
+  task automatic wait_start(input bit core, input real limit_ns);
     real start;
     start = $realtime;
-    while (dut.vrr_ok !== 1'b1 && $realtime - start < limit_ns)
-      #100;
-  endtask
-
-  task automatic wait_core(input real limit_ns);
-    real start;
-    start = $realtime;
-    while (dut.core_release !== 1'b1 && $realtime - start < limit_ns)
+    while ((core ? dut.core_release : dut.vrr_ok) !== 1'b1 && $realtime - start < limit_ns)
       #100;
   endtask
 
@@ -174,7 +163,7 @@ module pregap_tb;
     else
       outcome = "framed from the first rising edge after TEN";
     $display("  %s: %s", label, outcome);
-    leave_test();
+    set_ten(1'b0);
   endtask
 
   task automatic check_pin(input real target, input string label);
@@ -245,12 +234,12 @@ module pregap_tb;
     word = {1'b0, 5'd9, 2'd2};
     shift_word(word);
     check_word(word, "second word after VRR_OK");
-    leave_test();
+    set_ten(1'b0);
     check_reset_state("TEN low");
     end_group();
 
     // Let the core release and V_REF settle at the pin code
-    wait_core(2.0 * dut.CORE_DELAY_NS);
+    wait_start(1'b1, 2.0 * dut.CORE_DELAY_NS);
     #(RefSettleNs + 20000.0);
     vref_centre = vref;
     $display("  V_REF %.6f V at the pin code", vref_centre);
@@ -258,7 +247,7 @@ module pregap_tb;
     // Override the trim with every code
     begin_group("trim override");
     check(dut.core_release === 1'b1 && vref_centre > 0.1, "the core never released");
-    enter_test();
+    set_ten(1'b1);
     for (int code = 0; code < 32; code++) begin
       word = {1'b1, code[4:0], 2'd0};
       shift_word(word);
@@ -274,7 +263,7 @@ module pregap_tb;
     shift_word(word);
     check_word(word, "code 5 and V_EB");
     #50000;
-    leave_test();
+    set_ten(1'b0);
     check_reset_state("TEN low");
     #(10.0 * dut.OFF_NS);
     check_pin(vss, "off");
@@ -292,7 +281,7 @@ module pregap_tb;
 
     // Follow the pins while the override bit is clear
     begin_group("pin trim in test mode");
-    enter_test();
+    set_ten(1'b1);
     word = {1'b0, 5'd7, 2'd0};
     shift_word(word);
     check_word(word, "override clear");
@@ -305,13 +294,13 @@ module pregap_tb;
     #10;
     check_word(word, "override set, pins at code 22");
     pins = CentreCode;
-    leave_test();
+    set_ten(1'b0);
     check_reset_state("TEN low");
     end_group();
 
     // Put each node on TEST
     begin_group("mux select");
-    enter_test();
+    set_ten(1'b1);
     select_node(2'd1);
     select_node(2'd2);
     select_node(2'd3);
@@ -325,14 +314,14 @@ module pregap_tb;
     #(12.0 * dut.VREF_OHM * (dut.VREF_FARAD + dut.PIN_FARAD) * 1e9);
     check_pin(vref, "VREF");
     check_ratio(5'd20, "on TEST");
-    leave_test();
+    set_ten(1'b0);
     check_reset_state("TEN low");
     #(RefSettleNs);
     end_group();
 
     // Frame consecutive and broken words
     begin_group("word framing");
-    enter_test();
+    set_ten(1'b1);
     word = {1'b1, 5'd3, 2'd2};
     shift_word(word);
     check_word(word, "first of two words");
@@ -340,16 +329,16 @@ module pregap_tb;
     check_word(word, "seven bits of the second word");
     shift_bits(8'b1_11000_01, 1);
     check_word(8'b1_11000_01, "second word");
-    leave_test();
-    enter_test();
+    set_ten(1'b0);
+    set_ten(1'b1);
     shift_bits(8'b0_10101_11 >> 3, 5);
     check_reset_state("five bits of a word");
-    leave_test();
-    enter_test();
+    set_ten(1'b0);
+    set_ten(1'b1);
     word = {1'b1, 5'd30, 2'd1};
     shift_word(word);
     check_word(word, "word after a broken one");
-    leave_test();
+    set_ten(1'b0);
     end_group();
 
     // Raise TEN close to a rising TCK edge
@@ -364,7 +353,7 @@ module pregap_tb;
 
     // Brown out with a word applied and TEN held high
     begin_group("brown-out with TEN high");
-    enter_test();
+    set_ten(1'b1);
     word = {1'b1, 5'd25, 2'd3};
     shift_word(word);
     check_word(word, "before the dip");
@@ -373,13 +362,13 @@ module pregap_tb;
     check(dut.vrr_ok === 1'b0, "VRR_OK stayed high in the dip");
     check_reset_state("in the dip");
     ramp_supply(dut.VDD_START_V - 0.3, SupplyV, 1000.0);
-    wait_vrr_ok(2.0 * dut.PREREG_DELAY_NS);
+    wait_start(1'b0, 2.0 * dut.PREREG_DELAY_NS);
     check(dut.vrr_ok === 1'b1, "VRR_OK did not return");
     check_reset_state("VRR_OK back");
     word = {1'b1, 5'd11, 2'd2};
     shift_word(word);
     check_word(word, "first word after the dip");
-    leave_test();
+    set_ten(1'b0);
     check_reset_state("TEN low");
     end_group();
 

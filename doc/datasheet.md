@@ -127,3 +127,25 @@ The testmode bench, with 100 pF on TEST, the words shifted at 1 MHz and the core
 | ff_hot, 5.5 V, 125 C | 0.121 V | 0.567 V |
 
 After 1 ms the pin is within 1 mV of V_REF (testmode_settle in the table).
+
+## Layout
+
+The core (Q1 and the eight Q2 units in a 3 x 3 array inside a ring of dummies, the interdigitated res_xhigh_po array of R1, R2 and R3 with its trim, the four cascoded legs in common centroid and the 15 pF MIM capacitor) is drawn and checked in DRC and LVS. It measures 248.87 um x 194.6 um (48,430 um2). The pre-regulator, bias, OTA, mux and controller are not drawn yet, so the macro's outline and pin placement are still to come.
+
+![Core layout](pregap_core_layout.png)
+
+## Behavioural model
+
+model/pregap_model.sv is a timed real-number SystemVerilog model of the macro for your top-level simulations. Module pregap_model has the macro's ports: VDD, VSS, VREF and TEST are `real`, and TEN, TCK, TDI and TRIM4 to TRIM0 are logic, where a floating pin reads as its pull does (TRIM4 high, the others low). It contains the product's controller, so compile it with rtl/pregap_ctrl.sv, for example `iverilog -g2012 your_bench.sv model/pregap_model.sv rtl/pregap_ctrl.sv`. The die temperature is the variable `temperature` in C, which you may change while the simulation runs, and its starting value is the parameter TEMPERATURE_C.
+
+The model evaluates every 20 ns (STEP_NS):
+
+| Effect | Model |
+|---|---|
+| Core | V_REF = R3/R2 (V_EB + R2/R1 (V_T ln N + 2 V_OS) + 2 V_OS), with V_EB(T) of Q1 at its PTAT current, ln N and both ratios over temperature, the trim step and the OTA's offset V_OS at the taps |
+| Pre-regulator | VRR = VRR_NOMINAL_V plus the line and ripple from VDD through a lead-lag (low-frequency rejection, its corner and the pole of VRR's capacitor), limited to VDD - VRR_DROPOUT_V |
+| Core supply | V_REF follows VRR through a second lead-lag, from the core's own rejection |
+| Start-up | VRR_OK rises PREREG_DELAY_NS after VDD passes VDD_START_V, and the core is released CORE_DELAY_NS later; V_REF then rises through its filter, slewing at the leg current into 15 pF |
+| Test path | The controller's selects route VREF, VRR/2 or V_EB to TEST through the path's resistance into 100 pF; selecting VREF shares its charge with the pin |
+
+The default parameters are the ones that the model bench (scripts/model_bench.py) took at tt from block runs: the pnp pair and the resistor strings of the core's schematic held in balance by an ideal amplifier, the OTA with the bias on one core leg, the pre-regulator alone with the core's load, and the bias, OTA and core from an ideal rail. The bench writes the parameters of its corner as defparam lines (pregap_model_parameters.svh in its run folder), runs the model in Icarus and compares it with the transistor macro over temperature at the same trim code. The model does not include noise, mismatch or the process corners other than through those parameters.
