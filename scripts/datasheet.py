@@ -359,8 +359,8 @@ def rejection_curve(runs, corners):
 
 
 def run_curves(runs, bench, file_name, title, x_label, y_label, x_scale, image):
-    """One line for each run of bench, from the two columns of file_name."""
-    paths = runs.every(bench, file_name)
+    """One line for each run of bench, from the two columns of file_name, leaving out the mismatch samples."""
+    paths = [path for path in runs.every(bench, file_name) if "sample" not in runs.conditions(path.name)[1]]
     plot = Plot(f"{title} ({netlist(paths)})", x_label, y_label)
     for path in paths:
         rows = measure.read_columns(path / file_name, 2)

@@ -4,7 +4,6 @@
 import math
 import re
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,7 +20,7 @@ CODE = 16
 GATE_V = 1.6
 # Supply from which the model counts the pre-regulator's delay, on a 10 us ramp to 2.4 V
 START_V = 2.0
-PREREG_START_V = 0.5
+PARAMETERS = "pregap_model_parameters.svh"
 
 CORE_LINES = r"XQ1|XQ2\d|XR1|XR2[AB]\d|XR3\w+|XMS\d"
 LEG_LINES = r"XRL1|XMP1|XMC1"
@@ -293,9 +292,9 @@ def emitter_base(celsius, bandgap, veb0, curvature):
     return bandgap - (bandgap - veb0) * ratio - curvature * thermal(celsius) * math.log(ratio)
 
 
-def model_bench(folder, parameters):
-    """Testbench that powers the model up at 3.3 V and reads V_REF at each temperature and at each trim code."""
-    defparams = "\n".join(f"  defparam dut.{name} = {value:.9g};" for name, value in parameters.items())
+def model_bench(folder):
+    """Testbench that powers the model up at 3.3 V with the bench's parameters and reads V_REF at each
+    temperature and at each trim code."""
     temperatures = ", ".join(f"{t:.1f}" for t in MACRO_TEMPERATURES)
     return f"""`timescale 1ns / 1ps
 module model_bench;
@@ -307,7 +306,7 @@ module model_bench;
 
   pregap_model dut (.VDD(vdd), .VSS(vss), .VREF(vref), .TEST(test), .TEN(ten), .TCK(tck), .TDI(tdi),
                     .TRIM4(trim[4]), .TRIM3(trim[3]), .TRIM2(trim[2]), .TRIM1(trim[1]), .TRIM0(trim[0]));
-{defparams}
+`include "{PARAMETERS}"
 
   initial begin
     // Ramp the supply in 10 us
@@ -334,12 +333,12 @@ endmodule
 """
 
 
-def run_icarus(folder, parameters):
+def run_icarus(folder):
     bench = folder / "model_bench.sv"
-    bench.write_text(model_bench(folder, parameters))
+    bench.write_text(model_bench(folder))
     binary = folder / "model_bench.vvp"
     print("running the model in Icarus", flush=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), str(ROOT / "model/pregap_model.sv"),
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary), str(bench), str(ROOT / "model/pregap_model.sv"),
                                str(ROOT / "rtl/pregap_ctrl.sv")], capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise SystemExit(f"Error: iverilog failed:\n{compiled.stderr}")
@@ -420,7 +419,8 @@ def main():
     core_line, core_zero, core_pole = fit_lead_lag(folder / "core_ac.txt", low=True)
 
     parameters = {
-        "BANDGAP_V": bandgap, "VEB_NOMINAL_V": veb0, "VEB_CURVATURE": curvature, "LOG_RATIO": log_fit[0], "LOG_RATIO_TC": log_fit[1], "LOG_RATIO_TC2": log_fit[2],
+        "BANDGAP_V": bandgap, "VEB_NOMINAL_V": veb0, "VEB_CURVATURE": curvature,
+        "LOG_RATIO": log_fit[0], "LOG_RATIO_TC": log_fit[1], "LOG_RATIO_TC2": log_fit[2],
         "R2_R1": r2_r1[middle], "R2_R1_TC": slope21 / r2_r1[middle],
         "R3_R2": r3_r2[middle], "R3_R2_TC": slope32 / r3_r2[middle],
         "TRIM_STEP": trim_step, "TAP_GAIN": core["tap"][middle],
@@ -435,7 +435,7 @@ def main():
     }
     lines = [f"// Pregap model parameters at {macro_deck.environment('CORNER')}, written by scripts/model_bench.py"]
     lines += [f"defparam dut.{name} = {value:.9g};" for name, value in parameters.items()]
-    (folder / "pregap_model_parameters.svh").write_text("\n".join(lines) + "\n")
+    (folder / PARAMETERS).write_text("\n".join(lines) + "\n")
     for name, value in parameters.items():
         print(f"parameter {name} = {value:.6g}", flush=True)
     print(f"ota_gain_db = {20 * math.log10(abs(gain)):.4g}")
@@ -443,7 +443,7 @@ def main():
     print(f"trim_step_residual_pct = {trim_residual * 100:.4g}")
 
     # Run the model and compare it with the macro
-    model = run_icarus(folder, parameters)
+    model = run_icarus(folder)
     found = macro_deck.values(macro_run.result(), "macro_")
     pool.shutdown()
     worst = 0.0

@@ -56,9 +56,19 @@ While TEN is high, TDI shifts in on each rising edge of TCK, most significant bi
 | 6:2 | trim code | 0 to 31, 16 is the centre |
 | 1:0 | mux select | 0 off (pin to VSS), 1 VREF, 2 VRR/2, 3 VEB |
 
+The datasheet (doc/datasheet.md) gives the trim procedure, the timing of the test words and the dip of V_REF when it is selected onto the pin.
+
+## Model
+
+model/pregap_model.sv is a timed real-number SystemVerilog model of the macro, with the same ports, for top-level simulation. It follows the core's equation with V_EB over temperature, the resistor ratios, the trim step and the OTA's offset, the pre-regulator's and the core's rejection, the start-up delays and the test path with the product's controller inside. Its parameters come from block runs of the model bench (scripts/model_bench.py), which runs the pnp pair and resistor strings of the core's schematic in an ideal balance, the OTA with the bias on one core leg, the pre-regulator alone and the core from an ideal rail, all at the same corner as the comparison. The bench then runs the model in Icarus over -40 C to 125 C and prints the largest difference from the transistor macro's V_REF (model_agreement). Because the model reads the core's schematic and the macro simulates the drawn core, a slip in either one shows as a disagreement.
+
+## Controller
+
+The controller (rtl/pregap_ctrl.sv) is checked in two command benches. tests/logic/ holds a self-checking Icarus testbench around the model, which shifts words at 1 MHz and checks the trim override, each mux select, the return to the pin trim, TEN held high through power-up and TEN rising near a TCK edge, and a reset test that drives 3,208 input sequences from power-up and counts unknown outputs (tests/logic/README.md). flow/ctrl_flow.py runs the stock OpenROAD flow on the controller for sky130_fd_sc_hd and reports the routed design's setup and hold slack at the ss_n40C_1v40 and ff_n40C_1v95 libraries, with a 5% derate at 1 MHz, and its route violations. The flow's `make lvs` is not used, because it fails as installed.
+
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit 9d5b6a1 on 2026-12-25, which took 21.6 minutes on 8 cores and ended SIGNOFF OPEN for signoff/pregap.toml (every failure listed in signoff/pending) and SIGNOFF PASS for signoff/pregap_core.toml. The core is simulated from its extracted layout (marked extracted); the other blocks from their schematics, with the controller as its synthesised gate netlist on the kit's transistor models. The worst value over the row's corners, temperatures and samples is given.
+Every figure below comes from one run of `.ci/run` in a clean clone of commit e4f7661 on 2026-12-25, with an empty HOME, which took 20.9 minutes on 8 cores and ended SIGNOFF OPEN for signoff/pregap.toml (its one failure, startup_time, is listed in signoff/pending) and SIGNOFF PASS for signoff/pregap_core.toml. The core is simulated from its extracted layout (marked extracted); the other blocks from their schematics, with the controller as its synthesised gate netlist on the kit's transistor models. The worst value over the row's corners, temperatures and samples is given. The datasheet's table gives the minimum, typical and maximum of every row from the same run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -80,7 +90,10 @@ Every figure below comes from one run of `.ci/run` in a clean clone of commit 9d
 | testmode_settle | at most 1 mV | 0.0019 mV | ff_hot | extracted | met |
 | testmode_disturb | at most 0.5 mV | 0.35 mV | ss_cold | extracted | met |
 | noise (stretch) | at most 100 uVrms | 266 uVrms | ff_hot | extracted | missed |
-| model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | | | | | not built, listed |
+| model_agreement | at most 1 mV | 0.256 mV | tt, -40 C | model against extracted | met |
+| logic_bench, logic_reset | 0 | 0, 0 | one run | RTL in Icarus | met |
+| flow_setup, flow_hold | at least 0 ns | 15.14 ns, 0.230 ns | ss_n40C_1v40, ff_n40C_1v95 | routed controller | met |
+| flow_routed | 0 | 0 | one run | routed controller | met |
 | vrr_band (own) | 1.45 V to 1.85 V | 1.567 V | ss_cold, 125 C | extracted | met |
 | vrr_peak_ramp, vrr_peak_startup, vrr_peak_step (own) | at most 1.95 V | 1.649 V, 1.644 V, 1.689 V | ff_hot, -40 C | extracted | met |
 | vrr_min_step (own) | at least 1.35 V | 1.494 V | ss_cold, 125 C | extracted | met |
@@ -95,8 +108,9 @@ Every figure below comes from one run of `.ci/run` in a clean clone of commit 9d
 | start_core_mismatch (own) | 0.552 V to 0.648 V | 0.584 V to 0.627 V | 30 samples at tt, -40 C, 2.4 V | extracted | met |
 | ota_saturation (own) | at least 50 mV | 110 mV | ss_cold, -40 C | extracted | met |
 | core_start_residual, prereg_start_residual (own) | at most 1 nA, 50 nA | 0.011 nA, 0.002 nA | ff_hot, 125 C | extracted | met |
+| load_shift_10na, load_state (own) | at most 4 mV, 0.582 V to 0.618 V | 3.51 mV, 0.5960 V | ss_cold; ff_hot | extracted | met |
 
-The pre-regulator's margin of 47.9 degrees at ff_hot agrees with the 22% overshoot of its step, which a 45 degree margin would put near 23%; the core loop's 73 degrees give no visible overshoot. The planted faults (swapped OTA inputs and a reversed trim bus in the top, a missing trim unit in the core's layout) were all caught. signoff/pregap_core.toml reports zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match of the core's devices and 16 ports, and V_REF of its block bench within 0.582 V to 0.618 V at every corner.
+The pre-regulator's margin of 47.9 degrees at ff_hot agrees with the 22% overshoot of its step, which a 45 degree margin would put near 23%; the core loop's 73 degrees give no visible overshoot. The planted faults were all caught: swapped OTA inputs and a reversed trim bus in the top (vref_typical), R1 typed 2 um short in the core's schematic, which moves the model's V_REF by up to 9 mV (model_agreement), swapped VRR/2 and VEB select codes in the controller (17 failed checks of the logic bench), and a missing trim unit in the core's layout (LVS). signoff/pregap_core.toml reports zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match of the core's devices and 16 ports, and V_REF of its block bench within 0.582 V to 0.618 V at every corner.
 
 The two rows that name the core were also run on its schematic, with `signoff sim signoff/pregap.toml tc --corner tt,ss_cold,ff_hot --schematic` and the same for psrr, at commit 9d5b6a1:
 
@@ -105,13 +119,13 @@ The two rows that name the core were also run on its schematic, with `signoff si
 | tc_trimmed | 24.6 to 29.3 ppm/C (worst at ss_cold) | 24.6 to 29.2 ppm/C (worst at ss_cold) |
 | psrr_10k | 88.7 to 95.9 dB (worst at ss_cold, 125 C) | 88.7 to 95.9 dB (worst at ss_cold, 125 C) |
 
-A second run of `.ci/run`, in a clean clone of commit 09d359b with an empty HOME, took 20.2 minutes on 8 cores, ended with the same two verdicts and printed every figure of the table unchanged.
+Earlier runs of `.ci/run`, in clean clones of commits 9d5b6a1 (21.6 minutes) and 09d359b (20.2 minutes), ended with the same two verdicts and printed the same figures for every row that they share with this one.
 
 The start-up time stays above its limit after three recorded attempts (doc/design_notes.md): the core waits for the OTA's folding stage, whose large sink gates charge from the replica current, and for V_REF's own filter.
 
 ## Running it
 
-You need the tools that .ci/run checks for (ngspice, Yosys, Icarus Verilog, Python 3 with pytest) and the SKY130 kit under $PDK_ROOT. The project also needs `signoff`, the sign-off tool, which runs the benches at the corners and judges every figure against signoff/pregap.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the tools that .ci/run checks for (ngspice, Yosys, Icarus Verilog, Magic, OpenROAD, Python 3 with pytest), the SKY130 kit under $PDK_ROOT and OpenROAD-flow-scripts under $FLOW_HOME. The project also needs `signoff`, the sign-off tool, which runs the benches at the corners and judges every figure against signoff/pregap.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the main bench at the typical corner, which prints V_REF (vref_v) among its figures:
 
@@ -123,10 +137,13 @@ Run the tests, which is what .ci/run calls:
 
 `make ci` builds the controller netlist and the core's GDS from source, runs the pytest cases of the measurement code in scripts/, and then runs `signoff run` on every configuration in signoff/.
 
+`make logic` and `make flow` run the controller's testbench and its flow alone. After a whole run, `make datasheet` draws the datasheet's curves in doc/datasheet/ and writes its results table from build/signoff/pregap (scripts/datasheet.py, which needs ImageMagick).
+
 Two longer sweeps run outside CI. `make crossings` runs the main, startup and stability benches where the corners do not reach (doc/crossings.md), and `make resistor-tc` runs startup, psrr and stability at both temperature ends with the res_xhigh_po body coefficient applied by length scaling (doc/design_notes.md).
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, for integrating the macro.
 - doc/design_review.rst: the cases found in the plan before design, their fixes and the runs that cover them.
 - doc/design_notes.md: failures met during design, with cause and fix.
 - doc/crossings.md: the runs outside the sign-off corners.

@@ -55,7 +55,7 @@ Open TRIM pins give code 16, the centre of the range. TEN, TCK and TDI can be le
 | TEN, TCK and TDI high level | | VRR | | |
 | TCK frequency | | | 1 | MHz |
 
-VREF has a source resistance of about 300 kOhm, so you must buffer it or keep its DC load under 10 nA. A load of 10 nA to ground lowers V_REF by 3.05 mV at tt (3.3 V, 27 C), 3.51 mV at ss_cold (2.4 V, -40 C) and 2.59 mV at ff_hot (5.5 V, 125 C), in the load bench on the core's extracted netlist. Every figure in this datasheet was taken with 1 pF on VREF, the input of the next stage.
+VREF has a source resistance of about 300 kOhm, so you must buffer it or keep its DC load under 10 nA. A load of 10 nA to ground lowers V_REF by 3.05 mV at tt (3.3 V, 27 C), 3.51 mV at ss_cold (2.4 V, -40 C) and 2.60 mV at ff_hot (5.5 V, 125 C), in the load bench of the same run on the core's extracted netlist. Every figure in this datasheet was taken with 1 pF on VREF, the input of the next stage.
 
 TEN, TCK and TDI are 1.8 V inputs of the controller, so the tester drives them at the level of VRR (the benches use 1.5 V at ss_cold, 1.6 V at tt and 1.7 V at ff_hot) and never above 1.95 V. The supply may ramp up in 10 us or more slowly, and it may step between 2.4 V and 5.5 V in 1 us.
 
@@ -64,14 +64,67 @@ TEN, TCK and TDI are 1.8 V inputs of the controller, so the tester drives them a
 The table below is written from the sign-off run by scripts/datasheet.py (`make datasheet`). Each row is held at the corners, temperatures, supplies and mismatch samples named in signoff/pregap.toml, and the limit is the specification's. The three corners are tt (3.3 V, 27 C), ss_cold (ss devices, 2.4 V, -40 C, high resistors and capacitors) and ff_hot (ff devices, 5.5 V, 125 C, low resistors and capacitors). Rows marked stretch gate nothing, and rows marked own are the project's checks beside the specification's.
 
 <!-- results table: written by scripts/datasheet.py -->
-[Results table from the whole sign-off run, written by `make datasheet`.]
+Figures from the whole .ci/run of commit e4f7661 in a clean clone. Min and max are taken over every corner, temperature, supply and mismatch sample of the row, and typical is the tt corner at 27 C and 3.3 V.
+
+| Row | Limit | Min | Typical | Max | Netlist | Status |
+|---|---|---|---|---|---|---|
+| vref_typical | 0.594 V to 0.606 V | 0.6013 V | 0.6013 V | 0.6013 V | extracted core | met |
+| vref_corners | 0.582 V to 0.618 V | 0.596 V |  | 0.6013 V | extracted core | met |
+| idd_typical | at most 30 uA | 15.85 uA | 15.85 uA | 15.85 uA | extracted core | met |
+| tc_trimmed | at most 60 ppm/C | 24.61 ppm/C | 27.52 ppm/C | 29.25 ppm/C | extracted core | met |
+| line_regulation | at most 2 mV | 2.468e-05 mV | 5.605e-05 mV | 0.0001754 mV | extracted core | met |
+| psrr_10k | at least 55 dB | 88.74 dB | 91.99 dB | 95.87 dB | extracted core | met |
+| psrr_1m (stretch) | at least 30 dB | 99.99 dB | 107.8 dB | 113.9 dB | extracted core | met |
+| startup_time | at most 50 us | 47.89 us |  | 90.63 us | extracted core | missed |
+| start_prereg | 1.45 V to 1.85 V | 1.567 V |  | 1.623 V | extracted core | met |
+| start_bias | at least 0.1 uA | 0.3996 uA |  | 0.7806 uA | extracted core | met |
+| start_core | 0.552 V to 0.648 V | 0.596 V |  | 0.6013 V | extracted core | met |
+| stability_core | at least 45 deg | 72.9 deg |  | 79.31 deg | extracted core | met |
+| stability_prereg | at least 45 deg | 47.9 deg |  | 76.43 deg | extracted core | met |
+| trim_error | -0.5% to 0.5% | -0.2336% |  | 0.2314% | extracted core | met |
+| untrimmed_spread (stretch) | -8% to 8% at 3 sigma | -3.791% |  | 5.119% | extracted core | met |
+| testmode_settle | at most 1 mV | 0 mV | 0 mV | 0.0019 mV | extracted core | met |
+| testmode_disturb | at most 0.5 mV | 0.2639 mV | 0.3294 mV | 0.3502 mV | extracted core | met |
+| noise (stretch) | at most 100 uV | 207.9 uV | 234.4 uV | 266.2 uV | extracted core | missed |
+| model_agreement | at most 1 mV | 0.2559 mV | 0.2559 mV | 0.2559 mV | model against extracted core | met |
+| logic_bench | at most 0 | 0 | 0 | 0 | RTL in Icarus | met |
+| logic_reset | at most 0 | 0 | 0 | 0 | RTL in Icarus | met |
+| flow_setup | at least 0 ns | 15.14 ns | 15.14 ns | 15.14 ns | routed controller | met |
+| flow_hold | at least 0 ns | 0.2303 ns | 0.2303 ns | 0.2303 ns | routed controller | met |
+| flow_routed | at most 0 | 0 | 0 | 0 | routed controller | met |
+| vrr_band (own) | 1.45 V to 1.85 V | 1.567 V | 1.586 V | 1.623 V | extracted core | met |
+| vrr_peak_ramp (own) | at most 1.95 V | 1.573 V |  | 1.649 V | extracted core | met |
+| vrr_peak_startup (own) | at most 1.95 V | 1.573 V |  | 1.644 V | extracted core | met |
+| vrr_peak_step (own) | at most 1.95 V | 1.639 V |  | 1.689 V | extracted core | met |
+| vrr_min_step (own) | at least 1.35 V | 1.494 V |  | 1.554 V | extracted core | met |
+| step_keeps_test_word (own) | at most 2 mV | 0 mV |  | 0.0009 mV | extracted core | met |
+| step_keeps_selection (own) | at most 1 mV | 0 mV |  | 0.0025 mV | extracted core | met |
+| tenup_mux_off (own) | at most 5 mV | 0.0002048 mV |  | 0.0149 mV | extracted core | met |
+| tenup_pin_trim (own) | 0.582 V to 0.618 V | 0.596 V |  | 0.6013 V | extracted core | met |
+| testmode_half (own) | at most 1 mV | 0.0001 mV | 0.0001 mV | 0.0014 mV | extracted core | met |
+| testmode_veb (own) | at most 1 mV | 0 mV | 0 mV | 0.0011 mV | extracted core | met |
+| psrr_prereg_10k (own, stretch) | at least 30 dB | 47.09 dB | 49.27 dB | 51.48 dB | extracted core | met |
+| psrr_core_10k (own, stretch) | at least 35 dB | 41.5 dB | 42.72 dB | 44.5 dB | extracted core | met |
+| tc_plain (own, stretch) | at most 60 ppm/C | 42.52 ppm/C | 42.52 ppm/C | 49.11 ppm/C | extracted core | met |
+| stability_state_core (own) | 0.582 V to 0.618 V | 0.596 V |  | 0.6013 V | extracted core | met |
+| stability_state_prereg (own) | 0.582 V to 0.618 V | 0.596 V |  | 0.6013 V | extracted core | met |
+| psrr_state (own) | 0.582 V to 0.618 V | 0.596 V | 0.6013 V | 0.6017 V | extracted core | met |
+| noise_state (own) | 0.582 V to 0.618 V | 0.596 V | 0.6013 V | 0.6013 V | extracted core | met |
+| line_state (own) | 0.582 V to 0.618 V | 0.596 V | 0.6013 V | 0.6017 V | extracted core | met |
+| prereg_step_overshoot (own) | at most 25% | 3.43% |  | 22.02% | extracted core | met |
+| core_step_overshoot (own) | at most 25% | 0% |  | 0.001844% | extracted core | met |
+| load_shift_10na (own) | at most 4 mV | 2.595 mV | 3.052 mV | 3.508 mV | extracted core | met |
+| load_state (own) | 0.582 V to 0.618 V | 0.596 V | 0.6013 V | 0.6013 V | extracted core | met |
+| core_start_transitions (own) | at most 1 | 0 |  | 0 | extracted core | met |
+| start_core_mismatch (own) | 0.552 V to 0.648 V | 0.5841 V |  | 0.6274 V | extracted core | met |
+| ota_saturation (own) | at least 50 mV | 110 mV |  | 133 mV | extracted core | met |
+| core_start_residual (own) | at most 1 nA | 2.74e-10 nA |  | 0.0114 nA | extracted core | met |
+| prereg_start_residual (own) | at most 50 nA | 3.656e-12 nA |  | 0.002034 nA | extracted core | met |
 <!-- end of results table -->
 
 ## Typical curves
 
-The curves are drawn by the same script from the run's waveform files. Each title names the netlist that was simulated: the core's extracted layout with the other blocks as schematics, or the real-number model.
-
-[Curves of temperature, supply rejection, start-up, untrimmed spread and trim code from the whole sign-off run and the model bench, written by `make datasheet`.]
+The curves are drawn by the same script from the waveform files of the same run. Each title names the netlist that was simulated: the core's extracted layout with the other blocks as schematics, or the real-number model. V_REF over temperature is taken after the trim search at 27 C, with the res_xhigh_po body coefficient applied. The trim-code curve is the model's, with the parameters that the model bench took at tt.
 
 ![V_REF over temperature](datasheet/vref_temperature.png)
 
@@ -86,6 +139,10 @@ The curves are drawn by the same script from the run's waveform files. Each titl
 ![V_REF against load](datasheet/vref_load.png)
 
 ![V_REF against trim code](datasheet/vref_trim.png)
+
+## Start-up
+
+After a 10 us supply ramp to 2.4 V, V_REF settles within 1% in 47.9 us at ff_hot, 125 C, 60 us to 75 us at the other corners and temperatures, and 90.6 us at ss_cold, -40 C (startup curve above). The specification asks for 50 us, which only ff_hot at 125 C meets, so you must allow 100 us before you use V_REF. The core waits for its OTA, whose folding stage starts slowly from the bias current. VRR is up within its band well before that, and the controller accepts words once VRR_OK is high.
 
 ## Trimming
 
@@ -119,11 +176,12 @@ VREF reaches the pin through a T-switch whose middle node is grounded while it i
 
 The TEST pin sits at VSS while it is deselected. When VREF is selected, the tester's 100 pF shares its charge with the 15 pF filter capacitor on VREF, so V_REF dips sharply and then recovers through the core's output resistance with a time constant near 35 us. Every circuit that uses V_REF must therefore ignore it for about 1 ms after VREF is selected.
 
-The testmode bench, with 100 pF on TEST, the words shifted at 1 MHz and the core's extracted netlist, gives these figures, timed from the eighth rising edge of TCK, which applies the word:
+The testmode bench of the whole .ci/run of commit e4f7661, with 100 pF on TEST, the words shifted at 1 MHz and the core's extracted netlist, gives these figures, timed from the eighth rising edge of TCK, which applies the word:
 
 | Corner | Lowest V_REF | V_REF 90 us later |
 |---|---|---|
 | tt, 3.3 V, 27 C | 0.116 V | 0.557 V |
+| ss_cold, 2.4 V, -40 C | 0.110 V | 0.540 V |
 | ff_hot, 5.5 V, 125 C | 0.121 V | 0.567 V |
 
 After 1 ms the pin is within 1 mV of V_REF (testmode_settle in the table).
@@ -148,4 +206,4 @@ The model evaluates every 20 ns (STEP_NS):
 | Start-up | VRR_OK rises PREREG_DELAY_NS after VDD passes VDD_START_V, and the core is released CORE_DELAY_NS later; V_REF then rises through its filter, slewing at the leg current into 15 pF |
 | Test path | The controller's selects route VREF, VRR/2 or V_EB to TEST through the path's resistance into 100 pF; selecting VREF shares its charge with the pin |
 
-The default parameters are the ones that the model bench (scripts/model_bench.py) took at tt from block runs: the pnp pair and the resistor strings of the core's schematic held in balance by an ideal amplifier, the OTA with the bias on one core leg, the pre-regulator alone with the core's load, and the bias, OTA and core from an ideal rail. The bench writes the parameters of its corner as defparam lines (pregap_model_parameters.svh in its run folder), runs the model in Icarus and compares it with the transistor macro over temperature at the same trim code. The model does not include noise, mismatch or the process corners other than through those parameters.
+The default parameters are the ones that the model bench (scripts/model_bench.py) took at tt from block runs: the pnp pair and the resistor strings of the core's schematic held in balance by an ideal amplifier, the OTA with the bias on one core leg, the pre-regulator alone with the core's load, and the bias, OTA and core from an ideal rail. The bench writes the parameters of its corner as defparam lines (pregap_model_parameters.svh in its run folder), runs the model in Icarus and compares it with the transistor macro over temperature at the same trim code. The model does not include noise, mismatch or the process corners other than through those parameters. In the whole .ci/run of commit e4f7661 the model's V_REF at code 16 stayed within 0.26 mV of the transistor macro's from -40 C to 125 C at tt (model_agreement, at most 1 mV).

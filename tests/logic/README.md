@@ -26,7 +26,6 @@ The tester drives TCK at 1 MHz, changes TDI on the falling edge and raises TEN w
 
 In RTL the controller frames the word from the first rising edge after TEN, whatever the level of TCK when TEN rises. An edge a few nanoseconds before TEN is ignored and an edge a few nanoseconds after it is the first bit. Note that this says nothing about the recovery and removal times of the synthesised flip-flops, which only the netlist's timing can show. Testers must keep to the datasheet rule and raise TEN while TCK is low.
 
-
 ## Reset test
 
 Every case starts from time 0 in its own copy of the model, so the controller's flip-flops start unknown. A case holds a level on each of TEN, TCK, TDI and TRIM4 to TRIM0 through power-up, then plays TCK edges and the release of TEN (driven low or floated) in a given order. Its outputs are read once TEN is low with VRR_OK high, and again after the pins held at x are floated and the core is released.
