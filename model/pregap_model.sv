@@ -27,7 +27,7 @@ module pregap_model #(
   // Supply paths, from the pre-regulator and core runs
   parameter real VRR_NOMINAL_V   = 1.58635,       // VRR at 3.3 V
   parameter real VRR_DROPOUT_V   = 0.413781,      // VDD - VRR while VDD is too low to regulate
-  parameter real PREREG_LINE     = 7.74194e-05,   // low-frequency VRR change per volt of VDD
+  parameter real PREREG_LINE     = 4.62903e-05,   // VRR change per volt of VDD at 10 Hz
   parameter real PREREG_ZERO_HZ  = 141.254,       // corner where the pre-regulator's rejection starts to fall
   parameter real PREREG_POLE_HZ  = 227955,        // where VRR's own capacitor takes over
   parameter real CORE_LINE       = 0.000240883,   // low-frequency V_REF change per volt of VRR

@@ -195,19 +195,18 @@ print core_op
 
 def prereg_deck(netlist, load, analysis):
     """The pre-regulator with the core's load, either for its rejection from VDD at 3.3 V or for 10 us
-    ramps to several supplies, the one to 2.4 V timing VRR_OK."""
+    ramps to 2.4 V, which times VRR_OK, to 2.0 V for the dropout and to 3.3 V for the nominal rail."""
     if analysis == "ac":
         source = "Vsupply vdd 0 DC 3.3 AC 1"
         control = ["* Take the operating point from a power-up transient, because a plain one lands on a false state",
-                   ".option keepopinfo", "optran 0 0 0 2u 300u 0", "ac dec 20 10 10meg",
+                   "optran 0 0 0 2u 300u 0", "ac dec 20 10 10meg",
                    "wrdata prereg_ac.txt v(vrr)", "setplot op1", "let prereg_op = v(vrr)", "print prereg_op"]
     else:
         source = "Vsupply vdd 0 DC 0 PWL(0 0 10u 2.4)"
         control = ["tran 200n 300u 0 1u uic",
                    "meas tran prereg_ok_time when v(ok) = 0.8 rise=1",
-                   "meas tran prereg_end24 find v(vrr) at=299u",
-                   "print prereg_ok_time prereg_end24"]
-        for level in ("2.0", "3.3", "5.5"):
+                   "print prereg_ok_time"]
+        for level in ("2.0", "3.3"):
             name = level.replace(".", "")
             control += [f"alter @vsupply[pwl] = [ 0 0 10u {level} ]", "tran 200n 300u 0 1u uic",
                         f"meas tran prereg_end{name} find v(vrr) at=299u", f"print prereg_end{name}"]
@@ -218,6 +217,7 @@ def prereg_deck(netlist, load, analysis):
 Xprereg vdd 0 vrr vrr vrrd ok pregap_prereg
 Iload vrr 0 DC {load:.4e}
 Cload vrr 0 200f
+.option keepopinfo
 .control
 set num_threads=1
 save v(vrr) v(ok)
@@ -412,10 +412,9 @@ def main():
     offset_fit = fit_polynomial([t - NOMINAL for t in BLOCK_TEMPERATURES], offsets, 2)
     gain = (ota_found["otagain_vg"] - ota_found[f"ota{middle}_vg"]) / (ota_found["otagain_offset"] - offsets[middle])
 
-    # Fit the pre-regulator's line, rejection and start
-    line = (prereg["prereg_end55"] - prereg["prereg_end24"]) / 3.1
+    # Fit the pre-regulator's rejection and dropout
+    line, prereg_zero, prereg_pole = fit_lead_lag(folder / "prereg_ac.txt", low=True)
     dropout = 2.0 - prereg["prereg_end20"]
-    prereg_zero, prereg_pole = fit_lead_lag(folder / "prereg_ac.txt")
     core_line, core_zero, core_pole = fit_lead_lag(folder / "core_ac.txt", low=True)
 
     parameters = {
@@ -459,9 +458,9 @@ def main():
 
 
 def fit_lead_lag(path, low=False):
-    """Corners of A (1 + s/wz) / (1 + s/wp) from an AC response that rises from its low-frequency level to a
+    """Corners of A (1 + s/wz) / (1 + s/wp) from an AC response that rises from its level at 10 Hz to a
     peak: the zero where it has risen 3 dB, and the pole that bends it back at the peak's height. With low,
-    the low-frequency level A is returned first."""
+    the level A is returned first."""
     response = [(row[0], math.hypot(row[1], row[2])) for row in read_columns(path)]
     level = response[0][1]
     zero_hz = next((f for f, g in response if g > math.sqrt(2) * level), None)

@@ -130,7 +130,7 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **False operating points in the block runs.** The balanced core devices, held by an ideal amplifier, settled in the zero-current state at -40 C and -25 C even from a nodeset, and then in a state with negative leg current. The amplifier now has a floor of 0.1 uA (max in its expression), which leaves only the running state. The pre-regulator's AC run first took its operating point at VRR = -0.69 V, a false state of the poly resistors, because the supply source also carried the 10 us ramp, so the transient operating point ended at 2.4 V. The rejection is now run from a plain DC source, and the run stops unless VRR sits in its band.
 
-**Pre-regulator line from a DC sweep.** A DC sweep of the supply after the transient operating point gave VRR flat to ten digits from 2.0 V to 5.5 V, and its first point at -0.69 V. The line is taken from the ends of 10 us ramps to 2.0 V, 2.4 V, 3.3 V and 5.5 V instead (7.7e-5 V/V at tt).
+**Pre-regulator line from a DC sweep.** A DC sweep of the supply after the transient operating point gave VRR flat to ten digits from 2.05 V to 5.5 V, and its first point at -0.69 V, while the AC response at the running point levels off at 4.6e-5 V/V near 10 Hz and the ends of 300 us ramps to 2.4 V and 5.5 V differ by 0.24 mV, still settling. The DC solution holds nodes that only leakage sets, so it describes seconds, not the supply ripple that the model is for. The model takes the AC level at 10 Hz as the pre-regulator's low-frequency line. The macro's line_regulation is taken from a DC sweep too, but the whole macro's rejection from VDD to V_REF is about 156 dB at 100 Hz at tt, so at either time scale the line stays far inside its 2 mV limit.
 
 **Fit of ln N.** V_EB(Q1) - V_EB(Q2) over V_T is not constant (2.1039 to 2.1076 at tt, lowest near 5 C), and a straight fit left V_REF 0.41 mV low at -40 C against the transistors. A quadratic fit brings the largest difference to 0.26 mV.
 
