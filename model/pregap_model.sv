@@ -20,9 +20,10 @@ module pregap_model #(
   parameter real TAP_GAIN        = 1.99982,       // R2 node voltage over its tap voltage
 
   // OTA, from its own run with the bias, its output at the legs' running level
-  parameter real OTA_OFFSET_V    = -2.62293e-05,  // input offset at 27 C, INP - INN at balance, with the finite gain's share
+  parameter real OTA_OFFSET_V    = -2.62293e-05,  // input offset at 27 C, INP - INN at balance
   parameter real OTA_OFFSET_TC   = -1.37887e-07,  // offset change per kelvin
   parameter real OTA_OFFSET_TC2  = -1.63772e-09,  // offset change per kelvin squared
+  parameter real OTA_GAIN        = 365292,        // DC gain from the taps to the leg gates
 
   // Supply paths, from the pre-regulator and core runs
   parameter real VRR_NOMINAL_V   = 1.58635,       // VRR at 3.3 V
@@ -30,7 +31,7 @@ module pregap_model #(
   parameter real PREREG_LINE     = 4.62903e-05,   // VRR change per volt of VDD at 10 Hz
   parameter real PREREG_ZERO_HZ  = 141.254,       // corner where the pre-regulator's rejection starts to fall
   parameter real PREREG_POLE_HZ  = 227955,        // where VRR's own capacitor takes over
-  parameter real CORE_LINE       = 0.000240883,   // low-frequency V_REF change per volt of VRR
+  parameter real CORE_LINE       = 0.000211191,   // V_REF change per volt of VRR at 10 Hz, less the OTA's gain term
   parameter real CORE_ZERO_HZ    = 316.228,       // corner where the core's rejection starts to fall
   parameter real CORE_POLE_HZ    = 19282.9,
 
@@ -117,20 +118,22 @@ module pregap_model #(
            - VEB_CURVATURE * thermal_voltage(celsius) * $ln(ratio);
   endfunction
 
-  // OTA input offset at the taps
-  function automatic real ota_error(input real celsius);
+  // OTA input error at the taps: its offset, and the swing that its output needs over its gain, since
+  // the leg gates follow VRR
+  function automatic real ota_error(input real celsius, input real rail);
     real delta;
     delta = celsius - Nominal;
-    return OTA_OFFSET_V + OTA_OFFSET_TC * delta + OTA_OFFSET_TC2 * delta * delta;
+    return OTA_OFFSET_V + OTA_OFFSET_TC * delta + OTA_OFFSET_TC2 * delta * delta
+           + (rail - VRR_NOMINAL_V) / OTA_GAIN;
   endfunction
 
   // Core output, V_O = R3/R2 (V_EB + R2/R1 V_T ln N), with the trim and the OTA's error
-  function automatic real core_output(input real celsius, input logic [4:0] code);
+  function automatic real core_output(input real celsius, input real rail, input logic [4:0] code);
     real r2_r1, r3_r2, log_ratio, error;
     log_ratio = LOG_RATIO + LOG_RATIO_TC * (celsius - Nominal) + LOG_RATIO_TC2 * (celsius - Nominal) ** 2;
     r2_r1 = R2_R1 * (1.0 + R2_R1_TC * (celsius - Nominal));
     r3_r2 = R3_R2 * (1.0 + R3_R2_TC * (celsius - Nominal)) * (1.0 + TRIM_STEP * ($itor(code) - 16.0));
-    error = TAP_GAIN * ota_error(celsius);
+    error = TAP_GAIN * ota_error(celsius, rail);
     return r3_r2 * (emitter_base(celsius) + r2_r1 * (thermal_voltage(celsius) * log_ratio + error) + error);
   endfunction
 
@@ -188,7 +191,7 @@ module pregap_model #(
     // Core equation, with the rail's line and ripple
     core_lag = approach(core_lag, vrr - VRR_NOMINAL_V, dt, 1.0 / (2.0 * Pi * CORE_POLE_HZ));
     vref_target = core_release
-        ? core_output(temperature, trim) + CORE_LINE * lead_lag(vrr - VRR_NOMINAL_V, core_lag, CORE_ZERO_HZ, CORE_POLE_HZ)
+        ? core_output(temperature, vrr, trim) + CORE_LINE * lead_lag(vrr - VRR_NOMINAL_V, core_lag, CORE_ZERO_HZ, CORE_POLE_HZ)
         : 0.0;
     veb  = core_release ? emitter_base(temperature) : 0.0;
     half = 0.5 * vrr;

@@ -415,7 +415,11 @@ def main():
     # Fit the pre-regulator's rejection and dropout
     line, prereg_zero, prereg_pole = fit_lead_lag(folder / "prereg_ac.txt", low=True)
     dropout = 2.0 - prereg["prereg_end20"]
-    core_line, core_zero, core_pole = fit_lead_lag(folder / "core_ac.txt", low=True)
+    core_level, core_zero, core_pole = fit_lead_lag(folder / "core_ac.txt", low=True)
+    # Leave out the share that the model's OTA term gives, V_REF's gain on the tap error over the OTA's gain
+    core_line = core_level - core["tap"][middle] * (1 + r2_r1[middle]) * r3_r2[middle] / gain
+    if core_line <= 0:
+        raise SystemExit(f"Error: the OTA's gain term alone exceeds the core's line of {core_level:.3g} V/V")
 
     parameters = {
         "BANDGAP_V": bandgap, "VEB_NOMINAL_V": veb0, "VEB_CURVATURE": curvature,
@@ -423,7 +427,7 @@ def main():
         "R2_R1": r2_r1[middle], "R2_R1_TC": slope21 / r2_r1[middle],
         "R3_R2": r3_r2[middle], "R3_R2_TC": slope32 / r3_r2[middle],
         "TRIM_STEP": trim_step, "TAP_GAIN": core["tap"][middle],
-        "OTA_OFFSET_V": offset_fit[0], "OTA_OFFSET_TC": offset_fit[1], "OTA_OFFSET_TC2": offset_fit[2],
+        "OTA_OFFSET_V": offset_fit[0], "OTA_OFFSET_TC": offset_fit[1], "OTA_OFFSET_TC2": offset_fit[2], "OTA_GAIN": gain,
         "VRR_NOMINAL_V": vrr, "VRR_DROPOUT_V": dropout, "PREREG_LINE": line,
         "PREREG_ZERO_HZ": prereg_zero, "PREREG_POLE_HZ": prereg_pole,
         "CORE_LINE": core_line, "CORE_ZERO_HZ": core_zero, "CORE_POLE_HZ": core_pole,
@@ -437,7 +441,6 @@ def main():
     (folder / PARAMETERS).write_text("\n".join(lines) + "\n")
     for name, value in parameters.items():
         print(f"parameter {name} = {value:.6g}", flush=True)
-    print(f"ota_gain_db = {20 * math.log10(abs(gain)):.4g}")
     print(f"veb_fit_residual_mv = {veb_residual * 1e3:.4g}")
     print(f"trim_step_residual_pct = {trim_residual * 100:.4g}")
 

@@ -200,7 +200,7 @@ The model evaluates every 20 ns (STEP_NS):
 
 | Effect | Model |
 |---|---|
-| Core | V_REF = R3/R2 (V_EB + R2/R1 (V_T ln N + 2 V_OS) + 2 V_OS), with V_EB(T) of Q1 at its PTAT current, ln N and both ratios over temperature, the trim step and the OTA's offset V_OS at the taps |
+| Core | V_REF = R3/R2 (V_EB + R2/R1 (V_T ln N + 2 V_OS) + 2 V_OS), with V_EB(T) of Q1 at its PTAT current, ln N and both ratios over temperature, the trim step, and the OTA's error V_OS at the taps (its offset over temperature, and the rail's change over its gain) |
 | Pre-regulator | VRR = VRR_NOMINAL_V plus the line and ripple from VDD through a lead-lag (low-frequency rejection, its corner and the pole of VRR's capacitor), limited to VDD - VRR_DROPOUT_V |
 | Core supply | V_REF follows VRR through a second lead-lag, from the core's own rejection |
 | Start-up | VRR_OK rises PREREG_DELAY_NS after VDD passes VDD_START_V, and the core is released CORE_DELAY_NS later; V_REF then rises through its filter, slewing at the leg current into 15 pF |
