@@ -60,7 +60,7 @@ The datasheet (doc/datasheet.md) gives the trim procedure, the timing of the tes
 
 ## Model
 
-model/pregap_model.sv is a timed real-number SystemVerilog model of the macro, with the same ports, for top-level simulation. It follows the core's equation with V_EB over temperature, the resistor ratios, the trim step and the OTA's offset, the pre-regulator's and the core's rejection, the start-up delays and the test path with the product's controller inside. Its parameters come from block runs of the model bench (scripts/model_bench.py), which runs the pnp pair and resistor strings of the core's schematic in an ideal balance, the OTA with the bias on one core leg, the pre-regulator alone and the core from an ideal rail, all at the same corner as the comparison. The bench then runs the model in Icarus over -40 C to 125 C and prints the largest difference from the transistor macro's V_REF (model_agreement). Because the model reads the core's schematic and the macro simulates the drawn core, a slip in either one shows as a disagreement.
+model/pregap_model.sv is a timed real-number SystemVerilog model of the macro, with the same ports, for top-level simulation. It follows the core's equation with V_EB over temperature, the resistor ratios, the trim step and the OTA's offset and gain, the pre-regulator's and the core's rejection, the start-up delays and the test path with the product's controller inside. Its parameters come from block runs of the model bench (scripts/model_bench.py), which runs the pnp pair and resistor strings of the core's schematic in an ideal balance, the OTA with the bias on one core leg, the pre-regulator alone and the core from an ideal rail, all at the same corner as the comparison. The bench then runs the model in Icarus over -40 C to 125 C and prints the largest difference from the transistor macro's V_REF (model_agreement). Because the model reads the core's schematic and the macro simulates the drawn core, a slip in either one shows as a disagreement.
 
 ## Controller
 
@@ -68,7 +68,7 @@ The controller (rtl/pregap_ctrl.sv) is checked in two command benches. tests/log
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit e4f7661 on 2026-12-25, with an empty HOME, which took 20.9 minutes on 8 cores and ended SIGNOFF OPEN for signoff/pregap.toml (its one failure, startup_time, is listed in signoff/pending) and SIGNOFF PASS for signoff/pregap_core.toml. The core is simulated from its extracted layout (marked extracted); the other blocks from their schematics, with the controller as its synthesised gate netlist on the kit's transistor models. The worst value over the row's corners, temperatures and samples is given. The datasheet's table gives the minimum, typical and maximum of every row from the same run.
+Every figure below comes from one run of `.ci/run` in a clean clone of commit 04c16dc on 2026-12-25, with an empty HOME, which took 21.3 minutes on 8 cores and ended SIGNOFF OPEN for signoff/pregap.toml (its one failure, startup_time, is listed in signoff/pending) and SIGNOFF PASS for signoff/pregap_core.toml. The core is simulated from its extracted layout (marked extracted); the other blocks from their schematics, with the controller as its synthesised gate netlist on the kit's transistor models. The worst value over the row's corners, temperatures and samples is given. The datasheet's table gives the minimum, typical and maximum of every row from the same run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The two rows that name the core were also run on its schematic, with `signoff si
 | tc_trimmed | 24.6 to 29.3 ppm/C (worst at ss_cold) | 24.6 to 29.2 ppm/C (worst at ss_cold) |
 | psrr_10k | 88.7 to 95.9 dB (worst at ss_cold, 125 C) | 88.7 to 95.9 dB (worst at ss_cold, 125 C) |
 
-Earlier runs of `.ci/run`, in clean clones of commits 9d5b6a1 (21.6 minutes) and 09d359b (20.2 minutes), ended with the same two verdicts and printed the same figures for every row that they share with this one.
+A run of commit e4f7661 (20.9 minutes), which had the model without its gain term, wrote the same spec/values.csv to the last digit. Earlier runs, of commits 9d5b6a1 (21.6 minutes) and 09d359b (20.2 minutes), ended with the same two verdicts and printed the same figures for every row that they share with this one.
 
 The start-up time stays above its limit after three recorded attempts (doc/design_notes.md): the core waits for the OTA's folding stage, whose large sink gates charge from the replica current, and for V_REF's own filter.
 

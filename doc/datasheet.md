@@ -64,7 +64,7 @@ TEN, TCK and TDI are 1.8 V inputs of the controller, so the tester drives them a
 The table below is written from the sign-off run by scripts/datasheet.py (`make datasheet`). Each row is held at the corners, temperatures, supplies and mismatch samples named in signoff/pregap.toml, and the limit is the specification's. The three corners are tt (3.3 V, 27 C), ss_cold (ss devices, 2.4 V, -40 C, high resistors and capacitors) and ff_hot (ff devices, 5.5 V, 125 C, low resistors and capacitors). Rows marked stretch gate nothing, and rows marked own are the project's checks beside the specification's.
 
 <!-- results table: written by scripts/datasheet.py -->
-Figures from the whole .ci/run of commit e4f7661 in a clean clone. Min and max are taken over every corner, temperature, supply and mismatch sample of the row, and typical is the tt corner at 27 C and 3.3 V.
+Figures from the whole .ci/run of commit 04c16dc in a clean clone. Min and max are taken over every corner, temperature, supply and mismatch sample of the row, and typical is the tt corner at 27 C and 3.3 V.
 
 | Row | Limit | Min | Typical | Max | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -176,7 +176,7 @@ VREF reaches the pin through a T-switch whose middle node is grounded while it i
 
 The TEST pin sits at VSS while it is deselected. When VREF is selected, the tester's 100 pF shares its charge with the 15 pF filter capacitor on VREF, so V_REF dips sharply and then recovers through the core's output resistance with a time constant near 35 us. Every circuit that uses V_REF must therefore ignore it for about 1 ms after VREF is selected.
 
-The testmode bench of the whole .ci/run of commit e4f7661, with 100 pF on TEST, the words shifted at 1 MHz and the core's extracted netlist, gives these figures, timed from the eighth rising edge of TCK, which applies the word:
+The testmode bench of the whole .ci/run of commit 04c16dc, with 100 pF on TEST, the words shifted at 1 MHz and the core's extracted netlist, gives these figures, timed from the eighth rising edge of TCK, which applies the word:
 
 | Corner | Lowest V_REF | V_REF 90 us later |
 |---|---|---|
@@ -206,4 +206,4 @@ The model evaluates every 20 ns (STEP_NS):
 | Start-up | VRR_OK rises PREREG_DELAY_NS after VDD passes VDD_START_V, and the core is released CORE_DELAY_NS later; V_REF then rises through its filter, slewing at the leg current into 15 pF |
 | Test path | The controller's selects route VREF, VRR/2 or V_EB to TEST through the path's resistance into 100 pF; selecting VREF shares its charge with the pin |
 
-The default parameters are the ones that the model bench (scripts/model_bench.py) took at tt from block runs: the pnp pair and the resistor strings of the core's schematic held in balance by an ideal amplifier, the OTA with the bias on one core leg, the pre-regulator alone with the core's load, and the bias, OTA and core from an ideal rail. The bench writes the parameters of its corner as defparam lines (pregap_model_parameters.svh in its run folder), runs the model in Icarus and compares it with the transistor macro over temperature at the same trim code. The model does not include noise, mismatch or the process corners other than through those parameters. In the whole .ci/run of commit e4f7661 the model's V_REF at code 16 stayed within 0.26 mV of the transistor macro's from -40 C to 125 C at tt (model_agreement, at most 1 mV).
+The default parameters are the ones that the model bench (scripts/model_bench.py) took at tt from block runs: the pnp pair and the resistor strings of the core's schematic held in balance by an ideal amplifier, the OTA with the bias on one core leg, the pre-regulator alone with the core's load, and the bias, OTA and core from an ideal rail. The bench writes the parameters of its corner as defparam lines (pregap_model_parameters.svh in its run folder), runs the model in Icarus and compares it with the transistor macro over temperature at the same trim code. The model does not include noise, mismatch or the process corners other than through those parameters. In the whole .ci/run of commit 04c16dc the model's V_REF at code 16 stayed within 0.26 mV of the transistor macro's from -40 C to 125 C at tt (model_agreement, at most 1 mV).
