@@ -135,7 +135,7 @@ def main():
                                   Path(variables["LOG_DIR"]) / "5_2_route.log")
     say(f"route DRC report lists {violations} violations")
 
-    # Time each corner in its own session
+    # Time each corner in its own OpenROAD run, with only its library loaded
     setup = []
     hold = []
     for corner, key in CORNERS.items():

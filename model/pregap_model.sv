@@ -72,13 +72,14 @@ module pregap_model #(
   localparam real Charge    = 1.602176634e-19;
   localparam real Kelvin    = 273.15;
   localparam real Nominal   = 27.0;
+  localparam real Supply    = 3.3;
   localparam real Pi        = 3.14159265358979;
 
   // Die temperature, which a testbench may change while running
   real temperature = TEMPERATURE_C;
 
   // Analog state
-  real vrr, vrr_ok_level, core_on, vref_target, vref_state, test_state;
+  real vrr, vref_target, vref_state, test_state;
   real prereg_lag, core_lag, veb, half;
   real vdd_up_time, vrr_ok_time;
   logic vrr_ok, core_release, supply_seen, ref_was_selected;
@@ -156,13 +157,13 @@ module pregap_model #(
 
   // Analog update, one step every STEP_NS
   always begin : analog
-    real dt, vdd, excess, ripple, regulated, tau_ref, tau_pin, target_pin, slew, step;
+    real dt, vdd, excess, ripple, regulated, tau_ref, slew, step;
     #(STEP_NS);
     dt  = STEP_NS * 1e-9;
     vdd = VDD - VSS;
 
     // Pre-regulator: line and ripple through its lead-lag, dropout at low supply
-    excess = vdd - 3.3;
+    excess = vdd - Supply;
     prereg_lag = approach(prereg_lag, excess, dt, 1.0 / (2.0 * Pi * PREREG_POLE_HZ));
     ripple = PREREG_LINE * lead_lag(excess, prereg_lag, PREREG_ZERO_HZ, PREREG_POLE_HZ);
     regulated = VRR_NOMINAL_V + ripple;
@@ -213,20 +214,14 @@ module pregap_model #(
     vref_state = vref_state + ((step > slew) ? slew : ((step < -slew) ? -slew : step));
 
     // Test pin through the mux
-    if (sel_ref === 1'b1) begin
-      target_pin = vref_state;
-      tau_pin = 0.0;
-    end else if (sel_half === 1'b1) begin
-      target_pin = half;
-      tau_pin = (HALF_OHM + SWITCH_OHM) * PIN_FARAD;
-    end else if (sel_veb === 1'b1) begin
-      target_pin = veb;
-      tau_pin = (VEB_OHM + SWITCH_OHM) * PIN_FARAD;
-    end else begin
-      target_pin = 0.0;
-      tau_pin = OFF_NS * 1e-9;
-    end
-    test_state = (sel_ref === 1'b1) ? vref_state : approach(test_state, target_pin, dt, tau_pin);
+    if (sel_ref === 1'b1)
+      test_state = vref_state;
+    else if (sel_half === 1'b1)
+      test_state = approach(test_state, half, dt, (HALF_OHM + SWITCH_OHM) * PIN_FARAD);
+    else if (sel_veb === 1'b1)
+      test_state = approach(test_state, veb, dt, (VEB_OHM + SWITCH_OHM) * PIN_FARAD);
+    else
+      test_state = approach(test_state, 0.0, dt, OFF_NS * 1e-9);
 
     VREF = VSS + vref_state;
     TEST = VSS + test_state;

@@ -22,7 +22,6 @@ DATASHEET = ROOT / "doc/datasheet.md"
 TABLE_START = "<!-- results table: written by scripts/datasheet.py -->"
 TABLE_END = "<!-- end of results table -->"
 CORNER_ORDER = ["tt", "ss_cold", "ff_hot"]
-NETLIST_WORDS = {"layout": "extracted", "": "none"}
 
 WIDTH, HEIGHT = 640, 400
 LEFT, RIGHT, TOP, BOTTOM = 78, 20, 48, 52
@@ -246,7 +245,7 @@ class Runs:
                 value = float(row["value"])
             except ValueError:
                 raise DatasheetError(f"{path}: row {row['row']} at {row['where']} has no number: {row['value']!r}") from None
-            found.setdefault(row["row"], []).append((row["where"], value, NETLIST_WORDS.get(row["netlist"], row["netlist"])))
+            found.setdefault(row["row"], []).append((row["where"], value))
 
         # Let a later folder replace a row whole, since a statistic prints two values at one place
         for name in sorted(set(found) & set(self.values)):
@@ -381,7 +380,7 @@ def spread_histogram(runs):
         if "untrimmed_error_pct" not in found:
             raise DatasheetError(f"{path / 'command.log'} holds no untrimmed_error_pct")
         errors.append(found["untrimmed_error_pct"])
-    bounds = [value for _, value, _ in runs.values.get("untrimmed_spread", [])]
+    bounds = [value for _, value in runs.values.get("untrimmed_spread", [])]
     if len(bounds) != 2:
         raise DatasheetError(f"values.csv holds {len(bounds)} untrimmed_spread values, not the two 3 sigma bounds")
     plot = Plot(f"V_REF error before trim, {len(errors)} mismatch samples at tt ({netlist(paths)})",
@@ -487,8 +486,8 @@ def results_table(runs, rows, name):
             missing.append(row["name"])
             lines.append(f"| {title} | {limit_text(row)} | | | | | not run |")
             continue
-        values = [value for _, value, _ in found]
-        middle = [value for where, value, _ in found if typical(where)]
+        values = [value for _, value in found]
+        middle = [value for where, value in found if typical(where)]
         netlists = [bench_netlist(runs, row["figure"].split(".")[0])]
         verdict = runs.verdicts.get(row.get("about"), "no verdict")
         status = verdict.split()[0] if verdict.split()[:1] in (["met"], ["missed"]) else verdict

@@ -34,6 +34,13 @@ def resistor_factor(temperature, res_corner):
     return 1 + tc1 * delta + TC2 * delta * delta
 
 
+def temperature_step(temperature, res_corner):
+    """Control lines that move to a temperature, with the resistor lengths scaled by the body coefficient
+    at that temperature (or left as drawn where res_corner is None)."""
+    factor = resistor_factor(temperature, res_corner) if res_corner else 1.0
+    return [f"alterparam rtk = {factor:.8f}", "reset", f"set temp = {temperature}"]
+
+
 def scale_resistors(text, length):
     """The netlist text with each res_xhigh_po length l replaced by length(l), and how many were replaced."""
     count = 0

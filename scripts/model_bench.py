@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import macro_deck
+import measure
 
 ROOT = macro_deck.ROOT
 BLOCK_TEMPERATURES = [-40, -25, -10, 5, 27, 40, 55, 70, 85, 100, 115, 125]
@@ -48,10 +49,6 @@ def schematic_lines(pattern, renames):
     return text, len(lines), count
 
 
-def scale_lines(temperature, res_corner):
-    return [f"alterparam rtk = {macro_deck.resistor_factor(temperature, res_corner):.8f}", "reset", f"set temp = {temperature}"]
-
-
 def core_deck(res_corner):
     """Q1, the eight Q2 units, R1, both R2 strings and R3 with its trim, from the core's schematic, held in
     the Banba balance by ideal mirrors and an ideal amplifier."""
@@ -62,7 +59,7 @@ def core_deck(res_corner):
     gates = "\n".join(f"Vtb{bit} tb{bit} 0 DC {0 if CODE >> bit & 1 else GATE_V}" for bit in range(5))
     control = [".control", "set num_threads=1"]
     for index, temperature in enumerate(BLOCK_TEMPERATURES):
-        control += [*scale_lines(temperature, res_corner), "op",
+        control += [*macro_deck.temperature_step(temperature, res_corner), "op",
                     f"let pair{index}_veb = v(va)",
                     f"let pair{index}_veb2 = v(ve2)",
                     f"let pair{index}_tap = v(va) / v(ta)",
@@ -74,7 +71,7 @@ def core_deck(res_corner):
                     f"let pair{index}_vref = v(vref)",
                     f"print pair{index}_veb pair{index}_veb2 pair{index}_tap pair{index}_tapv pair{index}_leg "
                     f"pair{index}_r1 pair{index}_r2 pair{index}_r3 pair{index}_vref"]
-    control += scale_lines(NOMINAL, res_corner)
+    control += macro_deck.temperature_step(NOMINAL, res_corner)
     for code in range(32):
         control += [f"alter vtb{bit} dc = {0 if code >> bit & 1 else GATE_V}" for bit in range(5)]
         control += ["op", f"let trim{code}_r3 = v(vref) / i(vsr3)", f"print trim{code}_r3"]
@@ -110,7 +107,7 @@ def ota_deck(netlist, res_corner, core, vrr):
 
     def point(name, temperature, current, tap, rail):
         return [f"alterparam itarget = {current:.6e}", f"alterparam vcm = {tap:.6f}", f"alterparam vrail = {rail:.5f}",
-                *scale_lines(temperature, res_corner), "optran 0 0 0 2u 300u 0", "op",
+                *macro_deck.temperature_step(temperature, res_corner), "optran 0 0 0 2u 300u 0", "op",
                 f"let {name}_offset = v(vd)", f"let {name}_vg = v(vg)", f"let {name}_leg = i(vleg)",
                 f"print {name}_offset {name}_vg {name}_leg"]
 
@@ -139,45 +136,41 @@ Bn inn 0 V = vcm - 0.5 * v(vd)
 """ + "\n".join(control) + "\n.end\n"
 
 
-def start_deck(netlist, vrr):
-    """The bias, OTA and core from an ideal rail ramp, for the core's start-up time and its load on VRR."""
-    return f"""* Pregap core start from its rail
-.include "{macro_deck.environment('HEADER')}"
+def core_group(netlist, rail_source):
+    """The bias, OTA and core at code 16 on an ideal rail, with the next stage's 1 pF on VREF."""
+    return f""".include "{macro_deck.environment('HEADER')}"
 .include "{netlist}"
-Vrail rail 0 DC {vrr:.5f} PWL(0 0 10u {vrr:.5f})
-Vsense rail vrr 0
-Crail vrr 0 100p
-Vt4 b4 0 DC {vrr:.5f} PWL(0 0 10u {vrr:.5f})
+{rail_source}
 Xbias vrr 0 vbp vbn vbnc vcp pregap_bias
 Xota vrr 0 vtb vta vg vbp vbn vbnc pregap_ota
 Xcore vrr 0 vg vcp vta vtb vref veb 0 0 0 0 b4 vbp vbn vrr pregap_core
 Cload vref 0 1p
-.control
+"""
+
+
+def start_deck(netlist, vrr):
+    """The core group from a rail ramp, for the core's start-up time and its load on VRR."""
+    rail = f"""Vrail rail 0 DC {vrr:.5f} PWL(0 0 10u {vrr:.5f})
+Vsense rail vrr 0
+Crail vrr 0 100p
+Vt4 b4 0 DC {vrr:.5f} PWL(0 0 10u {vrr:.5f})"""
+    return "* Pregap core start from its rail\n" + core_group(netlist, rail) + """.control
 set num_threads=1
 save v(vref) i(vsense)
 tran 500n 300u 0 1u uic
-meas tran start_final find v(vref) at=299u
-let band = abs(v(vref) - start_final) - 0.01 * start_final
-meas tran start_settle when band = 0 cross=last
+wrdata start_vref.txt v(vref)
 meas tran start_load find i(vsense) at=299u
-print start_final start_settle start_load
+print start_load
 .endc
 .end
 """
 
 
 def core_rejection_deck(netlist, vrr):
-    """The bias, OTA and core from an ideal rail, for the rejection from VRR to V_REF."""
-    return f"""* Pregap core rejection from its rail
-.include "{macro_deck.environment('HEADER')}"
-.include "{netlist}"
-Vrail vrr 0 DC {vrr:.5f} AC 1
-Vt4 b4 0 DC {vrr:.5f}
-Xbias vrr 0 vbp vbn vbnc vcp pregap_bias
-Xota vrr 0 vtb vta vg vbp vbn vbnc pregap_ota
-Xcore vrr 0 vg vcp vta vtb vref veb 0 0 0 0 b4 vbp vbn vrr pregap_core
-Cload vref 0 1p
-.option keepopinfo
+    """The core group on a steady rail, for the rejection from VRR to V_REF."""
+    rail = f"""Vrail vrr 0 DC {vrr:.5f} AC 1
+Vt4 b4 0 DC {vrr:.5f}"""
+    return "* Pregap core rejection from its rail\n" + core_group(netlist, rail) + """.option keepopinfo
 .control
 set num_threads=1
 save v(vref)
@@ -228,8 +221,7 @@ def macro_deck_text(netlist, res_corner):
     """The whole macro at code 16, powered up at each temperature with the resistor coefficient."""
     lines = [".control", "save v(vref)", *(f"set trim_gain{bit} = {CODE >> bit & 1}" for bit in range(5))]
     for index, temperature in enumerate(MACRO_TEMPERATURES):
-        lines += [f"alterparam rtk = {macro_deck.resistor_factor(temperature, res_corner):.8f}", "reset",
-                  *macro_deck.apply_code(), f"set temp = {temperature}",
+        lines += [*macro_deck.temperature_step(temperature, res_corner), *macro_deck.apply_code(),
                   *macro_deck.settled_point(f"macro_{index}")]
     lines += [".endc"]
     return "* Pregap macro over temperature\n" + macro_deck.circuit(netlist) + "\n".join(lines) + "\n.end\n"
@@ -243,14 +235,6 @@ def series(found, prefix, name, count):
             raise SystemExit(f"Error: {key} was not printed")
         values.append(found[key])
     return values
-
-
-def fit_line(xs, ys):
-    """Slope and intercept of the least-squares line."""
-    n = len(xs)
-    mean_x, mean_y = sum(xs) / n, sum(ys) / n
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
-    return slope, mean_y - slope * mean_x
 
 
 def fit_polynomial(xs, ys, degree):
@@ -374,6 +358,8 @@ def main():
     # Core start and its load, then the pre-regulator with that load
     print("running the core start from its rail", flush=True)
     start = macro_deck.values(macro_deck.run(folder / "start.sp", start_deck(netlist, 1.6)), "start_")
+    waveform = measure.read_columns(folder / "start_vref.txt", 2)
+    start_settle = measure.settle_time([row[0] for row in waveform], [row[1] for row in waveform], 0.01)
     print("running the pre-regulator", flush=True)
     load = abs(start["start_load"])
     prereg = macro_deck.values(macro_deck.run(folder / "prereg_ac.sp", prereg_deck(netlist, load, "ac")), "prereg_")
@@ -402,8 +388,8 @@ def main():
     log_fit = fit_polynomial([t - NOMINAL for t in BLOCK_TEMPERATURES], logs, 2)
     r2_r1 = [r2 / r1 for r1, r2 in zip(core["r1"], core["r2"])]
     r3_r2 = [r3 / r2 for r2, r3 in zip(core["r2"], core["r3"])]
-    slope21, _ = fit_line(BLOCK_TEMPERATURES, r2_r1)
-    slope32, _ = fit_line(BLOCK_TEMPERATURES, r3_r2)
+    slope21 = fit_polynomial(BLOCK_TEMPERATURES, r2_r1, 1)[1]
+    slope32 = fit_polynomial(BLOCK_TEMPERATURES, r3_r2, 1)[1]
     codes = [trims[f"trim{code}_r3"] / trims[f"trim{CODE}_r3"] - 1 for code in range(32)]
     trim_step = sum((code - CODE) * ratio for code, ratio in enumerate(codes)) / sum((code - CODE) ** 2 for code in range(32))
     trim_residual = max(abs(ratio - trim_step * (code - CODE)) for code, ratio in enumerate(codes))
@@ -433,7 +419,7 @@ def main():
         "CORE_LINE": core_line, "CORE_ZERO_HZ": core_zero, "CORE_POLE_HZ": core_pole,
         "VDD_START_V": START_V,
         "PREREG_DELAY_NS": 1e9 * (prereg["prereg_ok_time"] - 10e-6 * START_V / 2.4),
-        "CORE_DELAY_NS": 1e9 * max(start["start_settle"] - 10e-6, 0.0),
+        "CORE_DELAY_NS": 1e9 * max(start_settle - 10e-6, 0.0),
         "LEG_AMPERE": core["leg"][middle],
     }
     lines = [f"// Pregap model parameters at {macro_deck.environment('CORNER')}, written by scripts/model_bench.py"]
@@ -464,7 +450,8 @@ def fit_lead_lag(path, low=False):
     """Corners of A (1 + s/wz) / (1 + s/wp) from an AC response that rises from its level at 10 Hz to a
     peak: the zero where it has risen 3 dB, and the pole that bends it back at the peak's height. With low,
     the level A is returned first."""
-    response = [(row[0], math.hypot(row[1], row[2])) for row in read_columns(path)]
+    rows = measure.read_columns(path, 3)
+    response = list(zip([row[0] for row in rows], measure.magnitudes(rows, 1)))
     level = response[0][1]
     zero_hz = next((f for f, g in response if g > math.sqrt(2) * level), None)
     peak = max(g for _, g in response)
@@ -472,17 +459,6 @@ def fit_lead_lag(path, low=False):
         raise SystemExit(f"Error: the response in {path} has no rising corner below 10 MHz")
     corners = (zero_hz, zero_hz * peak / level)
     return (level, *corners) if low else corners
-
-
-def read_columns(path):
-    """Rows of numbers from an ngspice wrdata file."""
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        if line.strip():
-            rows.append([float(field) for field in line.split()])
-    if not rows:
-        raise SystemExit(f"Error: {path} is empty")
-    return rows
 
 
 if __name__ == "__main__":

@@ -12,13 +12,9 @@ TEMPERATURES = [-40, -20, 0, 27, 45, 65, 85, 105, 125]
 def sweep(label, res_corner):
     """Control lines that trim at 27 C in a transient, then power up at each temperature at the trimmed code,
     with or without the body coefficient."""
-    def scale(temperature):
-        factor = macro_deck.resistor_factor(temperature, res_corner) if res_corner else 1.0
-        return [f"alterparam rtk = {factor:.8f}", "reset"]
-
-    lines = [*scale(27), "set temp = 27", *macro_deck.trim_search(f"tcpoint_{label}")]
+    lines = [*macro_deck.temperature_step(27, res_corner), *macro_deck.trim_search(f"tcpoint_{label}")]
     for index, temperature in enumerate(TEMPERATURES):
-        lines += [*scale(temperature), *macro_deck.apply_code(), f"set temp = {temperature}",
+        lines += [*macro_deck.temperature_step(temperature, res_corner), *macro_deck.apply_code(),
                   *macro_deck.settled_point(f"tcpoint_{label}_{index}")]
     return lines
 

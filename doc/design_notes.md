@@ -138,4 +138,17 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 ## Controller flow
 
+**Slack read as zero.** OpenSTA's `sta::worst_slack_cmd` returns seconds, so the first slack script printed 0.0000 ns for every corner. The script reads `worst_slack -max` and `-min` instead, which give nanoseconds.
+
+**Path groups with spaces.** A group name such as "path delay" was split into two words by `find_timing_paths -path_group`, which then found no path. Each name is passed as a one-element list.
+
+**check_setup's sense.** `check_setup` returns 1 when the constraints are clean and 0 when it finds a gap, the reverse of a shell status. The script stops when it returns 0.
+
 **Slow tester edges at the fast corner.** The tester's 5 ns edges exceed the fast library's 1.5 ns input transition limit, so the flow reports 9 slew violations at the input buffers and the clock root, where the timer extrapolates past its tables. The routed design still meets setup and hold with large margins at 1 MHz, but the delays of those buffers are not reliable at the fast corner.
+
+## Datasheet
+
+**No plotting library.** matplotlib is not installed, and ImageMagick's SVG renderer dropped lines and rotated text. scripts/datasheet.py draws each curve in ImageMagick's own drawing language and converts it with `magick`.
+
+**Start-up curve crowded by samples.** The first start-up plot drew every run of the startup bench, the 30 mismatch samples of start_core_mismatch among them. The curves now leave out the sample runs.
+
