@@ -119,7 +119,7 @@ The two rows that name the core were also run on its schematic, with `signoff si
 | tc_trimmed | 24.6 to 29.3 ppm/C (worst at ss_cold) | 24.6 to 29.2 ppm/C (worst at ss_cold) |
 | psrr_10k | 88.7 to 95.9 dB (worst at ss_cold, 125 C) | 88.7 to 95.9 dB (worst at ss_cold, 125 C) |
 
-A run of commit e4f7661 (20.9 minutes), which had the model without its gain term, wrote the same spec/values.csv to the last digit. Earlier runs, of commits 9d5b6a1 (21.6 minutes) and 09d359b (20.2 minutes), ended with the same two verdicts and printed the same figures for every row that they share with this one.
+Runs of commit e4f7661 (20.9 minutes), which had the model without its gain term, and of commit f0e26ee (22.1 minutes), which shares more code between the model bench and the tc bench, wrote the same spec/values.csv to the last digit and ended with the same verdicts. Earlier runs, of commits 9d5b6a1 (21.6 minutes) and 09d359b (20.2 minutes), ended with the same two verdicts and printed the same figures for every row that they share with this one.
 
 The start-up time stays above its limit after three recorded attempts (doc/design_notes.md): the core waits for the OTA's folding stage, whose large sink gates charge from the replica current, and for V_REF's own filter.
 
