@@ -11,10 +11,22 @@ Rsupply supply_drive VDD 1
 Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 
 .control
-save v(VREF) v(xdut.vrr)
+save v(VREF) v(xdut.vrr) v(xdut.xcore.nx) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 100n 110u 0 200n uic
 meas tran vref_final avg v(VREF) from=100u to=110u
 meas tran vrr_peak_v max v(xdut.vrr) from=0 to=110u
 wrdata startup_vref.txt v(VREF)
+
+* milestones: rail in its band, bias at 90% of its current, core start-up released
+meas tran vrr_band_s when v(xdut.vrr)=1.45 rise=last
+meas tran ibias_final avg @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id] from=100u to=110u
+let bias_fraction = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]/ibias_final
+meas tran bias_s when bias_fraction=0.9 rise=last
+let release_margin = v(xdut.xcore.nx) - v(xdut.vrr)/2
+meas tran release_s when release_margin=0 rise=last
+let vrr_band_us = 1e6*vrr_band_s
+let bias_us = 1e6*bias_s
+let release_us = 1e6*release_s
+print vrr_band_us bias_us release_us
 .endc
 .end
