@@ -19,8 +19,12 @@ XM6 VCP VCP NP VRR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.
 XRCP VRR NP VSS sky130_fd_pr__res_xhigh_po w=0.5 l=300 ; 1.2 Mohm sets the mirror V_DS near 0.3 V
 
 * start-up
-XM9 NX9 VBN VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; weak pull-up, gate on VBN so it eases once running
-XM12 NX VBN NX9 VRR sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; second half of the 30 um pull-up
-XM10 NX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; detects current in XM1, overrides XM9
-XM11 VBP NX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; pulls VBP low from the zero-current state
+* Hold the kick on NX until XM10, at the density of XM1, outweighs the pull-up. CX keeps NX up for a
+* further microsecond or so, so the bias leaves the kick above a third of its running current.
+XM9 NX9 VBN VRR VRR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; lvt, pulls NX up from a 1 V rail at ss, -40 C
+XM12 NX12 VBN NX9 VRR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; three in series keep the pull-up near 50 nA once running
+XM13 NX VBN NX12 VRR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XM10 NX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; 0.42 of XM1, detects the bias current
+XCX NX VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 ; MOS capacitor, about 0.25 pF
+XM11 VBP NX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; pulls VBP low from the zero-current state
 .ends pregap_bias
