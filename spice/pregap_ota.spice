@@ -46,19 +46,23 @@ XMO OUT O1 VRR VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 p
 XMK OUT NK VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; 1.7 uA, 200 um2 against flicker noise
 
 * filter the output sink gate
-* Feed XMK from VBN through a low-pass. Noise of the bias diode on VBN otherwise reaches VG
-* unsuppressed above the loop bandwidth and dominates V_REF noise. Split the capacitance between VSS
-* and VRR, so that NK rises with the rail near its working point and the bias need not charge it.
-XRK NK VBN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50 ; about 370 kohm
-XCK1 VSS NK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; MOS capacitor, about 2.8 pF
-XCK2 VRR NK VRR VRR sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; MOS capacitor to the rail, 2.2 pF to 2.9 pF with NK 0.9 V below it
+* Feed XMK from a diode of its own through a low-pass. Noise of a bias diode otherwise reaches VG
+* unsuppressed above the loop bandwidth and dominates V_REF noise. The filter hangs on NKD and not on
+* VBN, because charging it from VBN held the bias start-up for about 20 us.
+XMKP NKD VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; half slice, 0.25 uA
+XMKD NKD NKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; half of the bias diode, so NKD sits at VBN
+XRK NK NKD VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50 ; about 370 kohm
+XCK1 VSS NK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; MOS capacitor, about 2.8 pF at 0.7 V
+XCK2 VSS NK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 
-* boost the sink replica while starting
-* XMBS follows NB until NR nears its working point, where XMBN outweighs the small feed of XMBP and
-* pulls NB low. The replica alone would charge the 10 pF on NR from 0.5 uA.
+* boost NR and NK while starting
+* XMBS and XMBK follow NB until NR nears its working point, where XMBN outweighs the small feed of XMBP
+* and pulls NB low. The replica alone would charge the 10 pF on NR from 0.5 uA, and the bias diode
+* the filter on NK from a part of its own current.
 XMBP NB VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; a sixteenth of a bias slice, 0.03 uA
 XMBN NB NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; trips with NR near VBN
 XMBS VRR NB NR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; source follower into NR
+XMBK VRR NB NK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; source follower into NK
 
 * Miller compensation
 XCC1 NC OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, sets the core loop's slew during start-up

@@ -29,7 +29,7 @@ CLOAD VREF 0 0.2p
 .control
 set num_threads=1
 save v(VRR) v(VREF) v(VBN) v(VBP) v(xbias.nx) v(xota.nr) v(xota.nk) v(VG) v(xota.o1) v(VTA) v(VTB) v(xcore.nx) v(xota.nfp) v(xota.nfn)
-save @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm9.msky130_fd_pr__pfet_01v8_lvt[id] @m.xota.xmbp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xota.xmbs.msky130_fd_pr__nfet_01v8[id] v(xota.nb)
+save @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm9.msky130_fd_pr__pfet_01v8_lvt[id] @m.xota.xmbp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xota.xmbs.msky130_fd_pr__nfet_01v8[id] v(xota.nb) @m.xota.xmbk.msky130_fd_pr__nfet_01v8[id]
 
 * power up
 echo step power-up
@@ -59,8 +59,9 @@ meas tran nb_v find v(xota.nb) at=119u
 meas tran kick_pull find @m.xbias.xm9.msky130_fd_pr__pfet_01v8_lvt[id] at=119u
 meas tran boost_feed find @m.xota.xmbp.msky130_fd_pr__pfet_01v8_lvt[id] at=119u
 meas tran boost_left find @m.xota.xmbs.msky130_fd_pr__nfet_01v8[id] at=119u
+meas tran boost_nk_left find @m.xota.xmbk.msky130_fd_pr__nfet_01v8[id] at=119u
 let start_left_na = (abs(kick_pull) + abs(boost_feed))*1e9
-let boost_left_pa = abs(boost_left)*1e12
+let boost_left_pa = (abs(boost_left) + abs(boost_nk_left))*1e12
 print start_left_na boost_left_pa
 .endc
 .end
