@@ -26,5 +26,5 @@ XM12 NX12 VBN NX9 VRR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.1218 as=0.121
 XM13 NX VBN NX12 VRR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM10 NX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; 0.42 of XM1, detects the bias current
 XCX NX VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 ; MOS capacitor, about 0.25 pF
-XM11 VBP NX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; pulls VBP low from the zero-current state
+XM11 VBP NX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; pulls VBP low from the zero-current state
 .ends pregap_bias

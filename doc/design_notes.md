@@ -98,11 +98,13 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Core step read on VG.** The closed-loop step of the core read 50% overshoot on VG, because VG also follows the rail's own answer to the load change. The step bench reads the legs' gate drive VRR - VG, which settles with 3.7% overshoot at tt.
 
-**Bias start-up let go at a few nA.** XM10 (four times XM1's density) pulled NX low against a standard-threshold pull-up with VBN at only 0.45 V to 0.58 V, where the bias carried a few nA, and VBN then had to charge the output sink filter on NK (about 5.7 pF behind 370 kOhm) from that current. In the startup bench at ss_cold, -40 C, 2.4 V the bias reached 90% of its current 21.7 us after VRR passed 1.45 V, and in benches/blocks/bias_startup.sp NX toggled three times before the bias ran. XM10 now has XM1's density at 0.42 of its width, the pull-up is three lvt devices of 0.42 x 15 um in series, 0.25 pF on NX holds the kick, and XM11 is 1 x 1 um. The pull-up and the NR detector feed draw 63 nA to 178 nA once the bias runs (same bench, ss, -40 C to ff, 125 C).
+**Bias start-up let go at a few nA.** XM10 (four times XM1's density) pulled NX low against a standard-threshold pull-up with VBN at only 0.45 V to 0.58 V, where the bias carried a few nA, and VBN then had to charge the output sink filter on NK (about 5.7 pF behind 370 kOhm) from that current. In the startup bench at ss_cold, -40 C, 2.4 V the bias reached 90% of its current 21.7 us after VRR passed 1.45 V, and in benches/blocks/bias_startup.sp NX toggled three times before the bias ran. XM10 now has XM1's density at 0.42 of its width, the pull-up is three lvt devices of 0.42 x 15 um in series, and 0.25 pF on NX holds the kick. The pull-up and the NR detector feed draw 63 nA to 178 nA once the bias runs (same bench, ss, -40 C to ff, 125 C).
 
 **Output sink filter on its own diode.** Half of the NK filter capacitance as an lvt PMOS to VRR let NK rise with the rail, but it coupled VRR into the output sink and cut psrr_core_10k from 41.5 dB to 22.6 dB and psrr_10k from 88.7 dB to 69.7 dB (psrr bench, ss_cold, 125 C). A follower that charged NK while starting lifted VBN through the filter resistor, so the kick let go with VBN at 0.47 V and almost no bias current (bias at 90% 7.9 us after the rail's band at ss, -40 C in benches/blocks/bias_startup.sp). The filter now hangs on NKD, a half-size copy of the bias diode fed by a half slice (0.25 uA), and is charged by its own follower while starting, so VBN carries only the bias.
 
 **Sink replica slow to charge NR.** The replica charges about 10 pF of sink gates on NR from 0.5 uA, which takes about 15 us after the bias runs. A source follower (XMBS) now drives NR from VRR while NB is high. NB is fed by a sixteenth of a bias slice (XMBP) and pulled low by XMBN on NR once NR passes about VBN, below NR's working point at every corner (0.09 V to 0.15 V above VBN), so the followers are off in the running state (below 0.01 pA left in them at every corner of benches/blocks/bias_startup.sp).
+
+**False state on the slow ramp with a stronger kick.** With XM11 at 1 x 1 um, the 1 ms ramp at ss_cold, -40 C stopped at 545 us (VRR at 0.87 V, the kick firing) with "timestep too small", after the core's trim node NT0 had jumped to -20 V inside its res_xhigh_po units. XM11 is back at 0.42 x 1 um, which passes, at the cost of a slower kick: in benches/blocks/bias_startup.sp the bias reaches 90% 2.7 us after the rail's band at ss, -40 C and 3.6 us at ff, -40 C, against 8 us to 10 us before the band with the larger XM11.
 
 ## Test mux and controller
 
