@@ -110,11 +110,9 @@ proc pnp {name x y {dummy 0}} {
 # Resistor array
 # Columns 0 and 26 are dummies, 1 to 4 the leg degeneration, 5, 6, 24 and 25 the R3 base,
 # 7 to 23 the two R2 halves interleaved with R1 in the middle, 27 to 35 the trim and 36 a dummy.
-# The start-up leg's narrow bar sits in column -1, outside the dummy.
 set long 108.2
 set leg 98.13
 set unit 8.41
-bar XRL5 $leg -1 0.69
 bar XRD0 $long 0
 bar XRL3 $leg 1
 bar XRL1 $leg 2
@@ -172,7 +170,7 @@ proc bottoms {y columns {net ""}} {
         name_net $net m3 [lindex $xs 0] $y
     }
 }
-bottoms $bottom_a {-1 1 2 3 4}
+bottoms $bottom_a {1 2 3 4}
 bottoms $bottom_a {5 6} NR1
 bottoms $bottom_a {7 9} NA1
 bottoms $bottom_a {11 13} NA3
@@ -283,22 +281,6 @@ foreach j {0 1 2 3} {
     lappend mirror_pins($k) [expr {$x - 9.5}] [expr {$x + 9.5}]
 }
 
-# Place the start-up quarter leg beside the mirror halves, fed from its own narrow bar
-set track_nx 170.2
-set track_nl5 172.0
-set x -9.0
-mos XMP5 pfet_01v8_lvt 4 16 $x $row_a
-jogs 16 $x $row_a 9.5
-stub [expr {$x - 9.5}] $row_a $track_nx
-lappend start_pins(NX) [expr {$x - 9.5}]
-stub [expr {$x + 9.5}] $row_a $track_nl5
-stub $x [gate_y pfet 4 $row_a top] 182.5
-stub [expr {$x + 4.0}] [ring_y pfet 4 $row_a top] 183.5
-stack [bar_x -1] [head_top $leg]
-trunk [bar_x -1] [head_top $leg] $track_nl5
-track $track_nl5 [bar_x -1] [expr {$x + 9.5}]
-name_net NL5 m3 [bar_x -1] $track_nl5
-
 # Degeneration resistors up to the sources, cascode sources up to the drains
 foreach k {1 2 3 4} column {2 3 1 4} {
     set x [bar_x $column]
@@ -321,15 +303,15 @@ foreach k {1 2 3 4} column {2 3 1 4} {
 
 # Gate lines and the mirror wells
 track 151.5 13.0 90.0
-track 182.5 -9.0 90.0
+track 182.5 12.0 90.0
 trunk 90.0 151.5 182.5
 track 150.5 17.0 153.0
-track 183.5 -5.0 92.0
+track 183.5 16.0 92.0
 trunk 92.0 150.5 183.5
 trunk 21.45 $bottom_a 150.5
 track $bottom_a [bar_x 4] 21.45
 
-# Pnp array, Q1 in the centre of the Q2 units, ringed by dummies
+# Pnp array, Q1 in the centre of the Q2 units, ringed by dummies and the start-up replica
 set pitch 6.44
 for {set i 0} {$i < 5} {incr i} {
     for {set j 0} {$j < 5} {incr j} {
@@ -337,7 +319,12 @@ for {set i 0} {$i < 5} {incr i} {
         set y [expr {124.0 + $pitch * $j}]
         set ex [expr {$x + 3.35}]
         set ey [expr {$y + 3.35}]
-        if {$i == 0 || $i == 4 || $j == 0 || $j == 4} {
+        if {$i == 4 && $j == 2} {
+            pnp XQS $x $y
+            stack $ex $ey
+            set replica_x $ex
+            set replica_y $ey
+        } elseif {$i == 0 || $i == 4 || $j == 0 || $j == 4} {
             pnp XQD${i}${j} $x $y 1
             if {$j == 4} {
                 via via1 $ex $ey
@@ -362,11 +349,14 @@ track $row_3 $column_1 $column_3
 rect m3 [expr {$column_1 - 0.2}] $row_1 [expr {$column_1 + 0.2}] $row_3
 rect m3 [expr {$column_3 - 0.2}] $row_1 [expr {$column_3 + 0.2}] $row_3
 
-# Q2 emitters down to R1, Q1 emitter down to VA and up to the start-up
+# Q2 emitters down to R1, Q1 emitter down to VA, Q1 and the replica up to the start-up
 trunk $column_1 $row_1 $bottom_ve2
 track $bottom_ve2 [bar_x 15] $column_1
 set q1_x [expr {100.0 + 2 * $pitch + 3.35}]
-trunk $q1_x $track_va 174.2
+set start_track(VA) 174.2
+set start_track(VS) 175.8
+trunk $q1_x $track_va $start_track(VA)
+trunk $replica_x $replica_y $start_track(VS)
 
 # Tie the dummy row to the start-up VSS track
 rect m2 103.35 [expr {$row_4 - 0.15}] [expr {100.0 + 4 * $pitch + 3.35}] [expr {$row_4 + 0.15}]
@@ -445,34 +435,43 @@ track 44.0 111.65 [bar_x 36]
 via via3 111.65 44.0
 
 # Start-up, NMOS row below and PMOS row above a shared channel
-set start_n 166.0
-set start_p 182.0
-set start_track(NX) $track_nx
-set start_track(NH) 171.0
-set start_track(VBN) 171.8
-set start_track(NXB) 172.6
-set start_track(NI) 173.4
-set start_track(VA) 174.2
-set start_track(VBP) 175.0
-set start_track(VINJ) 185.5
+# Each row is aligned on its ring edge next to the channel, so devices of any width share it.
+set start_n_edge 168.8
+set start_p_edge 178.6
+set start_vss 162.0
+set start_vrr 189.5
+foreach {net y} {NX 170.2 NXB 171.0 NC 171.8 NCA 172.6 NCT 173.4 VBP 175.0 NRH 176.6 NI 177.4 VINJ 190.5} {
+    set start_track($net) $y
+}
 foreach {name model w l x reach source drain gate} {
-    XMDS nfet_01v8 0.42 6.7 108.0 5.35 VSS NX VBN
-    XMDH nfet_01v8 0.84 14 123.85 9.0 VSS NH VBN
-    XMDHS nfet_01v8 0.42 0.5 135.95 1.6 NH NX NXB
-    XMXN nfet_01v8 0.42 1 141.45 2.4 VSS NXB NX
-    XMXP pfet_01v8 0.42 1 105.0 2.4 VRR NXB NX
-    XMIS pfet_01v8_lvt 2 8 115.9 6.0 VINJ NI VBP
-    XMISW pfet_01v8 0.42 0.5 125.0 1.6 NI VA NX
+    XMXN nfet_01v8 0.42 1 105.5 2.4 VSS NXB NC
+    XMYN nfet_01v8 0.42 1 111.5 2.4 VSS NX NXB
+    XMCLA nfet_01v8 4 8 184.5 6.0 VSS NCA NCA
+    XMCLS nfet_01v8 4 8 198.5 6.0 VSS NC NCA
+    XMXP pfet_01v8 0.42 1 104.5 2.4 VRR NXB NC
+    XMYP pfet_01v8 0.42 1 110.5 2.4 VRR NX NXB
+    XMISW pfet_01v8 0.42 0.5 115.5 1.6 NI VA NX
+    XMIS pfet_01v8_lvt 0.5 8 124.0 6.0 VINJ NI VBP
+    XMRHS pfet_01v8 0.42 0.5 133.0 1.6 NRH VS NX
+    XMRH pfet_01v8_lvt 1 8 141.5 6.0 VRR NRH VBP
+    XMRS pfet_01v8_lvt 0.5 8 155.5 6.0 VRR VS VBP
+    XMCT pfet_01v8_lvt 1 8 169.5 6.0 VRR NCT VBP
+    XMCA pfet_01v8_lvt 8 8 183.5 6.0 NCT NCA VA
+    XMCS pfet_01v8_lvt 8 8 197.5 6.0 NCT NC VS
 } {
     set nmos [string match nfet* $model]
-    set y [expr {$nmos ? $start_n : $start_p}]
+    if {$nmos} {
+        set y [expr {$start_n_edge - $w / 2.0 - 0.785}]
+    } else {
+        set y [expr {$start_p_edge + $w / 2.0 + 0.83}]
+    }
     mos $name $model $w $l $x $y
     jogs $l $x $y $reach
     foreach net [list $source $drain] pin [list [expr {$x - $reach}] [expr {$x + $reach}]] {
         if {$net eq "VSS"} {
-            stub $pin $y 162.0
+            stub $pin $y $start_vss
         } elseif {$net eq "VRR"} {
-            stub $pin $y 187.0
+            stub $pin $y $start_vrr
         } else {
             stub $pin $y $start_track($net)
             lappend start_pins($net) $pin
@@ -482,20 +481,21 @@ foreach {name model w l x reach source drain gate} {
     stub $x [gate_y $model $w $y $side] $start_track($gate)
     lappend start_pins($gate) $x
     if {!$nmos} {
-        stub [expr {$x + 0.6}] [ring_y $model $w $y top] 187.0
+        stub [expr {$x + 0.6}] [ring_y $model $w $y top] $start_vrr
     }
 }
 lappend start_pins(VA) $q1_x
+lappend start_pins(VS) $replica_x
 foreach net [array names start_pins] {
     track $start_track($net) [tcl::mathfunc::min {*}$start_pins($net)] [tcl::mathfunc::max {*}$start_pins($net)]
 }
-foreach net {NX NXB NH NI} {
+foreach net {NX NXB NC NCA NCT NI NRH VS} {
     name_net $net m3 [lindex $start_pins($net) 0] $start_track($net)
 }
-track 162.0 102.0 139.05
-trunk 111.65 $top_a 162.0
-track 187.0 102.6 153.0
-trunk 153.0 103.0 187.0
+track $start_vss 102.0 193.0
+trunk 111.65 $top_a $start_vss
+track $start_vrr 102.1 198.1
+trunk 153.0 103.0 $start_vrr
 via via3 153.0 150.5
 
 # Output filter capacitors, two columns of four
@@ -522,9 +522,12 @@ label_on VTA m3 64.0 $top_a
 label_on VTB m3 64.0 $top_b
 label_on VREF m3 80.0 $track_vref
 label_on VEB m3 80.0 $track_veb
-label_on VBP m3 115.9 $start_track(VBP)
-label_on VBN m3 108.0 $start_track(VBN)
-label_on VINJ m3 [expr {115.9 - 6.0}] $start_track(VINJ)
+label_on VBP m3 124.0 $start_track(VBP)
+label_on VINJ m3 118.0 $start_track(VINJ)
+
+# Keep VBN as a pin of its own, which the start-up no longer uses
+rect m3 100.0 192.0 101.0 192.4
+label_on VBN m3 100.5 192.2
 
 # Write the GDS
 select top cell

@@ -103,23 +103,32 @@ XCF6 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 XCF7 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 XCF8 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 
-* start-up sense, a quarter leg against a sink from the bias
-* Sense a copy of the leg current that neither the injection nor the test pin loads. Sensing V_EB of Q1
-* let the injection feed the sensed node, so cutting it re-armed the detector.
-XRL5 VRR NL5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=98.13 ; four times XRL1, same degeneration drop at a quarter of the current
-XMP5 NX VG NL5 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; quarter of a leg, about 0.22 uA when running
-XMDS NX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; about 30% of the quarter leg at 27 C, where it re-arms (22% to 39% over the corners)
-XMDH NH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=14 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; a further 30% while starting, so it releases near 60% (50% to 74% over the corners)
-XMDHS NX NXB NH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; switch, on while starting
+* start-up sense, Q1 against a replica pnp at a sixth of its current
+* Decide on whether Q1 conducts. A fraction of the leg current cannot tell the running core from the
+* state at -40 C where both pnps are off and VA = VB, which holds the legs near a third of their current.
+XQS VSS VSS VS sky130_fd_pr__pnp_05v5_W3p40L3p40 ; in the ring of the Q1 array, same device as Q1
+XMRS VS VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; quarter slice, V_T ln 6 under VA when running
+XMRH NRH VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; a further half slice while starting, V_T ln 3 of hysteresis
+XMRHS VS NX NRH VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; switch, on while NX is low
 
-* detector inverter
-XMXP NXB NX VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
-XMXN NXB NX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+* comparator, weak-inversion PMOS pair
+XMCT NCT VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; half slice tail
+XMCA NCA VA NCT VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; 64 um2 for 1.9 mV pair sigma
+XMCS NC VS NCT VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XMCLA NCA NCA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; load mirror, 0.8 mV at the input
+XMCLS NC NCA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* detector inverters, NX high once Q1 conducts
+XMXP NXB NC VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMXN NXB NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMYP NX NXB VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMYN NX NXB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
 
 * injection into the Q1 node while starting
 * Feed the injection from a pin of its own, which the top ties to VRR, so that a bench can read what is
-* left of it once the core runs.
-XMIS NI VBP VINJ VRR sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; one bias leg, 0.5 uA
+* left of it once the core runs. Keep it under the replica's current, so that it cannot lift VA past
+* the replica on its own.
+XMIS NI VBP VINJ VRR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; quarter slice, about 0.12 uA
 XMISW VA NX NI VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; off once NX is high, leaves only leakage
 
 .ends pregap_core
