@@ -451,9 +451,9 @@ foreach {name model w l x reach source drain gate} {
     XMXP pfet_01v8 0.42 1 104.5 2.4 VRR NXB NC
     XMYP pfet_01v8 0.42 1 110.5 2.4 VRR NX NXB
     XMISW pfet_01v8 0.42 0.5 115.5 1.6 NI VA NX
-    XMIS pfet_01v8_lvt 0.5 8 124.0 6.0 VINJ NI VBP
+    XMIS pfet_01v8_lvt 1 8 124.0 6.0 VINJ NI VBP
     XMRHS pfet_01v8 0.42 0.5 133.0 1.6 NRH VS NX
-    XMRH pfet_01v8_lvt 1 8 141.5 6.0 VRR NRH VBP
+    XMRH pfet_01v8_lvt 1.5 8 141.5 6.0 VRR NRH VBP
     XMRS pfet_01v8_lvt 0.5 8 155.5 6.0 VRR VS VBP
     XMCT pfet_01v8_lvt 1 8 169.5 6.0 VRR NCT VBP
     XMCA pfet_01v8_lvt 8 8 183.5 6.0 NCT NCA VA

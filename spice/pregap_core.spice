@@ -108,7 +108,7 @@ XCF8 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 * state at -40 C where both pnps are off and VA = VB, which holds the legs near a third of their current.
 XQS VSS VSS VS sky130_fd_pr__pnp_05v5_W3p40L3p40 ; in the ring of the Q1 array, same device as Q1
 XMRS VS VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; quarter slice, V_T ln 6 under VA when running
-XMRH NRH VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; a further half slice while starting, V_T ln 3 of hysteresis
+XMRH NRH VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 ; three more quarter slices while starting, V_T ln 4 of hysteresis
 XMRHS VS NX NRH VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; switch, on while NX is low
 
 * comparator, weak-inversion PMOS pair
@@ -126,9 +126,9 @@ XMYN NX NXB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 
 * injection into the Q1 node while starting
 * Feed the injection from a pin of its own, which the top ties to VRR, so that a bench can read what is
-* left of it once the core runs. Keep it under the replica's current, so that it cannot lift VA past
-* the replica on its own.
-XMIS NI VBP VINJ VRR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; quarter slice, about 0.12 uA
+* left of it once the core runs. Keep it at half the starting replica, so that it cannot lift VA past
+* the replica on its own, and Q1 still carries twice the running replica's current when it is cut.
+XMIS NI VBP VINJ VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; half slice, half the starting replica
 XMISW VA NX NI VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; off once NX is high, leaves only leakage
 
 .ends pregap_core
