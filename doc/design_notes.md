@@ -98,6 +98,14 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Core step read on VG.** The closed-loop step of the core read 50% overshoot on VG, because VG also follows the rail's own answer to the load change. The step bench reads the legs' gate drive VRR - VG, which settles with 3.7% overshoot at tt.
 
+**Dead state after a brown-out.** After 20 us at 1.0 V, the brown-out bench read V_REF 63.9% low at tt, -40 C (schematic core). At -40 C the pnps conduct only with VA above about 0.6 V. Below that both sides see only R2, VA = VB at any leg current, and the OTA has no error, so the legs stayed near 30% of their current. The detector compared a quarter leg with sinks from the bias and engaged again only below 22% to 29%, so it stayed released and nothing was injected. A fraction of the bias current cannot tell this state from a running core.
+
+The detector now decides on whether Q1 conducts. A weak-inversion PMOS pair compares VA with the emitter VS of a replica pnp (XQS), which carries a quarter slice of the bias (a sixth of Q1's current) once released and four quarter slices (two thirds) while starting. Both currents are PTAT, so VA - VS = V_T ln(I_Q1 / I_replica) at every temperature. The injection into VA is a half slice, half the starting replica. It cannot lift VA past the replica on its own, and when it is cut at the release Q1 still carries twice the running replica's current. The gate-drive block bench (benches/blocks/core_drive.sp, tt) gives 35.8 mV of VA above the running replica at -40 C and 65.4 mV at 125 C, and a gate drive of 0.78 V for legs at 30% at -40 C, where VA is 0.37 V.
+
+**Weak first injection.** With a quarter slice of injection and a starting replica of three quarter slices, the core alone settled 1.6 us later than with the former detector (86.2 us against 84.6 us) in runs of the set-up of benches/core_block.sp at ss_cold, -40 C, because the injection moved the OTA's input only about 37 mV in the dead region. The half-slice injection with four quarter slices of starting replica gives 84.8 us and still releases with about V_T ln 2 to spare.
+
+**Dead-state block run.** The block run holds VG of a running core at a partial gate drive (legs near 30%) for 50 us at -40 C and then hands it to the OTA. The former detector also restarts in this run at tt, with the ideal rail and no OTA offset, because the OTA then drifts up out of the dead region on its own, so the macro brown-out bench stays the test that shows the fault.
+
 ## Test mux and controller
 
 **VRR/2 settling.** The 2 MOhm Thevenin resistance of the always-on divider against the 100 pF tester load (200 us) left the pin 5 to 7 mV short of VRR/2 after 1 ms. A second divider of 2 x 2 MOhm is switched in parallel while VRR/2 is selected.
@@ -121,6 +129,8 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 **MIM generator width.** The kit's generator refuses a MIM capacitor wider than 30 um, so the VREF capacitor units are 30 x 31 um, the same area.
 
 **Drawing slips.** The VA track first ended at a mistyped Q1 emitter position, a capacitor column was left open where a metal 3 link stopped 0.1 um short of its via, a switch's gate via sat 0.115 um from its source and drain (m1.2), and lone via pads were under the minimum metal 1 and metal 3 areas (m1.6, m3.6). Each was found by LVS or DRC and mended in the script.
+
+**Start-up replica and rows.** The replica pnp of the start-up takes the ring place to the right of Q1, two pitches from it, in place of a dummy. The start-up devices sit in an NMOS row and a PMOS row around a shared channel of metal 3 tracks, each row aligned on its ring edge next to the channel, so the 8 x 8 um comparator pair and the small switches share it. VBN is still a pin of the core for the top's wiring but reaches no device, so it is a labelled stub.
 
 ## Resistor coefficient
 
