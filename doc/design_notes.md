@@ -104,6 +104,14 @@ The detector now decides on whether Q1 conducts. A weak-inversion PMOS pair comp
 
 **Weak first injection.** With a quarter slice of injection and a starting replica of three quarter slices, the core alone settled 1.6 us later than with the former detector (86.2 us against 84.6 us) in runs of the set-up of benches/core_block.sp at ss_cold, -40 C, because the injection moved the OTA's input only about 37 mV in the dead region. The half-slice injection with four quarter slices of starting replica gives 84.8 us and still releases with about V_T ln 2 to spare.
 
+The startup bench on the extracted core (`signoff sim signoff/pregap.toml startup --samples 0`, 2.4 V) gives the settling times below, with the detector's release read from a rerun of each run that saves NX. The release comes 15 to 31 us before V_REF settles, whose settling is still set by the rail, the bias and the OTA.
+
+| Corner | Settle at -40 C | Release at -40 C | Settle at 125 C | Release at 125 C |
+|---|---|---|---|---|
+| tt | 75.2 us | 53.6 us | 61.4 us | 38.2 us |
+| ss_cold | 90.5 us | 63.4 us | 75.2 us | 44.6 us |
+| ff_hot | 60.9 us | 45.4 us | 49.5 us | 32.6 us |
+
 **Dead-state block run.** The block run holds VG of a running core at a partial gate drive (legs near 30%) for 50 us at -40 C and then hands it to the OTA. The former detector also restarts in this run at tt, with the ideal rail and no OTA offset, because the OTA then drifts up out of the dead region on its own, so the macro brown-out bench stays the test that shows the fault.
 
 ## Test mux and controller
