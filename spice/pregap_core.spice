@@ -13,7 +13,13 @@ XMP4 NS4 VG NL4 VRR sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.
 XMC1 VA VCP NS1 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 ; wide and short, so its V_SG sits about 0.1 V under the VCP replica and the mirror keeps room for its degeneration
 XMC2 VB VCP NS2 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
 XMC3 VREF VCP NS3 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-XMC4 VEB VCP NS4 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+XMC4 VEB VCP4 NS4 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+
+* cascode gate of the VEB leg, filtered off VCP
+* Selecting VEB onto the discharged test pin drops VEB by 0.8 V at once. Through XMC4's gate overlap that
+* kicked the shared VCP line by 3.6 mV and V_REF by 0.32 mV at ss_cold.
+XRCV VCP VCP4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=175 ; 1 Mohm, 2 us against XCCV
+XCCV VCP4 VRR sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; 1.9 pF, one VREF capacitor unit, takes the kick locally
 
 * pnp pair, Q1 against eight Q2 units
 XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40 ; centre of the 3 x 3 array
@@ -91,17 +97,13 @@ XMIN4 TB4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 * replica pnp for the test mux
 XQR VSS VSS VEB sky130_fd_pr__pnp_05v5_W3p40L3p40 ; same device as Q1
 
-* output filter capacitor, eight MIM units
-* Keep about 15 pF against the test pin's charge. With 8 pF the mux switching moved V_REF by 0.67 mV
-* at ss_cold, against 0.5 mV.
+* output filter capacitor, four MIM units
+* Keep V_REF's pole fast for the start-up (tau about 3 us). The charge that once set 15 pF came through
+* the VEB leg's cascode gate, which now has a filter of its own.
 XCF1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 XCF2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 XCF3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 XCF4 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
-XCF5 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
-XCF6 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
-XCF7 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
-XCF8 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 
 * start-up sense, Q1 against a replica pnp at a sixth of its current
 * Decide on whether Q1 conducts. A fraction of the leg current cannot tell the running core from the
