@@ -187,7 +187,7 @@ bottoms $bottom_ve2 {15} VE2
 foreach column {0 26 32 33 34 35 36} {
     stub [bar_x $column] $head_bottom $rail_vss
 }
-track $rail_vss 0.95 [expr {214.0 + 15.67}] 0.8
+track $rail_vss 0.95 [expr {178.0 + 15.67}] 0.8
 
 # Join bar ends on the tracks above
 proc tops {y l columns {net ""}} {
@@ -224,6 +224,8 @@ set track_va 120.0
 set track_vb 121.0
 set track_vref 122.0
 set track_veb 123.0
+set track_vcp 149.5
+set track_vcp4 148.5
 tops $track_vref $leg {5}
 tops $track_va $long {7}
 track $top_vb [bar_x 8] [bar_x 15]
@@ -243,7 +245,7 @@ foreach x $cascode_x k $cascode_leg {
     stub [expr {$x + 1.6}] $cascode_y [lindex $output_track $k]
     stack [expr {$x - 1.6}] $cascode_y
     lappend source_trunks($k) [expr {$x - 1.6}]
-    stub $x [gate_y pfet 20 $cascode_y top] 149.5
+    stub $x [gate_y pfet 20 $cascode_y top] [expr {$k == 4 ? $track_vcp4 : $track_vcp}]
     stub [expr {$x + 0.7}] [ring_y pfet 20 $cascode_y top] 150.5
     lappend output_pins($k) [expr {$x + 1.6}]
 }
@@ -253,7 +255,7 @@ name_net VA m3 [lindex $output_pins(1) 0] $track_va
 name_net VB m3 [lindex $output_pins(2) 0] $track_vb
 track $track_vref [bar_x 5] 157.0
 track $track_veb [lindex $output_pins(4) 0] 143.35
-track 149.5 24.0 55.5
+track $track_vcp 24.0 55.5
 
 # Mirror block, two rows of halves: legs 1 2 3 4 above and 4 3 2 1 below
 set row_a 176.0
@@ -498,20 +500,38 @@ track $start_vrr 102.1 198.1
 trunk 153.0 103.0 $start_vrr
 via via3 153.0 150.5
 
-# Output filter capacitors, two columns of four
-foreach column {0 1} x {178.0 214.0} {
-    foreach row {0 1 2 3} y {16.0 50.0 84.0 118.0} {
-        box [um [expr {$x - 15.93}]] [um [expr {$y - 15.7}]] [um [expr {$x - 15.93}]] [um [expr {$y - 15.7}]]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCF[expr {4 * $column + $row + 1}] w 30 l 31 lmax 31
-    }
-    rect m4 [expr {$x - 5.5}] 1.0 [expr {$x - 4.5}] 136.0
-    via via3 [expr {$x - 5.0}] 136.0
-    rect m4 [expr {$x + 15.43}] $rail_vss [expr {$x + 15.91}] 133.64
-    via via3 [expr {$x + 15.67}] $rail_vss
+# Output filter capacitors, one column of four
+set x 178.0
+foreach row {0 1 2 3} y {16.0 50.0 84.0 118.0} {
+    box [um [expr {$x - 15.93}]] [um [expr {$y - 15.7}]] [um [expr {$x - 15.93}]] [um [expr {$y - 15.7}]]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCF[expr {$row + 1}] w 30 l 31 lmax 31
 }
-track 136.0 173.0 209.0
+rect m4 [expr {$x - 5.5}] 1.0 [expr {$x - 4.5}] 133.0
+rect m4 [expr {$x + 15.43}] $rail_vss [expr {$x + 15.91}] 133.64
+via via3 [expr {$x + 15.67}] $rail_vss
 via via3 157.0 $track_vref
 rect m4 156.8 121.8 173.0 122.2
+
+# Filter of the VEB cascode gate, resistor beside the capacitor column
+bar XRCV 175 38 0.35
+stub [bar_x 38] [head_top 175] $track_vcp4
+track $track_vcp4 37.5 209.0
+name_net VCP4 m3 60.0 $track_vcp4
+stub [bar_x 38] $head_bottom $bottom_a
+track $bottom_a 156.2 [bar_x 38]
+trunk 156.2 $bottom_a $track_vcp
+track $track_vcp 55.5 156.2
+
+# Capacitor in the top place of the old second column, top plate on VCP4 and bottom plate on VRR
+set x 214.0
+set y 118.0
+box [um [expr {$x - 15.93}]] [um [expr {$y - 15.7}]] [um [expr {$x - 15.93}]] [um [expr {$y - 15.7}]]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCCV w 30 l 31 lmax 31
+rect m4 [expr {$x - 5.5}] [expr {$y - 15.0}] [expr {$x - 4.5}] $track_vcp4
+via via3 [expr {$x - 5.0}] $track_vcp4
+rect m4 [expr {$x + 15.43}] [expr {$y + 15.0}] [expr {$x + 15.91}] 150.5
+via via3 [expr {$x + 15.67}] 150.5
+track 150.5 153.0 [expr {$x + 15.67}]
 
 # Label the ports
 label_on VRR m3 60.0 150.5
