@@ -223,7 +223,8 @@ trunk 111.65 $rail_vss $top_a
 set track_va 120.0
 set track_vb 121.0
 set track_vref 122.0
-set track_veb 123.0
+set track_shield 123.0
+set track_veb 124.0
 set track_vcp 149.5
 set track_vcp4 148.5
 tops $track_vref $leg {5}
@@ -255,6 +256,11 @@ name_net VA m3 [lindex $output_pins(1) 0] $track_va
 name_net VB m3 [lindex $output_pins(2) 0] $track_vb
 track $track_vref [bar_x 5] 157.0
 track $track_veb [lindex $output_pins(4) 0] 143.35
+
+# Shield VREF from the VEB track
+# VEB steps by 0.8 V when the test mux selects it, and as VREF's direct neighbour it coupled 8 fF into VREF.
+track $track_shield [lindex $output_pins(4) 0] 143.35
+via via3 111.65 $track_shield
 track $track_vcp 24.0 55.5
 
 # Mirror block, two rows of halves: legs 1 2 3 4 above and 4 3 2 1 below
@@ -522,7 +528,7 @@ track $bottom_a 156.2 [bar_x 38]
 trunk 156.2 $bottom_a $track_vcp
 track $track_vcp 55.5 156.2
 
-# Capacitor in the top place of the old second column, top plate on VCP4 and bottom plate on VRR
+# Gate filter capacitor beside the top VREF unit, top plate on VCP4 and bottom plate on VRR
 set x 214.0
 set y 118.0
 box [um [expr {$x - 15.93}]] [um [expr {$y - 15.7}]] [um [expr {$x - 15.93}]] [um [expr {$y - 15.7}]]

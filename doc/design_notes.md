@@ -140,6 +140,8 @@ The startup bench on the extracted core (`signoff sim signoff/pregap.toml startu
 
 **Start-up replica and rows.** The replica pnp of the start-up takes the ring place to the right of Q1, two pitches from it, in place of a dummy. The start-up devices sit in an NMOS row and a PMOS row around a shared channel of metal 3 tracks, each row aligned on its ring edge next to the channel, so the 8 x 8 um comparator pair and the small switches share it. VBN is still a pin of the core for the top's wiring but reaches no device, so it is a labelled stub.
 
+**VREF beside VEB.** The VREF and VEB tracks of the leg outputs first ran side by side for about 100 um and coupled 8.2 fF between them. Once the VREF capacitor was cut to four units, the 0.8 V step of VEB when the test mux selects it moved V_REF by 0.71 mV at ss_cold on the extracted core, against the 0.5 mV limit. A VSS track now runs between the two and is tied to the VSS trunk at x = 111.65 um. That leaves 0.4 fF and 0.12 mV.
+
 ## Resistor coefficient
 
 **Hot and cold runs with the coefficient.** ngspice drops the body coefficient of res_xhigh_po, so `make resistor-tc` (scripts/resistor_tc_runs.py) ran startup, psrr and stability once on the schematic with every res_xhigh_po length scaled by the coefficient (x1.18 to x1.22 at -40 C, x0.78 to x0.80 at 125 C), at commit dc59ca7. At -40 C the start-up slowed to 77.8 us at tt and 94.0 us at ss_cold (against 66.5 us and 79.9 us without the coefficient), which adds to the listed startup_time miss. PSRR at 10 kHz stayed at 85.9 dB or more, the core loop kept 71.8 degrees or more and the OTA 110 mV of saturation margin. The pre-regulator's margin fell to 53.3 degrees at tt, 125 C and 45.6 degrees at ff_hot, 125 C, just above the 45 degree limit, so no row misses there.
