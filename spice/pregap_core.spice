@@ -13,7 +13,13 @@ XMP4 NS4 VG NL4 VRR sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.
 XMC1 VA VCP NS1 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 ; wide and short, so its V_SG sits about 0.1 V under the VCP replica and the mirror keeps room for its degeneration
 XMC2 VB VCP NS2 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
 XMC3 VREF VCP NS3 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-XMC4 VEB VCP NS4 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+XMC4 VEB VCP4 NS4 VRR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+
+* cascode gate of the VEB leg, filtered off VCP
+* Selecting VEB onto the discharged test pin drops VEB by 0.8 V at once. Through XMC4's gate overlap that
+* kicked the shared VCP line by 3.6 mV and V_REF by 0.32 mV at ss_cold.
+XRCV VCP VCP4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=175 ; 1 Mohm, 2 us against XCCV
+XCCV VCP4 VRR sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; 1.9 pF, one VREF capacitor unit, takes the kick locally
 
 * pnp pair, Q1 against eight Q2 units
 XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40 ; centre of the 3 x 3 array
@@ -91,35 +97,40 @@ XMIN4 TB4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 * replica pnp for the test mux
 XQR VSS VSS VEB sky130_fd_pr__pnp_05v5_W3p40L3p40 ; same device as Q1
 
-* output filter capacitor, eight MIM units
-* Keep about 15 pF against the test pin's charge. With 8 pF the mux switching moved V_REF by 0.67 mV
-* at ss_cold, against 0.5 mV.
+* output filter capacitor, four MIM units
+* Keep V_REF's pole fast for the start-up (tau about 3 us). The charge that once set 15 pF came through
+* the VEB leg's cascode gate, which now has a filter of its own.
 XCF1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 XCF2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 XCF3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 XCF4 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
-XCF5 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
-XCF6 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
-XCF7 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
-XCF8 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=31 ; about 1.9 pF
 
-* start-up sense, a quarter leg against a sink from the bias
-* Sense a copy of the leg current that neither the injection nor the test pin loads. Sensing V_EB of Q1
-* let the injection feed the sensed node, so cutting it re-armed the detector.
-XRL5 VRR NL5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=98.13 ; four times XRL1, same degeneration drop at a quarter of the current
-XMP5 NX VG NL5 VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; quarter of a leg, about 0.22 uA when running
-XMDS NX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; about 30% of the quarter leg at 27 C, where it re-arms (22% to 39% over the corners)
-XMDH NH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=14 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; a further 30% while starting, so it releases near 60% (50% to 74% over the corners)
-XMDHS NX NXB NH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; switch, on while starting
+* start-up sense, Q1 against a replica pnp at a sixth of its current
+* Decide on whether Q1 conducts. A fraction of the leg current cannot tell the running core from the
+* state at -40 C where both pnps are off and VA = VB, which holds the legs near a third of their current.
+XQS VSS VSS VS sky130_fd_pr__pnp_05v5_W3p40L3p40 ; in the ring of the Q1 array, same device as Q1
+XMRS VS VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; quarter slice, V_T ln 6 under VA when running
+XMRH NRH VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 ; three more quarter slices while starting, V_T ln 4 of hysteresis
+XMRHS VS NX NRH VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; switch, on while NX is low
 
-* detector inverter
-XMXP NXB NX VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
-XMXN NXB NX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+* comparator, weak-inversion PMOS pair
+XMCT NCT VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; half slice tail
+XMCA NCA VA NCT VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; 64 um2 for 1.9 mV pair sigma
+XMCS NC VS NCT VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XMCLA NCA NCA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; load mirror, 0.8 mV at the input
+XMCLS NC NCA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* detector inverters, NX high once Q1 conducts
+XMXP NXB NC VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMXN NXB NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMYP NX NXB VRR VRR sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
+XMYN NX NXB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; static logic
 
 * injection into the Q1 node while starting
 * Feed the injection from a pin of its own, which the top ties to VRR, so that a bench can read what is
-* left of it once the core runs.
-XMIS NI VBP VINJ VRR sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; one bias leg, 0.5 uA
+* left of it once the core runs. Keep it at half the starting replica, so that it cannot lift VA past
+* the replica on its own, and Q1 still carries twice the running replica's current when it is cut.
+XMIS NI VBP VINJ VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; half slice, half the starting replica
 XMISW VA NX NI VRR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; off once NX is high, leaves only leakage
 
 .ends pregap_core

@@ -106,6 +106,22 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **False state on the slow ramp with a stronger kick.** With XM11 at 1 x 1 um, the 1 ms ramp at ss_cold, -40 C stopped at 545 us (VRR at 0.87 V, the kick firing) with "timestep too small", after the core's trim node NT0 had jumped to -20 V inside its res_xhigh_po units. XM11 is back at 0.42 x 1 um, which passes, at the cost of a slower kick: in benches/blocks/bias_startup.sp the bias reaches 90% 2.7 us after the rail's band at ss, -40 C and 3.6 us at ff, -40 C, against 8 us to 10 us before the band with the larger XM11.
 
+**Dead state after a brown-out.** After 20 us at 1.0 V, the brown-out bench read V_REF 63.9% low at tt, -40 C (schematic core). At -40 C the pnps conduct only with VA above about 0.6 V. Below that both sides see only R2, VA = VB at any leg current, and the OTA has no error, so the legs stayed near 30% of their current. The detector compared a quarter leg with sinks from the bias and engaged again only below 22% to 29%, so it stayed released and nothing was injected. A fraction of the bias current cannot tell this state from a running core.
+
+The detector now decides on whether Q1 conducts. A weak-inversion PMOS pair compares VA with the emitter VS of a replica pnp (XQS), which carries a quarter slice of the bias (a sixth of Q1's current) once released and four quarter slices (two thirds) while starting. Both currents are PTAT, so VA - VS = V_T ln(I_Q1 / I_replica) at every temperature. The injection into VA is a half slice, half the starting replica. It cannot lift VA past the replica on its own, and when it is cut at the release Q1 still carries twice the running replica's current. The gate-drive block bench (benches/blocks/core_drive.sp, tt) gives 35.8 mV of VA above the running replica at -40 C and 65.4 mV at 125 C, and a gate drive of 0.78 V for legs at 30% at -40 C, where VA is 0.37 V.
+
+**Weak first injection.** With a quarter slice of injection and a starting replica of three quarter slices, the core alone settled 1.6 us later than with the former detector (86.2 us against 84.6 us) in runs of the set-up of benches/core_block.sp at ss_cold, -40 C, because the injection moved the OTA's input only about 37 mV in the dead region. The half-slice injection with four quarter slices of starting replica gives 84.8 us and still releases with about V_T ln 2 to spare.
+
+The startup bench on the extracted core (`signoff sim signoff/pregap.toml startup --samples 0`, 2.4 V) gives the settling times below, with the detector's release read from a rerun of each run that saves NX. The release comes 15 to 31 us before V_REF settles, whose settling is still set by the rail, the bias and the OTA.
+
+| Corner | Settle at -40 C | Release at -40 C | Settle at 125 C | Release at 125 C |
+|---|---|---|---|---|
+| tt | 75.2 us | 53.6 us | 61.4 us | 38.2 us |
+| ss_cold | 90.5 us | 63.4 us | 75.2 us | 44.6 us |
+| ff_hot | 60.9 us | 45.4 us | 49.5 us | 32.6 us |
+
+**Dead-state block run.** The block run holds VG of a running core at a partial gate drive (legs near 30%) for 50 us at -40 C and then hands it to the OTA. The former detector also restarts in this run at tt, with the ideal rail and no OTA offset, because the OTA then drifts up out of the dead region on its own, so the macro brown-out bench stays the test that shows the fault.
+
 ## Test mux and controller
 
 **VRR/2 settling.** The 2 MOhm Thevenin resistance of the always-on divider against the 100 pF tester load (200 us) left the pin 5 to 7 mV short of VRR/2 after 1 ms. A second divider of 2 x 2 MOhm is switched in parallel while VRR/2 is selected.
@@ -129,6 +145,10 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 **MIM generator width.** The kit's generator refuses a MIM capacitor wider than 30 um, so the VREF capacitor units are 30 x 31 um, the same area.
 
 **Drawing slips.** The VA track first ended at a mistyped Q1 emitter position, a capacitor column was left open where a metal 3 link stopped 0.1 um short of its via, a switch's gate via sat 0.115 um from its source and drain (m1.2), and lone via pads were under the minimum metal 1 and metal 3 areas (m1.6, m3.6). Each was found by LVS or DRC and mended in the script.
+
+**Start-up replica and rows.** The replica pnp of the start-up takes the ring place to the right of Q1, two pitches from it, in place of a dummy. The start-up devices sit in an NMOS row and a PMOS row around a shared channel of metal 3 tracks, each row aligned on its ring edge next to the channel, so the 8 x 8 um comparator pair and the small switches share it. VBN is still a pin of the core for the top's wiring but reaches no device, so it is a labelled stub.
+
+**VREF beside VEB.** The VREF and VEB tracks of the leg outputs first ran side by side for about 100 um and coupled 8.2 fF between them. Once the VREF capacitor was cut to four units, the 0.8 V step of VEB when the test mux selects it moved V_REF by 0.71 mV at ss_cold on the extracted core, against the 0.5 mV limit. A VSS track now runs between the two and is tied to the VSS trunk at x = 111.65 um. That leaves 0.4 fF and 0.12 mV.
 
 ## Resistor coefficient
 
