@@ -84,7 +84,7 @@ Rthermal25 thermal25 0 206707
 Gthermal25 xdut.xota.rlo1 xdut.xota.lo thermal25 0 4.83776e-06
 * xdut.xota.xrk
 Rthermal26 thermal26 0 339733
-Gthermal26 xdut.xota.nk xdut.vbn thermal26 0 2.94349e-06
+Gthermal26 xdut.xota.nk xdut.xota.nkd thermal26 0 2.94349e-06
 * xdut.xota.xrz
 Rthermal27 thermal27 0 236249
 Gthermal27 xdut.xota.o1 xdut.xota.nc thermal27 0 4.23282e-06
@@ -100,99 +100,99 @@ Gthermal30 xdut.vrr xdut.xcore.nl3 thermal30 0 1.42448e-05
 * xdut.xcore.xrl4
 Rthermal31 thermal31 0 70201
 Gthermal31 xdut.vrr xdut.xcore.nl4 thermal31 0 1.42448e-05
+* xdut.xcore.xrcv
+Rthermal32 thermal32 0 1.19007e+06
+Gthermal32 xdut.vcp xdut.xcore.vcp4 thermal32 0 8.40284e-07
 * xdut.xcore.xr1
-Rthermal32 thermal32 0 61876
-Gthermal32 xdut.xcore.vb xdut.xcore.ve2 thermal32 0 1.61613e-05
+Rthermal33 thermal33 0 61876
+Gthermal33 xdut.xcore.vb xdut.xcore.ve2 thermal33 0 1.61613e-05
 * xdut.xcore.xr2a1
-Rthermal33 thermal33 0 77409.3
-Gthermal33 xdut.xcore.va xdut.xcore.na1 thermal33 0 1.29183e-05
-* xdut.xcore.xr2a2
 Rthermal34 thermal34 0 77409.3
-Gthermal34 xdut.xcore.na1 xdut.xcore.na2 thermal34 0 1.29183e-05
-* xdut.xcore.xr2a3
+Gthermal34 xdut.xcore.va xdut.xcore.na1 thermal34 0 1.29183e-05
+* xdut.xcore.xr2a2
 Rthermal35 thermal35 0 77409.3
-Gthermal35 xdut.xcore.na2 xdut.xcore.na3 thermal35 0 1.29183e-05
-* xdut.xcore.xr2a4
+Gthermal35 xdut.xcore.na1 xdut.xcore.na2 thermal35 0 1.29183e-05
+* xdut.xcore.xr2a3
 Rthermal36 thermal36 0 77409.3
-Gthermal36 xdut.xcore.na3 xdut.vta thermal36 0 1.29183e-05
-* xdut.xcore.xr2a5
+Gthermal36 xdut.xcore.na2 xdut.xcore.na3 thermal36 0 1.29183e-05
+* xdut.xcore.xr2a4
 Rthermal37 thermal37 0 77409.3
-Gthermal37 xdut.vta xdut.xcore.na5 thermal37 0 1.29183e-05
-* xdut.xcore.xr2a6
+Gthermal37 xdut.xcore.na3 xdut.vta thermal37 0 1.29183e-05
+* xdut.xcore.xr2a5
 Rthermal38 thermal38 0 77409.3
-Gthermal38 xdut.xcore.na5 xdut.xcore.na6 thermal38 0 1.29183e-05
-* xdut.xcore.xr2a7
+Gthermal38 xdut.vta xdut.xcore.na5 thermal38 0 1.29183e-05
+* xdut.xcore.xr2a6
 Rthermal39 thermal39 0 77409.3
-Gthermal39 xdut.xcore.na6 xdut.xcore.na7 thermal39 0 1.29183e-05
-* xdut.xcore.xr2a8
+Gthermal39 xdut.xcore.na5 xdut.xcore.na6 thermal39 0 1.29183e-05
+* xdut.xcore.xr2a7
 Rthermal40 thermal40 0 77409.3
-Gthermal40 xdut.xcore.na7 0 thermal40 0 1.29183e-05
-* xdut.xcore.xr2b1
+Gthermal40 xdut.xcore.na6 xdut.xcore.na7 thermal40 0 1.29183e-05
+* xdut.xcore.xr2a8
 Rthermal41 thermal41 0 77409.3
-Gthermal41 xdut.xcore.vb xdut.xcore.nb1 thermal41 0 1.29183e-05
-* xdut.xcore.xr2b2
+Gthermal41 xdut.xcore.na7 0 thermal41 0 1.29183e-05
+* xdut.xcore.xr2b1
 Rthermal42 thermal42 0 77409.3
-Gthermal42 xdut.xcore.nb1 xdut.xcore.nb2 thermal42 0 1.29183e-05
-* xdut.xcore.xr2b3
+Gthermal42 xdut.xcore.vb xdut.xcore.nb1 thermal42 0 1.29183e-05
+* xdut.xcore.xr2b2
 Rthermal43 thermal43 0 77409.3
-Gthermal43 xdut.xcore.nb2 xdut.xcore.nb3 thermal43 0 1.29183e-05
-* xdut.xcore.xr2b4
+Gthermal43 xdut.xcore.nb1 xdut.xcore.nb2 thermal43 0 1.29183e-05
+* xdut.xcore.xr2b3
 Rthermal44 thermal44 0 77409.3
-Gthermal44 xdut.xcore.nb3 xdut.vtb thermal44 0 1.29183e-05
-* xdut.xcore.xr2b5
+Gthermal44 xdut.xcore.nb2 xdut.xcore.nb3 thermal44 0 1.29183e-05
+* xdut.xcore.xr2b4
 Rthermal45 thermal45 0 77409.3
-Gthermal45 xdut.vtb xdut.xcore.nb5 thermal45 0 1.29183e-05
-* xdut.xcore.xr2b6
+Gthermal45 xdut.xcore.nb3 xdut.vtb thermal45 0 1.29183e-05
+* xdut.xcore.xr2b5
 Rthermal46 thermal46 0 77409.3
-Gthermal46 xdut.xcore.nb5 xdut.xcore.nb6 thermal46 0 1.29183e-05
-* xdut.xcore.xr2b7
+Gthermal46 xdut.vtb xdut.xcore.nb5 thermal46 0 1.29183e-05
+* xdut.xcore.xr2b6
 Rthermal47 thermal47 0 77409.3
-Gthermal47 xdut.xcore.nb6 xdut.xcore.nb7 thermal47 0 1.29183e-05
-* xdut.xcore.xr2b8
+Gthermal47 xdut.xcore.nb5 xdut.xcore.nb6 thermal47 0 1.29183e-05
+* xdut.xcore.xr2b7
 Rthermal48 thermal48 0 77409.3
-Gthermal48 xdut.xcore.nb7 0 thermal48 0 1.29183e-05
+Gthermal48 xdut.xcore.nb6 xdut.xcore.nb7 thermal48 0 1.29183e-05
+* xdut.xcore.xr2b8
+Rthermal49 thermal49 0 77409.3
+Gthermal49 xdut.xcore.nb7 0 thermal49 0 1.29183e-05
 * xdut.xcore.xr3b1
-Rthermal49 thermal49 0 70201
-Gthermal49 vref xdut.xcore.nr1 thermal49 0 1.42448e-05
-* xdut.xcore.xr3b2
 Rthermal50 thermal50 0 70201
-Gthermal50 xdut.xcore.nr1 xdut.xcore.nr2 thermal50 0 1.42448e-05
-* xdut.xcore.xr3b3
+Gthermal50 vref xdut.xcore.nr1 thermal50 0 1.42448e-05
+* xdut.xcore.xr3b2
 Rthermal51 thermal51 0 70201
-Gthermal51 xdut.xcore.nr2 xdut.xcore.nr3 thermal51 0 1.42448e-05
-* xdut.xcore.xr3b4
+Gthermal51 xdut.xcore.nr1 xdut.xcore.nr2 thermal51 0 1.42448e-05
+* xdut.xcore.xr3b3
 Rthermal52 thermal52 0 70201
-Gthermal52 xdut.xcore.nr3 xdut.xcore.nt4 thermal52 0 1.42448e-05
+Gthermal52 xdut.xcore.nr2 xdut.xcore.nr3 thermal52 0 1.42448e-05
+* xdut.xcore.xr3b4
+Rthermal53 thermal53 0 70201
+Gthermal53 xdut.xcore.nr3 xdut.xcore.nt4 thermal53 0 1.42448e-05
 * xdut.xcore.xr3t4
-Rthermal53 thermal53 0 24073.6
-Gthermal53 xdut.xcore.nt4 xdut.xcore.nt3 thermal53 0 4.15393e-05
+Rthermal54 thermal54 0 24073.6
+Gthermal54 xdut.xcore.nt4 xdut.xcore.nt3 thermal54 0 4.15393e-05
 * xdut.xcore.xr3t3
-Rthermal54 thermal54 0 12012
-Gthermal54 xdut.xcore.nt3 xdut.xcore.nt2 thermal54 0 8.32499e-05
+Rthermal55 thermal55 0 12012
+Gthermal55 xdut.xcore.nt3 xdut.xcore.nt2 thermal55 0 8.32499e-05
 * xdut.xcore.xr3t2
-Rthermal55 thermal55 0 5977.67
-Gthermal55 xdut.xcore.nt2 xdut.xcore.nt1 thermal55 0 0.000167289
-* xdut.xcore.xr3t1a
 Rthermal56 thermal56 0 5977.67
-Gthermal56 xdut.xcore.nt1 xdut.xcore.nt0 thermal56 0 0.000167289
-* xdut.xcore.xr3t1b
+Gthermal56 xdut.xcore.nt2 xdut.xcore.nt1 thermal56 0 0.000167289
+* xdut.xcore.xr3t1a
 Rthermal57 thermal57 0 5977.67
 Gthermal57 xdut.xcore.nt1 xdut.xcore.nt0 thermal57 0 0.000167289
-* xdut.xcore.xr3t0a
+* xdut.xcore.xr3t1b
 Rthermal58 thermal58 0 5977.67
-Gthermal58 xdut.xcore.nt0 0 thermal58 0 0.000167289
-* xdut.xcore.xr3t0b
+Gthermal58 xdut.xcore.nt1 xdut.xcore.nt0 thermal58 0 0.000167289
+* xdut.xcore.xr3t0a
 Rthermal59 thermal59 0 5977.67
 Gthermal59 xdut.xcore.nt0 0 thermal59 0 0.000167289
-* xdut.xcore.xr3t0c
+* xdut.xcore.xr3t0b
 Rthermal60 thermal60 0 5977.67
 Gthermal60 xdut.xcore.nt0 0 thermal60 0 0.000167289
-* xdut.xcore.xr3t0d
+* xdut.xcore.xr3t0c
 Rthermal61 thermal61 0 5977.67
 Gthermal61 xdut.xcore.nt0 0 thermal61 0 0.000167289
-* xdut.xcore.xrl5
-Rthermal62 thermal62 0 309372
-Gthermal62 xdut.vrr xdut.xcore.nl5 thermal62 0 3.23236e-06
+* xdut.xcore.xr3t0d
+Rthermal62 thermal62 0 5977.67
+Gthermal62 xdut.xcore.nt0 0 thermal62 0 0.000167289
 * xdut.xctrl.xrref
 Rthermal63 thermal63 0 1.19724e+07
 Gthermal63 xdut.vrrd xdut.xctrl.pullbias thermal63 0 8.35255e-08
