@@ -122,6 +122,10 @@ The startup bench on the extracted core (`signoff sim signoff/pregap.toml startu
 
 **Dead-state block run.** The block run holds VG of a running core at a partial gate drive (legs near 30%) for 50 us at -40 C and then hands it to the OTA. The former detector also restarts in this run at tt, with the ideal rail and no OTA offset, because the OTA then drifts up out of the dead region on its own, so the macro brown-out bench stays the test that shows the fault.
 
+**V_REF's filter in the start-up.** R3 against about 17 pF gave V_REF a time constant near 6.8 us at ss_cold, so V_REF needed about 30 us after the legs to come within 1%, more than half of the start-up budget. The 15 pF had been kept against the test mode's disturbance, and that disturbance came from one place: selecting VEB onto the discharged pin drops VEB by 0.8 V at once, which kicked the shared cascode gate VCP by 3.6 mV through XMC4's overlap and V_REF by 0.32 mV (testmode bench, ss_cold, every node saved). XMC4's gate now sits behind 1 MOhm with 1.9 pF to VRR, and the VREF capacitor is four units (about 7.6 pF). On the schematic at ss_cold that gave 0.14 mV of disturbance and 10 us less start-up.
+
+**Faster core loop against the test mode.** Halving the OTA's Miller capacitor to 2.5 pF (with 460 kOhm of nulling resistance, 59 degrees at ff_hot, 125 C) brought V_REF within 1% 8 to 17 us after the release instead of 14 to 23 us. It also let V_REF follow the ringing of VRR after the mux switches in the VRR/2 divider boost (a step of about 1 uA on VRR, 12 mV of dip), and the disturbance at ss_cold rose to 0.38 mV against 0.18 mV with 5 pF (schematic). The Miller capacitor stays at 5 pF, which leaves 40 us at ss_cold, -40 C.
+
 ## Test mux and controller
 
 **VRR/2 settling.** The 2 MOhm Thevenin resistance of the always-on divider against the 100 pF tester load (200 us) left the pin 5 to 7 mV short of VRR/2 after 1 ms. A second divider of 2 x 2 MOhm is switched in parallel while VRR/2 is selected.
