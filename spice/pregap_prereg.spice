@@ -22,7 +22,7 @@ XRY VREF VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=585 ; scales V_EB to about 
 XRX VREF EQ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=405 ; PTAT share of VREF
 XQR VSS VSS EQ sky130_fd_pr__pnp_05v5_W3p40L3p40
 XJEQ EQ EQ EQ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; junction against the false solution, as on the divider taps
-XCREF VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; 0.8 pF filters VRR ripple on VREF
+XCREF VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 ; 0.2 pF filters VRR ripple on VREF, small so that VREF follows the reference current within about 1 us at power-up
 
 * amplifier bias from the reference
 XMBN VBC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; copy of the reference current, 0.25 uA
@@ -71,7 +71,7 @@ XMSE SH TCL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps
 
 * start-up
 XMSW SB G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; cuts the start-up current once the reference runs
-XRS SB S VSS sky130_fd_pr__res_xhigh_po w=0.35 l=340 ; 2.5 Mohm sets 0.6 to 1.8 uA over the supply range
+XRS SB S VSS sky130_fd_pr__res_xhigh_po w=0.35 l=170 ; 1.25 Mohm sets 1.1 to 3.5 uA over the supply range
 XJSB SB SB SB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; junction against the false solution, as on the divider taps
 XMSD S S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; mirror input
 XMPR PG PG RQ VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; replica of the pass at 1:40 bounds the start-up current
@@ -80,17 +80,19 @@ XMS1 PG S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XMS2 PG S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; opens the pass device, second unit
 XMK VBP S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; kicks the reference with a tenth of the start-up current
 XMGD G S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; holds the cut switch on until the reference current passes a fifth of the start-up current
-XMGA1 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; reference current lifts G, three copies a unit, first of four units
-XMGA2 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; second unit
-XMGA3 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; third unit
-XMGA4 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; fourth unit
+XMGA1 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 ; reference current lifts G, about three copies a unit, first of four units, short to keep the gate load off VBH
+XMGA2 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 ; second unit
+XMGA3 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 ; third unit
+XMGA4 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 ; fourth unit
 * Pull G toward VRRS through a resistor, so that the start-up re-arms whenever the reference current is missing.
 * Its current ends in the rail and adds nothing to the own current.
 XRG G VRRS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680 ; 5 Mohm, 0.8 uA at 5.5 V against 3 uA of reference copy
-XCG G VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF holds G low against coupling from VDD during a ramp
+* Tie G to VDD, not to VSS. Held at VSS, G lagged a 1 us supply return after a brown-out, the start-up
+* armed for about 1 us and pulled the pass gate down while VRR was low. XRG still arms it on a 10 us ramp.
+XCG G VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, G follows fast supply edges
 * Lift the pass gate by a step in proportion to VDD when G rises and the start-up lets go. The start-up
 * current grows with VDD, so the pass is left with that much more excess current at 5.5 V.
-XCK PG G sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; 0.15 pF against 5.2 pF on PG, 0.15 V step at 5.5 V
+XCK PG G sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 0.05 pF against 5.2 pF on PG, 50 mV step at 5.5 V
 XMSC S VRRS SX VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; keeps VDD off the sense device
 XMSI SX VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; pulls S to VSS once the reference runs
 
@@ -101,17 +103,13 @@ XCD2 VSS VRRD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 p
 XCD3 VSS VRRD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one third of the 50 pF
 
 * VRR decoupling
-* Hold VRR with about 130 pF. The core legs draw their current from VRR while the gate line follows it,
+* Hold VRR with about 65 pF. The core legs draw their current from VRR while the gate line follows it,
 * so a soft VRR above the regulator's crossover feeds the core loop back on itself through the OTA.
 * Split the capacitor between NMOS and PMOS halves. Either kind alone left a false solution at one corner.
-XCR1 VSS VRR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF, NMOS half inverted with its gate on VRR
-XCR2 VSS VRR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF
-XCR3 VSS VRR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF
-XCR4 VSS VRR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF
-XCR5 VRR VSS VRR VRR sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF, PMOS half inverted with its gate on VSS
-XCR6 VRR VSS VRR VRR sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF
-XCR7 VRR VSS VRR VRR sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF
-XCR8 VRR VSS VRR VRR sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one eighth of the 130 pF
+XCR1 VSS VRR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one quarter of the 65 pF, NMOS half inverted with its gate on VRR
+XCR2 VSS VRR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one quarter of the 65 pF
+XCR3 VRR VSS VRR VRR sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one quarter of the 65 pF, PMOS half inverted with its gate on VSS
+XCR4 VRR VSS VRR VRR sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 nf=1 ; one quarter of the 65 pF
 
 * power-good divider
 XRO1 VRRD TAP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=466 ; upper leg
