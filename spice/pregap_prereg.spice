@@ -22,7 +22,7 @@ XRY VREF VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=585 ; scales V_EB to about 
 XRX VREF EQ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=405 ; PTAT share of VREF
 XQR VSS VSS EQ sky130_fd_pr__pnp_05v5_W3p40L3p40
 XJEQ EQ EQ EQ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; junction against the false solution, as on the divider taps
-XCREF VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 ; 0.2 pF filters VRR ripple on VREF, small so that VREF follows the reference current within about 1 us at power-up
+XCREF VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 ; 0.4 pF filters VRR ripple on VREF, small so that VREF follows the reference current within about 1.5 us at power-up
 
 * amplifier bias from the reference
 XMBN VBC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; copy of the reference current, 0.25 uA
@@ -61,7 +61,7 @@ XKTCL TCL TCL TCL VRRS sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd
 XKGT GT GT GT VRRS sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; smallest junction
 
 * shunt clamp
-XMCT CT VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; quarter of the reference current
+XMCT CT VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; the whole reference current, so that the clamp turns fast when the supply returns
 XMCA CA TCL CT CT sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; compares the tap with VREF
 XMCB YC VREF CT CT sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; compares the tap with VREF
 XMCN1 CA CA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; mirror input
@@ -71,7 +71,7 @@ XMSE SH TCL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps
 
 * start-up
 XMSW SB G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; cuts the start-up current once the reference runs
-XRS SB S VSS sky130_fd_pr__res_xhigh_po w=0.35 l=170 ; 1.25 Mohm sets 1.1 to 3.5 uA over the supply range
+XRS SB S VSS sky130_fd_pr__res_xhigh_po w=0.35 l=130 ; 0.95 Mohm sets 1.4 to 4.6 uA over the supply range
 XJSB SB SB SB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; junction against the false solution, as on the divider taps
 XMSD S S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; mirror input
 XMPR PG PG RQ VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; replica of the pass at 1:40 bounds the start-up current
