@@ -26,8 +26,8 @@ Gthermal5 xdut.xprereg.tcl xdut.xprereg.gt thermal5 0 4.48252e-07
 Rthermal6 thermal6 0 1.05402e+06
 Gthermal6 xdut.xprereg.gt 0 thermal6 0 9.48749e-07
 * xdut.xprereg.xrs
-Rthermal7 thermal7 0 2.31252e+06
-Gthermal7 xdut.xprereg.sb xdut.xprereg.s thermal7 0 4.32428e-07
+Rthermal7 thermal7 0 883951
+Gthermal7 xdut.xprereg.sb xdut.xprereg.s thermal7 0 1.13128e-06
 * xdut.xprereg.xrg
 Rthermal8 thermal8 0 4.62545e+06
 Gthermal8 xdut.xprereg.g xdut.vrr thermal8 0 2.16195e-07

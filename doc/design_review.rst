@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it and had only the requirements
 and the plan. They worked concrete cases through it by hand and reported only faults they could show.
-A second reading of the plan added cases C1 to C4, and a review of the first cut added findings F1 to F9. Each row gives the failing case, its severity, the fix
+A second reading of the plan added cases C1 to C4, a review of the first cut added findings F1 to F9, and a review of the built macro added findings G1 to G3. Each row gives the failing case, its severity, the fix
 (or the reason for none) and the run that covers it. Rows of the project's own configuration are named
 as in ``signoff/pregap.toml``.
 
@@ -174,3 +174,34 @@ as in ``signoff/pregap.toml``.
      - startup, psrr and stability were run once with scaled resistor lengths at both temperature ends
        (``make resistor-tc``), and the figures are in the design notes.
      - that run; ``resistor-tc`` stays listed in ``signoff/pending``.
+   * - G1
+     - After 20 us at 1.0 V with 1 us edges, at tt, -40 C, V_REF stayed near 0.2 V. Both pnps were off with
+       the legs near 30% of their current, VA = VB, so the OTA saw no error, and the detector (a quarter leg
+       against bias sinks) stayed released because it engaged again only below 22% to 29%.
+     - serious
+     - The detector compares VA with a replica pnp fed from the bias (a sixth of Q1's current once released,
+       two thirds while starting), so it decides on whether Q1 conducts and injects into VA until it does.
+     - ``brownout_restart`` at every corner, -40 C and 125 C; ``dead_state_restart`` in
+       ``signoff/pregap_core.toml`` (the former detector also passes it, see the design notes);
+       ``core_start_transitions``, ``core_start_residual``.
+   * - G2
+     - Start-up took 48 to 91 us against 50 us. At ss_cold, -40 C the rail reached its band at 32.5 us, the
+       bias its current at 54 us, the folding stage woke at 56 to 61 us, and V_REF's filter (about 6.8 us)
+       added about 30 us after the legs.
+     - serious
+     - The pre-regulator's start-up current is about 2.6 times larger, its VRR capacitor is halved
+       (65 pF, 74 degrees of loop margin) and its reference filter is 0.4 pF, the bias start-up holds
+       until the bias current flows and the output-sink filter hangs on a diode of its own, followers charge
+       the folding sinks' gate while starting, and the VREF capacitor is four units, with the VEB leg's
+       cascode gate filtered so that the test mode's disturbance does not grow.
+     - ``startup_time`` at every corner and temperature, ``start_time_mismatch`` over 30 samples, the
+       startup bench's milestones (``vrr_band_us``, ``bias_us``, ``release_us``), ``testmode_disturb``.
+   * - G3
+     - At ff_hot, -40 C a return from 1.0 V to 5.5 V lifted VRR to 1.98 V, because the pass gate, held about
+       1 V under VDD by its capacitor to VDD, turned the pass hard on.
+     - serious
+     - The start-up's cut node G is held by its capacitor to VDD instead of VSS, so it follows a fast return
+       and the start-up no longer pulls the pass gate down while VRR is low, and the clamp's comparator runs
+       at the whole reference current so that it turns within a fraction of a microsecond.
+     - ``brownout_vrr_peak`` at every corner, -40 C and 125 C, beside ``vrr_peak_ramp``, ``vrr_peak_startup``
+       and ``vrr_peak_step``.

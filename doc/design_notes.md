@@ -58,6 +58,10 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Pre-regulator mismatch against start-up.** VRR spreads with a sigma of 3.2% over 30 samples, mostly from the reference's small mirrors and 1:8 pair. A trial with a larger pair, a wider bias resistor and mirrors of two 8/20 devices in series gave 0.87% and 86 to 99 degrees, but the mirrors put about 8 pF on VBP, the reference no longer started during the ramp at ss_cold, -40 C, and VRR peaked at 2.36 V. A stronger kick made it worse (83.5 us), the first-cut mirrors with the other changes gave 2.35% with a 2.04 V peak, and halving the VRR capacitor read 99 degrees in AC but oscillated in the transient. The first cut stays, and VRR's spread does not set a row.
 
+**Slow rail at power-up.** About 14 uA of start-up current charged 130 pF on VRR, and VRR stalled near 1.08 V while the start-up handed over, so at ss_cold, -40 C, 2.4 V the rail reached 1.45 V at 32.5 us. The start-up resistor is now 0.95 MOhm (1.4 uA to 4.6 uA of start-up current over the supply range), the VRR capacitor is halved to 65 pF, the reference's filter capacitor is 0.4 pF so that the reference follows its current within about 1.5 us, and the four devices that lift the cut node G are short (w = 3, l = 1 um) to keep their gate load off VBH. The rail now reaches its band at 12.9 us to 17.3 us over the corners and temperatures at 2.4 V, and the loop keeps 74.6 degrees or more at ff_hot (startup and stability benches on the extracted core, the merged tree before the whole run).
+
+**Rail overshoot on the return from a brown-out.** With G held low by its capacitor to VSS, G lagged a 1 us return of the supply after a dip to 1.0 V, the start-up stayed armed for about 1 us and pulled the pass gate down while VRR was still low, and the pass came back hard on (1.98 V at ff_hot, -40 C). The capacitor on G now goes to VDD, so G follows fast supply edges, while XRG still arms the start-up on a 10 us ramp. The clamp's comparator runs at the whole reference current, so that it turns fast when the supply returns. The brown-out bench then gave at most 1.89 V at ff_hot, 125 C.
+
 ## Core, OTA and bias
 
 **PMOS threshold.** A plain pfet_01v8 needs about 1.28 V of source-gate voltage at 2 uA (1.36 V at ss, -40 C), which leaves no headroom on a 1.45 V rail. Every PMOS current source, cascode and OTA device, and the bias PMOS, are pfet_01v8_lvt.
