@@ -58,6 +58,36 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **Pre-regulator mismatch against start-up.** VRR spreads with a sigma of 3.2% over 30 samples, mostly from the reference's small mirrors and 1:8 pair. A trial with a larger pair, a wider bias resistor and mirrors of two 8/20 devices in series gave 0.87% and 86 to 99 degrees, but the mirrors put about 8 pF on VBP, the reference no longer started during the ramp at ss_cold, -40 C, and VRR peaked at 2.36 V. A stronger kick made it worse (83.5 us), the first-cut mirrors with the other changes gave 2.35% with a 2.04 V peak, and halving the VRR capacitor read 99 degrees in AC but oscillated in the transient. The first cut stays, and VRR's spread does not set a row.
 
+**Slow rail at power-up.** In the startup bench at ss_cold, -40 C, 2.4 V, VRR first reached 1.45 V at 32.5 us, 22.5 us after the ramp. About 1 uA of start-up current could not pull the pass gate away from VDD against XCPG during the ramp, so VRR only began to rise at 15 us, and 133 pF then took about 14 uA. The start-up let go at VRR = 1.08 V, where the amplifier's tail behind XMBC was still starved, so VRR stalled for 5 us and then rose at the amplifier's slew limit (tail current over XCC, about 0.08 V/us). Four fixes were needed:
+
+- The VRR capacitor is 65 pF. The 133 pF came from the bench that opened both loops at once. Tian's double injection at VRRS with the core loop closed gives the pre-regulator 88 and 93 degrees at ss_cold, -40 C with 65 pF and 32 pF, and 95 and 99 degrees at ff_hot, 125 C, 5.5 V with 16 pF and with no capacitor, while the core loop keeps 74 to 81 degrees.
+- XRS is 0.95 MOhm, which gives 1.4 uA to 4.6 uA of start-up current over the supply range.
+- The four copies of the bias line that lift G are short devices (w = 3, l = 1). The 0.55 pF of gate of the old 12 x 4 um copies held VBH near VDD during a 0.55 V/us ramp, so the tail was dead until VRR had overshot.
+- XCREF is 0.4 pF, and XCK 0.05 pF. Behind 0.8 pF, VREF trailed the reference current by about 3 us, so the amplifier took over while it still saw VRR as too high. The step of the old XCK (0.15 V at 5.5 V, 70 mV at 2.4 V) left the pass short of current right after the hand-over at 2.4 V.
+
+With these, VRR enters its band for good between 12.5 us and 16.5 us at every corner and temperature (table below). The same runs settle V_REF in 73.2 us at ss_cold, -40 C against 90.6 us before, and the rest of that time belongs to the bias, the OTA and the core.
+
+| Corner | Temp | VRR first at 1.45 V | VRR in 1.45 V to 1.85 V from |
+|---|---|---|---|
+| ss_cold | -40 C | 12.9 us | 14.3 us |
+| ss_cold | 125 C | 16.5 us | 16.5 us |
+| tt | -40 C | 11.6 us | 13.3 us |
+| tt | 125 C | 14.7 us | 14.7 us |
+| ff_hot | -40 C | 12.5 us | 12.5 us |
+| ff_hot | 125 C | 12.7 us | 12.7 us |
+
+The times come from the startup bench (`signoff sim signoff/pregap.toml startup --corner CORNER -j 2 --samples 0`) at commit d430711, rerun with VRR saved. The stability bench at the same commit gives 74.0 degrees for the pre-regulator at ff_hot, 125 C, 5.5 V (47.9 degrees before) and 72.7 degrees or more for the core loop. With every res_xhigh_po length scaled by 0.795, the body coefficient at 125 C on the low resistor corner, the same bench at ff_hot, 125 C, 5.5 V gives 74.1 degrees for the pre-regulator and 72.7 degrees for the core loop.
+
+**Start-up trials that failed.** A release of the start-up taken from the amplifier's balance (G lifted by a copy of DP) let go too early, because the Miller current of a fast VRR rise also pulls DP down, and at ff_hot, -40 C, 5.5 V the start-up re-armed and VRR oscillated up to 3.4 V. A slew boost with a dead zone, driven from the amplifier's branch currents, raised the brown-out peak to 2.33 V, and its pull-up half shifted VRR in the steady state. A 1.5 pF XCC left 31.8 degrees at ff_hot, 125 C. With XCREF at 0.2 pF the reference followed a fast VRR rise, VREF overshot by 4%, and the brown-out peak reached 1.93 V at ff_hot, 125 C. A clamp at 1.06 times the set point made VRR relax between 1.36 V and 1.88 V for 15 us after a 10 us ramp to 5.5 V at ss_cold, -40 C, so the clamp stays at 1.125 times the set point.
+
+**Rail overshoot after a brown-out.** When VDD returned from 1.0 V to 5.5 V in 1 us at ff_hot, -40 C, VRR reached 1.978 V. XCG held G near 1 V against VSS while VDD rose, so the cut switch conducted and the start-up pulled the pass gate down for about 0.7 us. On top of the 1.13 V of gate drive left from the dip, and the 6% by which the pass gate falls behind VDD through XCPG, the pass came back with 1.32 V of gate drive. XCG now ties G to VDD, so G follows a fast supply edge and the start-up stays off. XRG still arms the start-up on 10 us and 1 ms ramps. The clamp comparator's tail carries the whole reference current instead of a quarter, which costs about 0.2 uA. The brownout bench at commit d430711 gives these peaks after the return:
+
+| Corner | -40 C | 125 C |
+|---|---|---|
+| ss_cold | 1.809 V | 1.844 V |
+| tt | 1.840 V | 1.870 V |
+| ff_hot | 1.870 V | 1.898 V |
+
 ## Core, OTA and bias
 
 **PMOS threshold.** A plain pfet_01v8 needs about 1.28 V of source-gate voltage at 2 uA (1.36 V at ss, -40 C), which leaves no headroom on a 1.45 V rail. Every PMOS current source, cascode and OTA device, and the bias PMOS, are pfet_01v8_lvt.
