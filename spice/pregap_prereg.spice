@@ -88,7 +88,7 @@ XMGA4 G VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58
 * Its current ends in the rail and adds nothing to the own current.
 XRG G VRRS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680 ; 5 Mohm, 0.8 uA at 5.5 V against 3 uA of reference copy
 * Tie G to VDD, not to VSS. Held at VSS, G lagged a 1 us supply return after a brown-out, the start-up
-* armed for about 1 us and pulled the pass gate down while VRR was low. XRG still arms it on a 10 us ramp.
+* armed for about 0.7 us and pulled the pass gate down while VRR was low. XRG still arms it on a 10 us ramp.
 XCG G VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, G follows fast supply edges
 * Lift the pass gate by a step in proportion to VDD when G rises and the start-up lets go. The start-up
 * current grows with VDD, so the pass is left with that much more excess current at 5.5 V.
