@@ -29,7 +29,7 @@ with one pnp_05v5 against eight, res_xhigh_po resistors throughout and a 5-bit b
 
 Each block is one hand-written SPICE subcircuit in spice/, and spice/pregap.spice is the macro top. The test controller is SystemVerilog in rtl/pregap_ctrl.sv. The build maps it to sky130_fd_sc_hd cells with Yosys and writes build/ctrl/pregap_ctrl.spice, which the benches simulate on the kit's transistor models.
 
-The core (pregap_core) is drawn by layout/pregap_core.tcl, a Magic script on the kit's device generators: the 3 x 3 pnp array with Q1 at the centre inside a ring of dummies, interdigitated res_xhigh_po units for R1, the two R2 halves and R3 with its trim, and the four legs in common centroid. `make layout` writes build/layout/pregap_core.gds, and signoff/pregap_core.toml checks it in DRC and LVS. Every macro bench simulates the core's extracted netlist; the other blocks are still simulated from their schematics, with estimated wire loads between them.
+The core (pregap_core) is drawn by layout/pregap_core.tcl, a Magic script on the kit's device generators: the 3 x 3 pnp array with Q1 at the centre inside a ring of dummies, one of whose places holds the start-up's replica pnp, interdigitated res_xhigh_po units for R1, the two R2 halves and R3 with its trim, the four legs in common centroid, the start-up comparator and the VREF capacitor. `make layout` writes build/layout/pregap_core.gds, and signoff/pregap_core.toml checks it in DRC and LVS. Every macro bench simulates the core's extracted netlist; the other blocks are still simulated from their schematics, with estimated wire loads between them.
 
 ![Core layout](doc/pregap_core_layout.png)
 
@@ -68,60 +68,57 @@ The controller (rtl/pregap_ctrl.sv) is checked in two command benches. tests/log
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit 04c16dc on 2026-12-25, with an empty HOME, which took 21.3 minutes on 8 cores and ended SIGNOFF OPEN for signoff/pregap.toml (its one failure, startup_time, is listed in signoff/pending) and SIGNOFF PASS for signoff/pregap_core.toml. The core is simulated from its extracted layout (marked extracted); the other blocks from their schematics, with the controller as its synthesised gate netlist on the kit's transistor models. The worst value over the row's corners, temperatures and samples is given. The datasheet's table gives the minimum, typical and maximum of every row from the same run.
+Every figure below comes from one run of `.ci/run` in a clean clone of commit c1953db on 2026-12-26, with an empty HOME, which took 27.9 minutes on 8 cores while other simulations shared the machine, and ended SIGNOFF PASS for both signoff/pregap.toml and signoff/pregap_core.toml. The core is simulated from its extracted layout (marked extracted); the other blocks from their schematics, with the controller as its synthesised gate netlist on the kit's transistor models. The worst value over the row's corners, temperatures and samples is given. The datasheet's table gives the minimum, typical and maximum of every row from the same run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | vref_typical | 0.594 V to 0.606 V | 0.6013 V | tt, 27 C | extracted | met |
 | vref_corners | 0.582 V to 0.618 V | 0.5960 V to 0.6013 V | every corner, -40 C and 125 C | extracted | met |
-| idd_typical | at most 30 uA | 15.9 uA | tt, 3.3 V | extracted | met |
+| idd_typical | at most 30 uA | 16.7 uA | tt, 3.3 V | extracted | met |
 | tc_trimmed | at most 60 ppm/C | 29.2 ppm/C | ss_cold | extracted | met |
 | line_regulation | at most 2 mV | 0.0002 mV | every corner, 2.4 V to 5.5 V | extracted | met |
-| psrr_10k | at least 55 dB | 88.7 dB | ss_cold, 125 C | extracted | met |
-| psrr_1m (stretch) | at least 30 dB | 100.0 dB | ff_hot, -40 C | extracted | met |
-| startup_time | at most 50 us | 90.6 us | ss_cold, -40 C, 2.4 V (47.9 us at ff_hot, 125 C) | extracted | missed, listed |
+| psrr_10k | at least 55 dB | 89.4 dB | ss_cold, 125 C | extracted | met |
+| psrr_1m (stretch) | at least 30 dB | 95.4 dB | ff_hot, -40 C | extracted | met |
+| startup_time | at most 50 us | 37.5 us | ss_cold, -40 C, 2.4 V (28.0 us at tt, 125 C) | extracted | met |
 | start_prereg | 1.45 V to 1.85 V | 1.567 V | ss_cold, 125 C | extracted | met |
 | start_bias | at least 0.1 uA | 0.400 uA | ss_cold, -40 C | extracted | met |
 | start_core | 0.552 V to 0.648 V | 0.5960 V | ff_hot, 125 C | extracted | met |
-| stability_core | at least 45 deg | 72.9 deg | ff_hot, 125 C | extracted | met |
-| stability_prereg | at least 45 deg | 47.9 deg | ff_hot, 125 C, 5.5 V | extracted | met |
-| trim_error | -0.5% to 0.5% | -0.23% to 0.23% | 30 samples at tt | extracted | met |
-| untrimmed_spread (stretch) | -8% to 8% at 3 sigma | -3.8% to 5.1% | 30 samples at tt | extracted | met |
-| testmode_settle | at most 1 mV | 0.0019 mV | ff_hot | extracted | met |
-| testmode_disturb | at most 0.5 mV | 0.35 mV | ss_cold | extracted | met |
-| noise (stretch) | at most 100 uVrms | 266 uVrms | ff_hot | extracted | missed |
+| stability_core | at least 45 deg | 74.7 deg | ff_hot, 125 C | extracted | met |
+| stability_prereg | at least 45 deg | 74.6 deg | ff_hot, 125 C, 5.5 V | extracted | met |
+| trim_error | -0.5% to 0.5% | -0.20% to 0.24% | 30 samples at tt | extracted | met |
+| untrimmed_spread (stretch) | -8% to 8% at 3 sigma | -4.8% to 4.8% | 30 samples at tt | extracted | met |
+| testmode_settle | at most 1 mV | 0.002 mV | ff_hot | extracted | met |
+| testmode_disturb | at most 0.5 mV | 0.18 mV | tt | extracted | met |
+| noise (stretch) | at most 100 uVrms | 302 uVrms | ff_hot | extracted | missed |
 | model_agreement | at most 1 mV | 0.256 mV | tt, -40 C | model against extracted | met |
 | logic_bench, logic_reset | 0 | 0, 0 | one run | RTL in Icarus | met |
 | flow_setup, flow_hold | at least 0 ns | 15.14 ns, 0.230 ns | ss_n40C_1v40, ff_n40C_1v95 | routed controller | met |
 | flow_routed | 0 | 0 | one run | routed controller | met |
+| brownout_restart (own) | -1% to 1% | 0.032% | ss_cold, -40 C | extracted | met |
+| brownout_vrr_peak (own) | at most 1.95 V | 1.893 V | ff_hot, 125 C | extracted | met |
+| start_time_mismatch (own) | at most 50 us | 39.4 us | 30 samples at tt, -40 C, 2.4 V | extracted | met |
+| dead_state_restart (own, pregap_core.toml) | -1% to 1% | 0.022% | ss_cold, -40 C | extracted core, ideal rail | met |
 | vrr_band (own) | 1.45 V to 1.85 V | 1.567 V | ss_cold, 125 C | extracted | met |
-| vrr_peak_ramp, vrr_peak_startup, vrr_peak_step (own) | at most 1.95 V | 1.649 V, 1.644 V, 1.689 V | ff_hot, -40 C | extracted | met |
-| vrr_min_step (own) | at least 1.35 V | 1.494 V | ss_cold, 125 C | extracted | met |
-| step_keeps_test_word, step_keeps_selection (own) | at most 2 mV, 1 mV | 0.0009 mV, 0.0025 mV | ss_cold, 125 C | extracted | met |
+| vrr_peak_ramp, vrr_peak_startup, vrr_peak_step (own) | at most 1.95 V | 1.646 V, 1.636 V, 1.872 V | ff_hot, -40 C; ff_hot, -40 C; ss_cold, -40 C | extracted | met |
+| vrr_min_step (own) | at least 1.35 V | 1.467 V | ss_cold, 125 C | extracted | met |
+| step_keeps_test_word, step_keeps_selection (own) | at most 2 mV, 1 mV | 0.0018 mV, 0.0026 mV | ss_cold | extracted | met |
 | tenup_mux_off, tenup_pin_trim (own) | at most 5 mV, 0.582 V to 0.618 V | 0.015 mV, 0.5960 V | ff_hot, 125 C | extracted | met |
 | testmode_half, testmode_veb (own) | at most 1 mV | 0.0014 mV, 0.0011 mV | ff_hot | extracted | met |
-| psrr_prereg_10k, psrr_core_10k (own, stretch) | at least 30 dB, 35 dB | 47.1 dB, 41.5 dB | ss_cold | extracted | met |
-| tc_plain (own, stretch) | at most 60 ppm/C | 49.1 ppm/C | ff_hot | extracted | met |
+| psrr_prereg_10k, psrr_core_10k (own, stretch) | at least 30 dB, 35 dB | 47.3 dB, 42.1 dB | ss_cold, 125 C | extracted | met |
+| tc_plain (own, stretch) | at most 60 ppm/C | 49.5 ppm/C | ff_hot | extracted | met |
 | stability, psrr, noise and line state rows (own) | 0.582 V to 0.618 V | 0.5960 V to 0.6017 V | every run | extracted | met |
-| prereg_step_overshoot, core_step_overshoot (own) | at most 25% | 22.0%, 0.002% | ff_hot, 125 C; tt, 125 C | extracted | met |
+| prereg_step_overshoot, core_step_overshoot (own) | at most 25% | 5.9%, 0.002% | ff_hot, 125 C; ss_cold, 125 C | extracted | met |
 | core_start_transitions (own) | at most 1 | 0 | every corner, -40 C and 125 C | extracted | met |
-| start_core_mismatch (own) | 0.552 V to 0.648 V | 0.584 V to 0.627 V | 30 samples at tt, -40 C, 2.4 V | extracted | met |
+| start_core_mismatch (own) | 0.552 V to 0.648 V | 0.581 V to 0.621 V | 30 samples at tt, -40 C, 2.4 V | extracted | met |
 | ota_saturation (own) | at least 50 mV | 110 mV | ss_cold, -40 C | extracted | met |
-| core_start_residual, prereg_start_residual (own) | at most 1 nA, 50 nA | 0.011 nA, 0.002 nA | ff_hot, 125 C | extracted | met |
+| core_start_residual, prereg_start_residual (own) | at most 1 nA, 50 nA | 0.0008 nA, 0.002 nA | ff_hot, 125 C | extracted | met |
 | load_shift_10na, load_state (own) | at most 4 mV, 0.582 V to 0.618 V | 3.51 mV, 0.5960 V | ss_cold; ff_hot | extracted | met |
 
-The pre-regulator's margin of 47.9 degrees at ff_hot agrees with the 22% overshoot of its step, which a 45 degree margin would put near 23%; the core loop's 73 degrees give no visible overshoot. The planted faults were all caught: swapped OTA inputs and a reversed trim bus in the top (vref_typical), R1 typed 2 um short in the core's schematic, which moves the model's V_REF by up to 9 mV (model_agreement), swapped VRR/2 and VEB select codes in the controller (17 failed checks of the logic bench), and a missing trim unit in the core's layout (LVS). signoff/pregap_core.toml reports zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match of the core's devices and 16 ports, and V_REF of its block bench within 0.582 V to 0.618 V at every corner.
+The startup bench prints the power-up's milestones beside settle_us. At ss_cold, -40 C, 2.4 V, VRR is in its band at 17.0 us, the bias at 90% of its current at 12.9 us, the core's start-up released at 25.8 us and V_REF within 1% at 37.5 us (the datasheet gives every corner). The planted faults were all caught: swapped OTA inputs and a reversed trim bus in the top (vref_typical), R1 typed 2 um short in the core's schematic (model_agreement), swapped VRR/2 and VEB select codes in the controller (logic bench), and a missing trim unit in the core's layout (LVS). signoff/pregap_core.toml reports zero DRC errors, an LVS match of the core's 88 devices and 16 ports, vref_block within 0.582 V to 0.618 V and dead_state_restart within 1% at every corner.
 
-The two rows that name the core were also run on its schematic, with `signoff sim signoff/pregap.toml tc --corner tt,ss_cold,ff_hot --schematic` and the same for psrr, at commit 9d5b6a1:
+The noise stretch row is further from its limit than before (302 uVrms against 266 uVrms), because the VREF capacitor is now 7.6 pF so that V_REF's filter fits the start-up budget. The dead-state block run of the core also passes with the former detector, because the OTA then drifts out of the dead region on its own in that run, so the macro's brown-out bench is the test that shows the fault of that detector (-63.6% at tt, -40 C).
 
-| Row | Schematic | Extracted |
-|---|---|---|
-| tc_trimmed | 24.6 to 29.3 ppm/C (worst at ss_cold) | 24.6 to 29.2 ppm/C (worst at ss_cold) |
-| psrr_10k | 88.7 to 95.9 dB (worst at ss_cold, 125 C) | 88.7 to 95.9 dB (worst at ss_cold, 125 C) |
-
-Runs of commit e4f7661 (20.9 minutes), which had the model without its gain term, and of commit f0e26ee (22.1 minutes), which shares more code between the model bench and the tc bench, wrote the same spec/values.csv to the last digit and ended with the same verdicts. Earlier runs, of commits 9d5b6a1 (21.6 minutes) and 09d359b (20.2 minutes), ended with the same two verdicts and printed the same figures for every row that they share with this one.
-
-The start-up time stays above its limit after three recorded attempts (doc/design_notes.md): the core waits for the OTA's folding stage, whose large sink gates charge from the replica current, and for V_REF's own filter.
+After that run the model's default parameters were set to the values that its bench took in the run, and the controller's testbench was run again with them by hand (`make logic`: 0 failures, 0 unknown outputs). The bench overrides every default with its own figures, so model_agreement does not depend on them.
 
 ## Running it
 

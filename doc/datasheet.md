@@ -64,28 +64,28 @@ TEN, TCK and TDI are 1.8 V inputs of the controller, so the tester drives them a
 The table below is written from the sign-off run by scripts/datasheet.py (`make datasheet`). Each row is held at the corners, temperatures, supplies and mismatch samples named in signoff/pregap.toml, and the limit is the specification's. The three corners are tt (3.3 V, 27 C), ss_cold (ss devices, 2.4 V, -40 C, high resistors and capacitors) and ff_hot (ff devices, 5.5 V, 125 C, low resistors and capacitors). Rows marked stretch gate nothing, and rows marked own are the project's checks beside the specification's.
 
 <!-- results table: written by scripts/datasheet.py -->
-Figures from the whole .ci/run of commit 04c16dc in a clean clone. Min and max are taken over every corner, temperature, supply and mismatch sample of the row, and typical is the tt corner at 27 C and 3.3 V.
+Figures from the whole run of commit c1953db. Min and max are taken over every corner, temperature, supply and mismatch sample of the row, and typical is the tt corner at 27 C and 3.3 V.
 
 | Row | Limit | Min | Typical | Max | Netlist | Status |
 |---|---|---|---|---|---|---|
 | vref_typical | 0.594 V to 0.606 V | 0.6013 V | 0.6013 V | 0.6013 V | extracted core | met |
 | vref_corners | 0.582 V to 0.618 V | 0.596 V |  | 0.6013 V | extracted core | met |
-| idd_typical | at most 30 uA | 15.85 uA | 15.85 uA | 15.85 uA | extracted core | met |
-| tc_trimmed | at most 60 ppm/C | 24.61 ppm/C | 27.52 ppm/C | 29.25 ppm/C | extracted core | met |
-| line_regulation | at most 2 mV | 2.468e-05 mV | 5.605e-05 mV | 0.0001754 mV | extracted core | met |
-| psrr_10k | at least 55 dB | 88.74 dB | 91.99 dB | 95.87 dB | extracted core | met |
-| psrr_1m (stretch) | at least 30 dB | 99.99 dB | 107.8 dB | 113.9 dB | extracted core | met |
-| startup_time | at most 50 us | 47.89 us |  | 90.63 us | extracted core | missed |
+| idd_typical | at most 30 uA | 16.73 uA | 16.73 uA | 16.73 uA | extracted core | met |
+| tc_trimmed | at most 60 ppm/C | 24.52 ppm/C | 27.52 ppm/C | 29.24 ppm/C | extracted core | met |
+| line_regulation | at most 2 mV | 2.672e-05 mV | 5.098e-05 mV | 0.0001619 mV | extracted core | met |
+| psrr_10k | at least 55 dB | 89.42 dB | 93 dB | 97.15 dB | extracted core | met |
+| psrr_1m (stretch) | at least 30 dB | 95.35 dB | 102.4 dB | 108.8 dB | extracted core | met |
+| startup_time | at most 50 us | 27.97 us |  | 37.49 us | extracted core | met |
 | start_prereg | 1.45 V to 1.85 V | 1.567 V |  | 1.623 V | extracted core | met |
 | start_bias | at least 0.1 uA | 0.3996 uA |  | 0.7806 uA | extracted core | met |
 | start_core | 0.552 V to 0.648 V | 0.596 V |  | 0.6013 V | extracted core | met |
-| stability_core | at least 45 deg | 72.9 deg |  | 79.31 deg | extracted core | met |
-| stability_prereg | at least 45 deg | 47.9 deg |  | 76.43 deg | extracted core | met |
-| trim_error | -0.5% to 0.5% | -0.2336% |  | 0.2314% | extracted core | met |
-| untrimmed_spread (stretch) | -8% to 8% at 3 sigma | -3.791% |  | 5.119% | extracted core | met |
-| testmode_settle | at most 1 mV | 0 mV | 0 mV | 0.0019 mV | extracted core | met |
-| testmode_disturb | at most 0.5 mV | 0.2639 mV | 0.3294 mV | 0.3502 mV | extracted core | met |
-| noise (stretch) | at most 100 uV | 207.9 uV | 234.4 uV | 266.2 uV | extracted core | missed |
+| stability_core | at least 45 deg | 74.66 deg |  | 81.82 deg | extracted core | met |
+| stability_prereg | at least 45 deg | 74.64 deg |  | 81.89 deg | extracted core | met |
+| trim_error | -0.5% to 0.5% | -0.2038% |  | 0.239% | extracted core | met |
+| untrimmed_spread (stretch) | -8% to 8% at 3 sigma | -4.841% |  | 4.821% | extracted core | met |
+| testmode_settle | at most 1 mV | 0 mV | 0.0001 mV | 0.002 mV | extracted core | met |
+| testmode_disturb | at most 0.5 mV | 0.1711 mV | 0.1822 mV | 0.1822 mV | extracted core | met |
+| noise (stretch) | at most 100 uV | 241.2 uV | 269.7 uV | 302.4 uV | extracted core | missed |
 | model_agreement | at most 1 mV | 0.2559 mV | 0.2559 mV | 0.2559 mV | model against extracted core | met |
 | logic_bench | at most 0 | 0 | 0 | 0 | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 | 0 | 0 | RTL in Icarus | met |
@@ -93,33 +93,36 @@ Figures from the whole .ci/run of commit 04c16dc in a clean clone. Min and max a
 | flow_hold | at least 0 ns | 0.2303 ns | 0.2303 ns | 0.2303 ns | routed controller | met |
 | flow_routed | at most 0 | 0 | 0 | 0 | routed controller | met |
 | vrr_band (own) | 1.45 V to 1.85 V | 1.567 V | 1.586 V | 1.623 V | extracted core | met |
-| vrr_peak_ramp (own) | at most 1.95 V | 1.573 V |  | 1.649 V | extracted core | met |
-| vrr_peak_startup (own) | at most 1.95 V | 1.573 V |  | 1.644 V | extracted core | met |
-| vrr_peak_step (own) | at most 1.95 V | 1.639 V |  | 1.689 V | extracted core | met |
-| vrr_min_step (own) | at least 1.35 V | 1.494 V |  | 1.554 V | extracted core | met |
-| step_keeps_test_word (own) | at most 2 mV | 0 mV |  | 0.0009 mV | extracted core | met |
-| step_keeps_selection (own) | at most 1 mV | 0 mV |  | 0.0025 mV | extracted core | met |
+| vrr_peak_ramp (own) | at most 1.95 V | 1.571 V |  | 1.645 V | extracted core | met |
+| vrr_peak_startup (own) | at most 1.95 V | 1.571 V |  | 1.636 V | extracted core | met |
+| vrr_peak_step (own) | at most 1.95 V | 1.66 V |  | 1.872 V | extracted core | met |
+| vrr_min_step (own) | at least 1.35 V | 1.467 V |  | 1.529 V | extracted core | met |
+| step_keeps_test_word (own) | at most 2 mV | 0.0004 mV |  | 0.0018 mV | extracted core | met |
+| step_keeps_selection (own) | at most 1 mV | 0 mV |  | 0.0026 mV | extracted core | met |
 | tenup_mux_off (own) | at most 5 mV | 0.0002048 mV |  | 0.0149 mV | extracted core | met |
 | tenup_pin_trim (own) | 0.582 V to 0.618 V | 0.596 V |  | 0.6013 V | extracted core | met |
 | testmode_half (own) | at most 1 mV | 0.0001 mV | 0.0001 mV | 0.0014 mV | extracted core | met |
-| testmode_veb (own) | at most 1 mV | 0 mV | 0 mV | 0.0011 mV | extracted core | met |
-| psrr_prereg_10k (own, stretch) | at least 30 dB | 47.09 dB | 49.27 dB | 51.48 dB | extracted core | met |
-| psrr_core_10k (own, stretch) | at least 35 dB | 41.5 dB | 42.72 dB | 44.5 dB | extracted core | met |
-| tc_plain (own, stretch) | at most 60 ppm/C | 42.52 ppm/C | 42.52 ppm/C | 49.11 ppm/C | extracted core | met |
+| testmode_veb (own) | at most 1 mV | 0.0001 mV | 0.0001 mV | 0.0011 mV | extracted core | met |
+| psrr_prereg_10k (own, stretch) | at least 30 dB | 47.3 dB | 49.45 dB | 51.63 dB | extracted core | met |
+| psrr_core_10k (own, stretch) | at least 35 dB | 42.11 dB | 43.55 dB | 45.52 dB | extracted core | met |
+| tc_plain (own, stretch) | at most 60 ppm/C | 42.48 ppm/C | 42.48 ppm/C | 49.53 ppm/C | extracted core | met |
 | stability_state_core (own) | 0.582 V to 0.618 V | 0.596 V |  | 0.6013 V | extracted core | met |
 | stability_state_prereg (own) | 0.582 V to 0.618 V | 0.596 V |  | 0.6013 V | extracted core | met |
 | psrr_state (own) | 0.582 V to 0.618 V | 0.596 V | 0.6013 V | 0.6017 V | extracted core | met |
 | noise_state (own) | 0.582 V to 0.618 V | 0.596 V | 0.6013 V | 0.6013 V | extracted core | met |
 | line_state (own) | 0.582 V to 0.618 V | 0.596 V | 0.6013 V | 0.6017 V | extracted core | met |
-| prereg_step_overshoot (own) | at most 25% | 3.43% |  | 22.02% | extracted core | met |
-| core_step_overshoot (own) | at most 25% | 0% |  | 0.001844% | extracted core | met |
+| prereg_step_overshoot (own) | at most 25% | 0.5199% |  | 5.902% | extracted core | met |
+| core_step_overshoot (own) | at most 25% | 0% |  | 0.001666% | extracted core | met |
 | load_shift_10na (own) | at most 4 mV | 2.595 mV | 3.052 mV | 3.508 mV | extracted core | met |
 | load_state (own) | 0.582 V to 0.618 V | 0.596 V | 0.6013 V | 0.6013 V | extracted core | met |
 | core_start_transitions (own) | at most 1 | 0 |  | 0 | extracted core | met |
-| start_core_mismatch (own) | 0.552 V to 0.648 V | 0.5841 V |  | 0.6274 V | extracted core | met |
+| brownout_restart (own) | -1% to 1% | 0.0002852% |  | 0.03158% | extracted core | met |
+| brownout_vrr_peak (own) | at most 1.95 V | 1.788 V |  | 1.893 V | extracted core | met |
+| start_core_mismatch (own) | 0.552 V to 0.648 V | 0.5806 V |  | 0.621 V | extracted core | met |
+| start_time_mismatch (own) | at most 50 us | 28.55 us |  | 39.43 us | extracted core | met |
 | ota_saturation (own) | at least 50 mV | 110 mV |  | 133 mV | extracted core | met |
-| core_start_residual (own) | at most 1 nA | 2.74e-10 nA |  | 0.0114 nA | extracted core | met |
-| prereg_start_residual (own) | at most 50 nA | 3.656e-12 nA |  | 0.002034 nA | extracted core | met |
+| core_start_residual (own) | at most 1 nA | 1.323e-10 nA |  | 0.0008394 nA | extracted core | met |
+| prereg_start_residual (own) | at most 50 nA | 3.556e-12 nA |  | 0.001799 nA | extracted core | met |
 <!-- end of results table -->
 
 ## Typical curves
@@ -142,7 +145,22 @@ The curves are drawn by the same script from the waveform files of the same run.
 
 ## Start-up
 
-After a 10 us supply ramp to 2.4 V, V_REF settles within 1% in 47.9 us at ff_hot, 125 C, 60 us to 75 us at the other corners and temperatures, and 90.6 us at ss_cold, -40 C (startup curve above). The specification asks for 50 us, which only ff_hot at 125 C meets, so you must allow 100 us before you use V_REF. The core waits for its OTA, whose folding stage starts slowly from the bias current. VRR is up within its band well before that, and the controller accepts words once VRR_OK is high.
+After a 10 us supply ramp to 2.4 V, V_REF settles within 1% in 28.0 us to 37.5 us over the corners and temperatures, and within 39.4 us over 30 mismatch samples at tt, -40 C (startup curve above, startup_time and start_time_mismatch in the table). Allow 40 us from the start of the ramp before you use V_REF. The power-up runs in four phases, which the startup bench prints as milestones from the start of the ramp:
+
+| Corner, 2.4 V | VRR in its band | Bias at 90% | Core start-up released | V_REF within 1% |
+|---|---|---|---|---|
+| tt, -40 C | 14.8 us | 11.4 us | 22.2 us | 30.8 us |
+| tt, 125 C | 15.0 us | 10.2 us | 18.3 us | 28.0 us |
+| ss_cold, -40 C | 17.0 us | 12.9 us | 25.8 us | 37.5 us |
+| ss_cold, 125 C | 17.3 us | 11.3 us | 20.3 us | 33.7 us |
+| ff_hot, -40 C | 12.9 us | 10.2 us | 19.5 us | 31.4 us |
+| ff_hot, 125 C | 13.1 us | 9.5 us | 16.8 us | 30.7 us |
+
+The bias runs before the rail has settled into its band, and the OTA's folding stage is charged by followers while the bias starts. The core's start-up compares Q1's emitter with a replica pnp fed from the bias and injects current into Q1's side until Q1 conducts, so the core leaves both its zero-current state and the state in which both pnps are off. The controller accepts words once VRR_OK is high.
+
+## Brown-out
+
+A dip of the supply ends the way a cold start begins. When VDD falls to 1.0 V for 20 us with 1 us edges and returns to the corner supply, V_REF is back within 0.032% of its value before the dip 50 us after the return at every corner, -40 C and 125 C, and VRR peaks at 1.79 V to 1.89 V on the return (brownout_restart and brownout_vrr_peak in the table). During the dip VRR_OK falls, so the controller resets, a trim override is lost and the mux turns off. Shift the test words again after the supply has returned.
 
 ## Trimming
 
@@ -174,21 +192,21 @@ VREF reaches the pin through a T-switch whose middle node is grounded while it i
 
 ## Selecting VREF onto the test pin
 
-The TEST pin sits at VSS while it is deselected. When VREF is selected, the tester's 100 pF shares its charge with the 15 pF filter capacitor on VREF, so V_REF dips sharply and then recovers through the core's output resistance with a time constant near 35 us. Every circuit that uses V_REF must therefore ignore it for about 1 ms after VREF is selected.
+The TEST pin sits at VSS while it is deselected. When VREF is selected, the tester's 100 pF shares its charge with the 7.6 pF filter capacitor on VREF, so V_REF dips sharply and then recovers through the core's output resistance with a time constant near 35 us. Every circuit that uses V_REF must therefore ignore it for about 1 ms after VREF is selected.
 
-The testmode bench of the whole .ci/run of commit 04c16dc, with 100 pF on TEST, the words shifted at 1 MHz and the core's extracted netlist, gives these figures, timed from the eighth rising edge of TCK, which applies the word:
+The testmode bench of the whole .ci/run of commit c1953db, with 100 pF on TEST, the words shifted at 1 MHz and the core's extracted netlist, gives these figures, timed from the eighth rising edge of TCK, which applies the word:
 
 | Corner | Lowest V_REF | V_REF 90 us later |
 |---|---|---|
-| tt, 3.3 V, 27 C | 0.116 V | 0.557 V |
-| ss_cold, 2.4 V, -40 C | 0.110 V | 0.540 V |
-| ff_hot, 5.5 V, 125 C | 0.121 V | 0.567 V |
+| tt, 3.3 V, 27 C | 0.078 V | 0.561 V |
+| ss_cold, 2.4 V, -40 C | 0.075 V | 0.546 V |
+| ff_hot, 5.5 V, 125 C | 0.086 V | 0.570 V |
 
 After 1 ms the pin is within 1 mV of V_REF (testmode_settle in the table).
 
 ## Layout
 
-The core (Q1 and the eight Q2 units in a 3 x 3 array inside a ring of dummies, the interdigitated res_xhigh_po array of R1, R2 and R3 with its trim, the four cascoded legs in common centroid and the 15 pF MIM capacitor) is drawn and checked in DRC and LVS. It measures 248.87 um x 194.6 um (48,430 um2). The pre-regulator, bias, OTA, mux and controller are not drawn yet, so the macro's outline and pin placement are still to come.
+The core (Q1 and the eight Q2 units in a 3 x 3 array inside a ring of dummies, the interdigitated res_xhigh_po array of R1, R2 and R3 with its trim, the four cascoded legs in common centroid, the start-up's replica pnp in the array's ring and comparator, and the 7.6 pF MIM capacitor) is drawn and checked in DRC and LVS. It measures 229.4 um x 199.8 um (45,838 um2). The pre-regulator, bias, OTA, mux and controller are not drawn yet, so the macro's outline and pin placement are still to come.
 
 ![Core layout](pregap_core_layout.png)
 
@@ -203,7 +221,7 @@ The model evaluates every 20 ns (STEP_NS):
 | Core | V_REF = R3/R2 (V_EB + R2/R1 (V_T ln N + 2 V_OS) + 2 V_OS), with V_EB(T) of Q1 at its PTAT current, ln N and both ratios over temperature, the trim step, and the OTA's error V_OS at the taps (its offset over temperature, and the rail's change over its gain) |
 | Pre-regulator | VRR = VRR_NOMINAL_V plus the line and ripple from VDD through a lead-lag (low-frequency rejection, its corner and the pole of VRR's capacitor), limited to VDD - VRR_DROPOUT_V |
 | Core supply | V_REF follows VRR through a second lead-lag, from the core's own rejection |
-| Start-up | VRR_OK rises PREREG_DELAY_NS after VDD passes VDD_START_V, and the core is released CORE_DELAY_NS later; V_REF then rises through its filter, slewing at the leg current into 15 pF |
+| Start-up | VRR_OK rises PREREG_DELAY_NS after VDD passes VDD_START_V, and the core is released CORE_DELAY_NS later; V_REF then rises through its filter, slewing at the leg current into 7.6 pF |
 | Test path | The controller's selects route VREF, VRR/2 or V_EB to TEST through the path's resistance into 100 pF; selecting VREF shares its charge with the pin |
 
-The default parameters are the ones that the model bench (scripts/model_bench.py) took at tt from block runs: the pnp pair and the resistor strings of the core's schematic held in balance by an ideal amplifier, the OTA with the bias on one core leg, the pre-regulator alone with the core's load, and the bias, OTA and core from an ideal rail. The bench writes the parameters of its corner as defparam lines (pregap_model_parameters.svh in its run folder), runs the model in Icarus and compares it with the transistor macro over temperature at the same trim code. The model does not include noise, mismatch or the process corners other than through those parameters. In the whole .ci/run of commit 04c16dc the model's V_REF at code 16 stayed within 0.26 mV of the transistor macro's from -40 C to 125 C at tt (model_agreement, at most 1 mV).
+The default parameters are the ones that the model bench (scripts/model_bench.py) took at tt from block runs: the pnp pair and the resistor strings of the core's schematic held in balance by an ideal amplifier, the OTA with the bias on one core leg, the pre-regulator alone with the core's load, and the bias, OTA and core from an ideal rail. The bench writes the parameters of its corner as defparam lines (pregap_model_parameters.svh in its run folder), runs the model in Icarus and compares it with the transistor macro over temperature at the same trim code. The model does not include noise, mismatch or the process corners other than through those parameters. In the whole .ci/run of commit c1953db the model's V_REF at code 16 stayed within 0.26 mV of the transistor macro's from -40 C to 125 C at tt (model_agreement, at most 1 mV).
