@@ -118,7 +118,9 @@ The startup bench prints the power-up's milestones beside settle_us. At ss_cold,
 
 The noise stretch row is further from its limit than before (302 uVrms against 266 uVrms), because the VREF capacitor is now 7.6 pF so that V_REF's filter fits the start-up budget. The dead-state block run of the core also passes with the former detector, because the OTA then drifts out of the dead region on its own in that run, so the macro's brown-out bench is the test that shows the fault of that detector (-63.6% at tt, -40 C).
 
-After that run the model's default parameters were set to the values that its bench took in the run, and the controller's testbench was run again with them by hand (`make logic`: 0 failures, 0 unknown outputs). The bench overrides every default with its own figures, so model_agreement does not depend on them.
+A second run of `.ci/run` in a clean clone of commit 7839817, which adds those defaults and the documents, took 23.4 minutes on 8 cores with nothing else running, ended SIGNOFF PASS for both configurations and wrote the same spec/values.csv to the last digit.
+
+After the first run the model's default parameters were set to the values that its bench took in the run, and the controller's testbench was run again with them by hand (`make logic`: 0 failures, 0 unknown outputs). The bench overrides every default with its own figures, so model_agreement does not depend on them.
 
 ## Running it
 
