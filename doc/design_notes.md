@@ -142,7 +142,7 @@ The detector now decides on whether Q1 conducts. A weak-inversion PMOS pair comp
 
 **Weak first injection.** With a quarter slice of injection and a starting replica of three quarter slices, the core alone settled 1.6 us later than with the former detector (86.2 us against 84.6 us) in runs of the set-up of benches/core_block.sp at ss_cold, -40 C, because the injection moved the OTA's input only about 37 mV in the dead region. The half-slice injection with four quarter slices of starting replica gives 84.8 us and still releases with about V_T ln 2 to spare.
 
-The startup bench on the extracted core (`signoff sim signoff/pregap.toml startup --samples 0`, 2.4 V) gives the settling times below, with the detector's release read from a rerun of each run that saves NX. The release comes 15 to 31 us before V_REF settles, whose settling is still set by the rail, the bias and the OTA.
+The startup bench on the extracted core (`signoff sim signoff/pregap.toml startup --samples 0`, 2.4 V) at commit 7e1cc62, which has the new detector but the former pre-regulator, bias and OTA, gives the settling times below, with the detector's release read from a rerun of each run that saves NX. The release comes 15 to 31 us before V_REF settles, whose settling is still set by the rail, the bias and the OTA.
 
 | Corner | Settle at -40 C | Release at -40 C | Settle at 125 C | Release at 125 C |
 |---|---|---|---|---|
@@ -152,7 +152,7 @@ The startup bench on the extracted core (`signoff sim signoff/pregap.toml startu
 
 **Dead-state block run.** The block run holds VG of a running core at a partial gate drive (legs near 30%) for 50 us at -40 C and then hands it to the OTA. The former detector also restarts in this run at tt, with the ideal rail and no OTA offset, because the OTA then drifts up out of the dead region on its own, so the macro brown-out bench stays the test that shows the fault.
 
-**V_REF's filter in the start-up.** R3 against about 17 pF gave V_REF a time constant near 6.8 us at ss_cold, so V_REF needed about 30 us after the legs to come within 1%, more than half of the start-up budget. The 15 pF had been kept against the test mode's disturbance, and that disturbance came from one place: selecting VEB onto the discharged pin drops VEB by 0.8 V at once, which kicked the shared cascode gate VCP by 3.6 mV through XMC4's overlap and V_REF by 0.32 mV (testmode bench, ss_cold, every node saved). XMC4's gate now sits behind 1 MOhm with 1.9 pF to VRR, and the VREF capacitor is four units (about 7.6 pF). On the schematic at ss_cold that gave 0.14 mV of disturbance and 10 us less start-up.
+**V_REF's filter in the start-up.** R3 against about 17 pF gave V_REF a time constant near 6.8 us at ss_cold, so V_REF needed about 30 us after the legs to come within 1%, more than half of the start-up budget. The 15 pF had been kept against the test mode's disturbance, and that disturbance came from one place: selecting VEB onto the discharged pin drops VEB by 0.8 V at once, which kicked the shared cascode gate VCP by 3.6 mV through XMC4's overlap and V_REF by 0.32 mV (testmode bench, ss_cold, every node saved). XMC4's gate now sits behind 1 MOhm with 1.9 pF to VRR, and the VREF capacitor is four units (about 7.6 pF). In testmode and startup runs on the schematic core at ss_cold, before the pre-regulator, bias and OTA changed, that gave 0.14 mV of disturbance and 10 us less start-up. The whole run of commit c1953db gives 0.17 mV to 0.18 mV on the extracted core, which also shields VREF from the VEB track.
 
 **Faster core loop against the test mode.** Halving the OTA's Miller capacitor to 2.5 pF (with 460 kOhm of nulling resistance, 59 degrees at ff_hot, 125 C) brought V_REF within 1% 8 to 17 us after the release instead of 14 to 23 us. It also let V_REF follow the ringing of VRR after the mux switches in the VRR/2 divider boost (a step of about 1 uA on VRR, 12 mV of dip), and the disturbance at ss_cold rose to 0.38 mV against 0.18 mV with 5 pF (schematic). The Miller capacitor stays at 5 pF, which leaves 40 us at ss_cold, -40 C.
 
