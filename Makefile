@@ -71,6 +71,7 @@ flow:
 
 # Write the datasheet curves and results table from the whole run, with more run folders in RUNS
 datasheet:
+	$(PYTHON) -m pip install -q -r scripts/datasheet-requirements.txt
 	$(PYTHON) scripts/datasheet.py build/signoff/pregap $(RUNS) --name "$(or $(RUN_NAME),the whole run of commit $(shell git rev-parse --short HEAD))"
 
 # Show that res_xhigh_po loses its temperature coefficient and its thermal noise in ngspice

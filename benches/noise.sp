@@ -25,8 +25,13 @@ setplot noise1
 let vn_10hz_nv = 1e9*onoise_spectrum[0]
 let vn_1khz_nv = 1e9*onoise_spectrum[20]
 print vn_10hz_nv vn_1khz_nv
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms
+
+* write every source's integrated noise for the block shares
+set filetype=ascii
+write noise_sources.raw all
 .endc
 .end

@@ -5,209 +5,209 @@
 * resistor of value R on a node of its own, whose open-circuit noise drives a transconductance of 1/R.
 
 * xdut.xprereg.xrbm
-Rthermal0 thermal0 0 264903
-Gthermal0 xdut.xprereg.rs 0 thermal0 0 3.77496e-06
+Rthermal_xprereg_xrbm thermal_xprereg_xrbm 0 264903
+Gthermal_xprereg_xrbm xdut.xprereg.rs 0 thermal_xprereg_xrbm 0 3.77496e-06
 * xdut.xprereg.xry
-Rthermal1 thermal1 0 3.97919e+06
-Gthermal1 xdut.xprereg.vref 0 thermal1 0 2.51307e-07
+Rthermal_xprereg_xry thermal_xprereg_xry 0 3.97919e+06
+Gthermal_xprereg_xry xdut.xprereg.vref 0 thermal_xprereg_xry 0 2.51307e-07
 * xdut.xprereg.xrx
-Rthermal2 thermal2 0 2.7547e+06
-Gthermal2 xdut.xprereg.vref xdut.xprereg.eq thermal2 0 3.63016e-07
+Rthermal_xprereg_xrx thermal_xprereg_xrx 0 2.7547e+06
+Gthermal_xprereg_xrx xdut.xprereg.vref xdut.xprereg.eq thermal_xprereg_xrx 0 3.63016e-07
 * xdut.xprereg.xrfa
-Rthermal3 thermal3 0 3.33973e+06
-Gthermal3 xdut.vrr xdut.xprereg.fb thermal3 0 2.99425e-07
+Rthermal_xprereg_xrfa thermal_xprereg_xrfa 0 3.33973e+06
+Gthermal_xprereg_xrfa xdut.vrr xdut.xprereg.fb thermal_xprereg_xrfa 0 2.99425e-07
 * xdut.xprereg.xrfb
-Rthermal4 thermal4 0 407761
-Gthermal4 xdut.xprereg.fb xdut.xprereg.tcl thermal4 0 2.45242e-06
+Rthermal_xprereg_xrfb thermal_xprereg_xrfb 0 407761
+Gthermal_xprereg_xrfb xdut.xprereg.fb xdut.xprereg.tcl thermal_xprereg_xrfb 0 2.45242e-06
 * xdut.xprereg.xrfc
-Rthermal5 thermal5 0 2.23089e+06
-Gthermal5 xdut.xprereg.tcl xdut.xprereg.gt thermal5 0 4.48252e-07
+Rthermal_xprereg_xrfc thermal_xprereg_xrfc 0 2.23089e+06
+Gthermal_xprereg_xrfc xdut.xprereg.tcl xdut.xprereg.gt thermal_xprereg_xrfc 0 4.48252e-07
 * xdut.xprereg.xrfd
-Rthermal6 thermal6 0 1.05402e+06
-Gthermal6 xdut.xprereg.gt 0 thermal6 0 9.48749e-07
+Rthermal_xprereg_xrfd thermal_xprereg_xrfd 0 1.05402e+06
+Gthermal_xprereg_xrfd xdut.xprereg.gt 0 thermal_xprereg_xrfd 0 9.48749e-07
 * xdut.xprereg.xrs
-Rthermal7 thermal7 0 883951
-Gthermal7 xdut.xprereg.sb xdut.xprereg.s thermal7 0 1.13128e-06
+Rthermal_xprereg_xrs thermal_xprereg_xrs 0 883951
+Gthermal_xprereg_xrs xdut.xprereg.sb xdut.xprereg.s thermal_xprereg_xrs 0 1.13128e-06
 * xdut.xprereg.xrg
-Rthermal8 thermal8 0 4.62545e+06
-Gthermal8 xdut.xprereg.g xdut.vrr thermal8 0 2.16195e-07
+Rthermal_xprereg_xrg thermal_xprereg_xrg 0 4.62545e+06
+Gthermal_xprereg_xrg xdut.xprereg.g xdut.vrr thermal_xprereg_xrg 0 2.16195e-07
 * xdut.xprereg.xrd
-Rthermal9 thermal9 0 199322
-Gthermal9 xdut.vrr xdut.vrrd thermal9 0 5.01701e-06
+Rthermal_xprereg_xrd thermal_xprereg_xrd 0 199322
+Gthermal_xprereg_xrd xdut.vrr xdut.vrrd thermal_xprereg_xrd 0 5.01701e-06
 * xdut.xprereg.xro1
-Rthermal10 thermal10 0 3.16967e+06
-Gthermal10 xdut.vrrd xdut.xprereg.tap thermal10 0 3.15491e-07
+Rthermal_xprereg_xro1 thermal_xprereg_xro1 0 3.16967e+06
+Gthermal_xprereg_xro1 xdut.vrrd xdut.xprereg.tap thermal_xprereg_xro1 0 3.15491e-07
 * xdut.xprereg.xro2
-Rthermal11 thermal11 0 5.44177e+06
-Gthermal11 xdut.xprereg.tap xdut.xprereg.nh thermal11 0 1.83764e-07
+Rthermal_xprereg_xro2 thermal_xprereg_xro2 0 5.44177e+06
+Gthermal_xprereg_xro2 xdut.xprereg.tap xdut.xprereg.nh thermal_xprereg_xro2 0 1.83764e-07
 * xdut.xprereg.xro3
-Rthermal12 thermal12 0 2.65266e+06
-Gthermal12 xdut.xprereg.nh 0 thermal12 0 3.7698e-07
+Rthermal_xprereg_xro3 thermal_xprereg_xro3 0 2.65266e+06
+Gthermal_xprereg_xro3 xdut.xprereg.nh 0 thermal_xprereg_xro3 0 3.7698e-07
 * xdut.xbias.xrs
-Rthermal13 thermal13 0 202436
-Gthermal13 xdut.xbias.ns 0 thermal13 0 4.93983e-06
+Rthermal_xbias_xrs thermal_xbias_xrs 0 202436
+Gthermal_xbias_xrs xdut.xbias.ns 0 thermal_xbias_xrs 0 4.93983e-06
 * xdut.xbias.xrnc
-Rthermal14 thermal14 0 1.30604e+06
-Gthermal14 xdut.xbias.nq 0 thermal14 0 7.65674e-07
+Rthermal_xbias_xrnc thermal_xbias_xrnc 0 1.30604e+06
+Gthermal_xbias_xrnc xdut.xbias.nq 0 thermal_xbias_xrnc 0 7.65674e-07
 * xdut.xbias.xrcp
-Rthermal15 thermal15 0 1.35108e+06
-Gthermal15 xdut.vrr xdut.xbias.np thermal15 0 7.40146e-07
+Rthermal_xbias_xrcp thermal_xbias_xrcp 0 1.35108e+06
+Gthermal_xbias_xrcp xdut.vrr xdut.xbias.np thermal_xbias_xrcp 0 7.40146e-07
 * xdut.xota.xrr1
-Rthermal16 thermal16 0 163164
-Gthermal16 xdut.xota.sr xdut.xota.rr1 thermal16 0 6.12878e-06
+Rthermal_xota_xrr1 thermal_xota_xrr1 0 163164
+Gthermal_xota_xrr1 xdut.xota.sr xdut.xota.rr1 thermal_xota_xrr1 0 6.12878e-06
 * xdut.xota.xrr2
-Rthermal17 thermal17 0 163164
-Gthermal17 xdut.xota.rr1 0 thermal17 0 6.12878e-06
+Rthermal_xota_xrr2 thermal_xota_xrr2 0 163164
+Gthermal_xota_xrr2 xdut.xota.rr1 0 thermal_xota_xrr2 0 6.12878e-06
 * xdut.xota.xrsp1
-Rthermal18 thermal18 0 108762
-Gthermal18 xdut.xota.sp xdut.xota.rsp1 thermal18 0 9.19437e-06
+Rthermal_xota_xrsp1 thermal_xota_xrsp1 0 108762
+Gthermal_xota_xrsp1 xdut.xota.sp xdut.xota.rsp1 thermal_xota_xrsp1 0 9.19437e-06
 * xdut.xota.xrsp2
-Rthermal19 thermal19 0 108762
-Gthermal19 xdut.xota.rsp1 0 thermal19 0 9.19437e-06
+Rthermal_xota_xrsp2 thermal_xota_xrsp2 0 108762
+Gthermal_xota_xrsp2 xdut.xota.rsp1 0 thermal_xota_xrsp2 0 9.19437e-06
 * xdut.xota.xrsn1
-Rthermal20 thermal20 0 108762
-Gthermal20 xdut.xota.sn xdut.xota.rsn1 thermal20 0 9.19437e-06
+Rthermal_xota_xrsn1 thermal_xota_xrsn1 0 108762
+Gthermal_xota_xrsn1 xdut.xota.sn xdut.xota.rsn1 thermal_xota_xrsn1 0 9.19437e-06
 * xdut.xota.xrsn2
-Rthermal21 thermal21 0 108762
-Gthermal21 xdut.xota.rsn1 0 thermal21 0 9.19437e-06
+Rthermal_xota_xrsn2 thermal_xota_xrsn2 0 108762
+Gthermal_xota_xrsn2 xdut.xota.rsn1 0 thermal_xota_xrsn2 0 9.19437e-06
 * xdut.xota.xrld1
-Rthermal22 thermal22 0 206707
-Gthermal22 xdut.vrr xdut.xota.rld1 thermal22 0 4.83776e-06
+Rthermal_xota_xrld1 thermal_xota_xrld1 0 206707
+Gthermal_xota_xrld1 xdut.vrr xdut.xota.rld1 thermal_xota_xrld1 0 4.83776e-06
 * xdut.xota.xrld2
-Rthermal23 thermal23 0 206707
-Gthermal23 xdut.xota.rld1 xdut.xota.ld thermal23 0 4.83776e-06
+Rthermal_xota_xrld2 thermal_xota_xrld2 0 206707
+Gthermal_xota_xrld2 xdut.xota.rld1 xdut.xota.ld thermal_xota_xrld2 0 4.83776e-06
 * xdut.xota.xrlo1
-Rthermal24 thermal24 0 206707
-Gthermal24 xdut.vrr xdut.xota.rlo1 thermal24 0 4.83776e-06
+Rthermal_xota_xrlo1 thermal_xota_xrlo1 0 206707
+Gthermal_xota_xrlo1 xdut.vrr xdut.xota.rlo1 thermal_xota_xrlo1 0 4.83776e-06
 * xdut.xota.xrlo2
-Rthermal25 thermal25 0 206707
-Gthermal25 xdut.xota.rlo1 xdut.xota.lo thermal25 0 4.83776e-06
+Rthermal_xota_xrlo2 thermal_xota_xrlo2 0 206707
+Gthermal_xota_xrlo2 xdut.xota.rlo1 xdut.xota.lo thermal_xota_xrlo2 0 4.83776e-06
 * xdut.xota.xrk
-Rthermal26 thermal26 0 339733
-Gthermal26 xdut.xota.nk xdut.xota.nkd thermal26 0 2.94349e-06
+Rthermal_xota_xrk thermal_xota_xrk 0 339733
+Gthermal_xota_xrk xdut.xota.nk xdut.xota.nkd thermal_xota_xrk 0 2.94349e-06
 * xdut.xota.xrz
-Rthermal27 thermal27 0 236249
-Gthermal27 xdut.xota.o1 xdut.xota.nc thermal27 0 4.23282e-06
+Rthermal_xota_xrz thermal_xota_xrz 0 236249
+Gthermal_xota_xrz xdut.xota.o1 xdut.xota.nc thermal_xota_xrz 0 4.23282e-06
 * xdut.xcore.xrl1
-Rthermal28 thermal28 0 70201
-Gthermal28 xdut.vrr xdut.xcore.nl1 thermal28 0 1.42448e-05
+Rthermal_xcore_xrl1 thermal_xcore_xrl1 0 70201
+Gthermal_xcore_xrl1 xdut.vrr xdut.xcore.nl1 thermal_xcore_xrl1 0 1.42448e-05
 * xdut.xcore.xrl2
-Rthermal29 thermal29 0 70201
-Gthermal29 xdut.vrr xdut.xcore.nl2 thermal29 0 1.42448e-05
+Rthermal_xcore_xrl2 thermal_xcore_xrl2 0 70201
+Gthermal_xcore_xrl2 xdut.vrr xdut.xcore.nl2 thermal_xcore_xrl2 0 1.42448e-05
 * xdut.xcore.xrl3
-Rthermal30 thermal30 0 70201
-Gthermal30 xdut.vrr xdut.xcore.nl3 thermal30 0 1.42448e-05
+Rthermal_xcore_xrl3 thermal_xcore_xrl3 0 70201
+Gthermal_xcore_xrl3 xdut.vrr xdut.xcore.nl3 thermal_xcore_xrl3 0 1.42448e-05
 * xdut.xcore.xrl4
-Rthermal31 thermal31 0 70201
-Gthermal31 xdut.vrr xdut.xcore.nl4 thermal31 0 1.42448e-05
+Rthermal_xcore_xrl4 thermal_xcore_xrl4 0 70201
+Gthermal_xcore_xrl4 xdut.vrr xdut.xcore.nl4 thermal_xcore_xrl4 0 1.42448e-05
 * xdut.xcore.xrcv
-Rthermal32 thermal32 0 1.19007e+06
-Gthermal32 xdut.vcp xdut.xcore.vcp4 thermal32 0 8.40284e-07
+Rthermal_xcore_xrcv thermal_xcore_xrcv 0 1.19007e+06
+Gthermal_xcore_xrcv xdut.vcp xdut.xcore.vcp4 thermal_xcore_xrcv 0 8.40284e-07
 * xdut.xcore.xr1
-Rthermal33 thermal33 0 61876
-Gthermal33 xdut.xcore.vb xdut.xcore.ve2 thermal33 0 1.61613e-05
+Rthermal_xcore_xr1 thermal_xcore_xr1 0 61876
+Gthermal_xcore_xr1 xdut.xcore.vb xdut.xcore.ve2 thermal_xcore_xr1 0 1.61613e-05
 * xdut.xcore.xr2a1
-Rthermal34 thermal34 0 77409.3
-Gthermal34 xdut.xcore.va xdut.xcore.na1 thermal34 0 1.29183e-05
+Rthermal_xcore_xr2a1 thermal_xcore_xr2a1 0 77409.3
+Gthermal_xcore_xr2a1 xdut.xcore.va xdut.xcore.na1 thermal_xcore_xr2a1 0 1.29183e-05
 * xdut.xcore.xr2a2
-Rthermal35 thermal35 0 77409.3
-Gthermal35 xdut.xcore.na1 xdut.xcore.na2 thermal35 0 1.29183e-05
+Rthermal_xcore_xr2a2 thermal_xcore_xr2a2 0 77409.3
+Gthermal_xcore_xr2a2 xdut.xcore.na1 xdut.xcore.na2 thermal_xcore_xr2a2 0 1.29183e-05
 * xdut.xcore.xr2a3
-Rthermal36 thermal36 0 77409.3
-Gthermal36 xdut.xcore.na2 xdut.xcore.na3 thermal36 0 1.29183e-05
+Rthermal_xcore_xr2a3 thermal_xcore_xr2a3 0 77409.3
+Gthermal_xcore_xr2a3 xdut.xcore.na2 xdut.xcore.na3 thermal_xcore_xr2a3 0 1.29183e-05
 * xdut.xcore.xr2a4
-Rthermal37 thermal37 0 77409.3
-Gthermal37 xdut.xcore.na3 xdut.vta thermal37 0 1.29183e-05
+Rthermal_xcore_xr2a4 thermal_xcore_xr2a4 0 77409.3
+Gthermal_xcore_xr2a4 xdut.xcore.na3 xdut.vta thermal_xcore_xr2a4 0 1.29183e-05
 * xdut.xcore.xr2a5
-Rthermal38 thermal38 0 77409.3
-Gthermal38 xdut.vta xdut.xcore.na5 thermal38 0 1.29183e-05
+Rthermal_xcore_xr2a5 thermal_xcore_xr2a5 0 77409.3
+Gthermal_xcore_xr2a5 xdut.vta xdut.xcore.na5 thermal_xcore_xr2a5 0 1.29183e-05
 * xdut.xcore.xr2a6
-Rthermal39 thermal39 0 77409.3
-Gthermal39 xdut.xcore.na5 xdut.xcore.na6 thermal39 0 1.29183e-05
+Rthermal_xcore_xr2a6 thermal_xcore_xr2a6 0 77409.3
+Gthermal_xcore_xr2a6 xdut.xcore.na5 xdut.xcore.na6 thermal_xcore_xr2a6 0 1.29183e-05
 * xdut.xcore.xr2a7
-Rthermal40 thermal40 0 77409.3
-Gthermal40 xdut.xcore.na6 xdut.xcore.na7 thermal40 0 1.29183e-05
+Rthermal_xcore_xr2a7 thermal_xcore_xr2a7 0 77409.3
+Gthermal_xcore_xr2a7 xdut.xcore.na6 xdut.xcore.na7 thermal_xcore_xr2a7 0 1.29183e-05
 * xdut.xcore.xr2a8
-Rthermal41 thermal41 0 77409.3
-Gthermal41 xdut.xcore.na7 0 thermal41 0 1.29183e-05
+Rthermal_xcore_xr2a8 thermal_xcore_xr2a8 0 77409.3
+Gthermal_xcore_xr2a8 xdut.xcore.na7 0 thermal_xcore_xr2a8 0 1.29183e-05
 * xdut.xcore.xr2b1
-Rthermal42 thermal42 0 77409.3
-Gthermal42 xdut.xcore.vb xdut.xcore.nb1 thermal42 0 1.29183e-05
+Rthermal_xcore_xr2b1 thermal_xcore_xr2b1 0 77409.3
+Gthermal_xcore_xr2b1 xdut.xcore.vb xdut.xcore.nb1 thermal_xcore_xr2b1 0 1.29183e-05
 * xdut.xcore.xr2b2
-Rthermal43 thermal43 0 77409.3
-Gthermal43 xdut.xcore.nb1 xdut.xcore.nb2 thermal43 0 1.29183e-05
+Rthermal_xcore_xr2b2 thermal_xcore_xr2b2 0 77409.3
+Gthermal_xcore_xr2b2 xdut.xcore.nb1 xdut.xcore.nb2 thermal_xcore_xr2b2 0 1.29183e-05
 * xdut.xcore.xr2b3
-Rthermal44 thermal44 0 77409.3
-Gthermal44 xdut.xcore.nb2 xdut.xcore.nb3 thermal44 0 1.29183e-05
+Rthermal_xcore_xr2b3 thermal_xcore_xr2b3 0 77409.3
+Gthermal_xcore_xr2b3 xdut.xcore.nb2 xdut.xcore.nb3 thermal_xcore_xr2b3 0 1.29183e-05
 * xdut.xcore.xr2b4
-Rthermal45 thermal45 0 77409.3
-Gthermal45 xdut.xcore.nb3 xdut.vtb thermal45 0 1.29183e-05
+Rthermal_xcore_xr2b4 thermal_xcore_xr2b4 0 77409.3
+Gthermal_xcore_xr2b4 xdut.xcore.nb3 xdut.vtb thermal_xcore_xr2b4 0 1.29183e-05
 * xdut.xcore.xr2b5
-Rthermal46 thermal46 0 77409.3
-Gthermal46 xdut.vtb xdut.xcore.nb5 thermal46 0 1.29183e-05
+Rthermal_xcore_xr2b5 thermal_xcore_xr2b5 0 77409.3
+Gthermal_xcore_xr2b5 xdut.vtb xdut.xcore.nb5 thermal_xcore_xr2b5 0 1.29183e-05
 * xdut.xcore.xr2b6
-Rthermal47 thermal47 0 77409.3
-Gthermal47 xdut.xcore.nb5 xdut.xcore.nb6 thermal47 0 1.29183e-05
+Rthermal_xcore_xr2b6 thermal_xcore_xr2b6 0 77409.3
+Gthermal_xcore_xr2b6 xdut.xcore.nb5 xdut.xcore.nb6 thermal_xcore_xr2b6 0 1.29183e-05
 * xdut.xcore.xr2b7
-Rthermal48 thermal48 0 77409.3
-Gthermal48 xdut.xcore.nb6 xdut.xcore.nb7 thermal48 0 1.29183e-05
+Rthermal_xcore_xr2b7 thermal_xcore_xr2b7 0 77409.3
+Gthermal_xcore_xr2b7 xdut.xcore.nb6 xdut.xcore.nb7 thermal_xcore_xr2b7 0 1.29183e-05
 * xdut.xcore.xr2b8
-Rthermal49 thermal49 0 77409.3
-Gthermal49 xdut.xcore.nb7 0 thermal49 0 1.29183e-05
+Rthermal_xcore_xr2b8 thermal_xcore_xr2b8 0 77409.3
+Gthermal_xcore_xr2b8 xdut.xcore.nb7 0 thermal_xcore_xr2b8 0 1.29183e-05
 * xdut.xcore.xr3b1
-Rthermal50 thermal50 0 70201
-Gthermal50 vref xdut.xcore.nr1 thermal50 0 1.42448e-05
+Rthermal_xcore_xr3b1 thermal_xcore_xr3b1 0 70201
+Gthermal_xcore_xr3b1 vref xdut.xcore.nr1 thermal_xcore_xr3b1 0 1.42448e-05
 * xdut.xcore.xr3b2
-Rthermal51 thermal51 0 70201
-Gthermal51 xdut.xcore.nr1 xdut.xcore.nr2 thermal51 0 1.42448e-05
+Rthermal_xcore_xr3b2 thermal_xcore_xr3b2 0 70201
+Gthermal_xcore_xr3b2 xdut.xcore.nr1 xdut.xcore.nr2 thermal_xcore_xr3b2 0 1.42448e-05
 * xdut.xcore.xr3b3
-Rthermal52 thermal52 0 70201
-Gthermal52 xdut.xcore.nr2 xdut.xcore.nr3 thermal52 0 1.42448e-05
+Rthermal_xcore_xr3b3 thermal_xcore_xr3b3 0 70201
+Gthermal_xcore_xr3b3 xdut.xcore.nr2 xdut.xcore.nr3 thermal_xcore_xr3b3 0 1.42448e-05
 * xdut.xcore.xr3b4
-Rthermal53 thermal53 0 70201
-Gthermal53 xdut.xcore.nr3 xdut.xcore.nt4 thermal53 0 1.42448e-05
+Rthermal_xcore_xr3b4 thermal_xcore_xr3b4 0 70201
+Gthermal_xcore_xr3b4 xdut.xcore.nr3 xdut.xcore.nt4 thermal_xcore_xr3b4 0 1.42448e-05
 * xdut.xcore.xr3t4
-Rthermal54 thermal54 0 24073.6
-Gthermal54 xdut.xcore.nt4 xdut.xcore.nt3 thermal54 0 4.15393e-05
+Rthermal_xcore_xr3t4 thermal_xcore_xr3t4 0 24073.6
+Gthermal_xcore_xr3t4 xdut.xcore.nt4 xdut.xcore.nt3 thermal_xcore_xr3t4 0 4.15393e-05
 * xdut.xcore.xr3t3
-Rthermal55 thermal55 0 12012
-Gthermal55 xdut.xcore.nt3 xdut.xcore.nt2 thermal55 0 8.32499e-05
+Rthermal_xcore_xr3t3 thermal_xcore_xr3t3 0 12012
+Gthermal_xcore_xr3t3 xdut.xcore.nt3 xdut.xcore.nt2 thermal_xcore_xr3t3 0 8.32499e-05
 * xdut.xcore.xr3t2
-Rthermal56 thermal56 0 5977.67
-Gthermal56 xdut.xcore.nt2 xdut.xcore.nt1 thermal56 0 0.000167289
+Rthermal_xcore_xr3t2 thermal_xcore_xr3t2 0 5977.67
+Gthermal_xcore_xr3t2 xdut.xcore.nt2 xdut.xcore.nt1 thermal_xcore_xr3t2 0 0.000167289
 * xdut.xcore.xr3t1a
-Rthermal57 thermal57 0 5977.67
-Gthermal57 xdut.xcore.nt1 xdut.xcore.nt0 thermal57 0 0.000167289
+Rthermal_xcore_xr3t1a thermal_xcore_xr3t1a 0 5977.67
+Gthermal_xcore_xr3t1a xdut.xcore.nt1 xdut.xcore.nt0 thermal_xcore_xr3t1a 0 0.000167289
 * xdut.xcore.xr3t1b
-Rthermal58 thermal58 0 5977.67
-Gthermal58 xdut.xcore.nt1 xdut.xcore.nt0 thermal58 0 0.000167289
+Rthermal_xcore_xr3t1b thermal_xcore_xr3t1b 0 5977.67
+Gthermal_xcore_xr3t1b xdut.xcore.nt1 xdut.xcore.nt0 thermal_xcore_xr3t1b 0 0.000167289
 * xdut.xcore.xr3t0a
-Rthermal59 thermal59 0 5977.67
-Gthermal59 xdut.xcore.nt0 0 thermal59 0 0.000167289
+Rthermal_xcore_xr3t0a thermal_xcore_xr3t0a 0 5977.67
+Gthermal_xcore_xr3t0a xdut.xcore.nt0 0 thermal_xcore_xr3t0a 0 0.000167289
 * xdut.xcore.xr3t0b
-Rthermal60 thermal60 0 5977.67
-Gthermal60 xdut.xcore.nt0 0 thermal60 0 0.000167289
+Rthermal_xcore_xr3t0b thermal_xcore_xr3t0b 0 5977.67
+Gthermal_xcore_xr3t0b xdut.xcore.nt0 0 thermal_xcore_xr3t0b 0 0.000167289
 * xdut.xcore.xr3t0c
-Rthermal61 thermal61 0 5977.67
-Gthermal61 xdut.xcore.nt0 0 thermal61 0 0.000167289
+Rthermal_xcore_xr3t0c thermal_xcore_xr3t0c 0 5977.67
+Gthermal_xcore_xr3t0c xdut.xcore.nt0 0 thermal_xcore_xr3t0c 0 0.000167289
 * xdut.xcore.xr3t0d
-Rthermal62 thermal62 0 5977.67
-Gthermal62 xdut.xcore.nt0 0 thermal62 0 0.000167289
+Rthermal_xcore_xr3t0d thermal_xcore_xr3t0d 0 5977.67
+Gthermal_xcore_xr3t0d xdut.xcore.nt0 0 thermal_xcore_xr3t0d 0 0.000167289
 * xdut.xctrl.xrref
-Rthermal63 thermal63 0 1.19724e+07
-Gthermal63 xdut.vrrd xdut.xctrl.pullbias thermal63 0 8.35255e-08
+Rthermal_xctrl_xrref thermal_xctrl_xrref 0 1.19724e+07
+Gthermal_xctrl_xrref xdut.vrrd xdut.xctrl.pullbias thermal_xctrl_xrref 0 8.35255e-08
 * xdut.xctrl.xrup
-Rthermal64 thermal64 0 1.19724e+07
-Gthermal64 xdut.vrrd trim4 thermal64 0 8.35255e-08
+Rthermal_xctrl_xrup thermal_xctrl_xrup 0 1.19724e+07
+Gthermal_xctrl_xrup xdut.vrrd trim4 thermal_xctrl_xrup 0 8.35255e-08
 * xdut.xmux.xrht
-Rthermal65 thermal65 0 3.68667e+06
-Gthermal65 xdut.vrr xdut.xmux.half thermal65 0 2.71247e-07
+Rthermal_xmux_xrht thermal_xmux_xrht 0 3.68667e+06
+Gthermal_xmux_xrht xdut.vrr xdut.xmux.half thermal_xmux_xrht 0 2.71247e-07
 * xdut.xmux.xrhb
-Rthermal66 thermal66 0 3.68667e+06
-Gthermal66 xdut.xmux.half 0 thermal66 0 2.71247e-07
+Rthermal_xmux_xrhb thermal_xmux_xrhb 0 3.68667e+06
+Gthermal_xmux_xrhb xdut.xmux.half 0 thermal_xmux_xrhb 0 2.71247e-07
 * xdut.xmux.xrbt
-Rthermal67 thermal67 0 1.84313e+06
-Gthermal67 xdut.xmux.boost_top xdut.xmux.half thermal67 0 5.42554e-07
+Rthermal_xmux_xrbt thermal_xmux_xrbt 0 1.84313e+06
+Gthermal_xmux_xrbt xdut.xmux.boost_top xdut.xmux.half thermal_xmux_xrbt 0 5.42554e-07
 * xdut.xmux.xrbb
-Rthermal68 thermal68 0 1.84313e+06
-Gthermal68 xdut.xmux.half xdut.xmux.boost_bottom thermal68 0 5.42554e-07
+Rthermal_xmux_xrbb thermal_xmux_xrbb 0 1.84313e+06
+Gthermal_xmux_xrbb xdut.xmux.half xdut.xmux.boost_bottom thermal_xmux_xrbb 0 5.42554e-07

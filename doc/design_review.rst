@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it and had only the requirements
 and the plan. They worked concrete cases through it by hand and reported only faults they could show.
-A second reading of the plan added cases C1 to C4, a review of the first cut added findings F1 to F9, and a review of the built macro added findings G1 to G3. Each row gives the failing case, its severity, the fix
+A second reading of the plan added cases C1 to C4, a review of the first cut added findings F1 to F9, and a review of the built macro added findings G1 to G7. Each row gives the failing case, its severity, the fix
 (or the reason for none) and the run that covers it. Rows of the project's own configuration are named
 as in ``signoff/pregap.toml``.
 
@@ -205,3 +205,33 @@ as in ``signoff/pregap.toml``.
        at the whole reference current so that it turns within a fraction of a microsecond.
      - ``brownout_vrr_peak`` at every corner, -40 C and 125 C, beside ``vrr_peak_ramp``, ``vrr_peak_startup``
        and ``vrr_peak_step``.
+   * - G4
+     - The output noise is 237 to 302 uVrms against the 100 uVrms stretch row. 89% of it is thermal, a white
+       floor of 1.2 to 1.6 uV/rtHz up to V_REF's pole, half of it from the core's resistors and most of the
+       rest from the OTA; a larger OTA current alone leaves about 190 uVrms.
+     - minor
+     - None on the unbuffered output. The noise bench prints each block's share, and three recorded attempts
+       (design notes) show that 100 uVrms needs about 243 pF on VREF with a buffered start-up path, which is
+       the buffered, filtered output planned beyond the specification. The stretch row stays printed as missed.
+     - ``noise`` at every corner with ``noise_core_resistors_pct``, ``noise_ota_pct``, ``noise_core_pnps_pct``
+       and ``noise_bias_pct`` beside it; the three attempt runs in the design notes.
+   * - G5
+     - The OTA's output-sink filter capacitors were NMOS devices with their gate near threshold at NK, so the
+       filter's value followed NK's bias.
+     - minor
+     - The capacitors are PMOS devices in accumulation (gate on NK, well and diffusions on VSS), which hold
+       their value from 0.5 V to 0.9 V at every corner.
+     - ``ota_filter_corner`` from benches/ota_filter.sp at every corner.
+   * - G6
+     - The datasheet allowed a 10 nA load that moves V_REF by 0.5% to 0.6%, and named no leakage limit for the
+       tester channel, whose leakage moves V_REF while VREF is selected.
+     - minor
+     - The datasheet says that the trim holds for the load present during trim, gives V_REF's shift per nA of
+       load from the load bench, and limits the tester channel's leakage on TEST.
+     - ``load_shift_10na`` and the load curve of the whole run, quoted in the datasheet.
+   * - G7
+     - The datasheet's curves were drawn by about 400 lines of hand-written ImageMagick drawing code.
+     - minor
+     - scripts/datasheet.py draws every curve with matplotlib, which ``make datasheet`` installs from a pinned
+       requirements file, and adds V_REF's noise density.
+     - ``make datasheet`` after the whole run.

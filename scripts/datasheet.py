@@ -5,8 +5,6 @@ import argparse
 import csv
 import math
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -15,18 +13,40 @@ import macro_deck
 import measure
 import tc_sweep
 
+# Load without matplotlib as well, since the tests read runs through this file where it is not installed
+try:
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot, ticker
+except ModuleNotFoundError:
+    matplotlib = None
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff/pregap.toml"
 CURVES = ROOT / "doc/datasheet"
 DATASHEET = ROOT / "doc/datasheet.md"
+REQUIREMENTS = "scripts/datasheet-requirements.txt"
 TABLE_START = "<!-- results table: written by scripts/datasheet.py -->"
 TABLE_END = "<!-- end of results table -->"
 CORNER_ORDER = ["tt", "ss_cold", "ff_hot"]
+NOISE_SUPPLY = 3.3
 
-WIDTH, HEIGHT = 640, 400
-LEFT, RIGHT, TOP, BOTTOM = 78, 20, 48, 52
-FONT = "DejaVu-Sans"
+WIDTH, HEIGHT, DPI = 640, 400, 100
 COLOURS = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#17becf"]
+STYLE = {
+    "font.size": 9,
+    "axes.titlesize": 11,
+    "axes.formatter.useoffset": False,
+    "axes.grid": True,
+    "axes.axisbelow": True,
+    "grid.color": "#d9d9d9",
+    "grid.linewidth": 0.8,
+    "lines.linewidth": 1.8,
+    "legend.fontsize": 8.5,
+    "legend.framealpha": 0.9,
+    "savefig.dpi": DPI,
+    "savefig.facecolor": "white",
+}
 
 
 class DatasheetError(Exception):
@@ -35,178 +55,34 @@ class DatasheetError(Exception):
 
 # Drawing
 
-def nice_step(span, count=5):
-    """A tick step of 1, 2 or 5 times a power of ten that cuts span into about count parts."""
-    raw = span / count
-    power = 10 ** math.floor(math.log10(raw))
-    for factor in (1, 2, 5, 10):
-        if factor * power >= raw:
-            return factor * power
-    return 10 * power
+def chart(x_label, y_label):
+    figure, axes = pyplot.subplots(figsize=(WIDTH / DPI, HEIGHT / DPI))
+    axes.set_xlabel(x_label)
+    axes.set_ylabel(y_label)
+    axes.margins(x=0)
+    return figure, axes
 
 
-def linear_ticks(low, high, tight=False):
-    """Axis ends, ticks and tick decimals. A tight axis ends at the data, or at a tick within 2% of a step
-    beyond it, and a loose one on the ticks around the data."""
-    if high <= low:
-        low, high = low - 1e-3 * max(abs(low), 1), high + 1e-3 * max(abs(high), 1)
-    step = nice_step(high - low)
-    if tight:
-        first = math.ceil(low / step - 0.02) * step
-        last = math.floor(high / step + 0.02) * step
-        low, high = min(low, first), max(high, last)
-    else:
-        # Leave a margin of 3% at each end, and keep a curve that settles from 0 V on a frame at 0
-        margin = 0.03 * (high - low)
-        bottom = 0.0 if 0 <= low + 0.02 * (high - low) and low - margin < 0 else low - margin
-        first = math.floor(bottom / step + 1e-9) * step
-        last = math.ceil((high + margin) / step - 1e-9) * step
-        low, high = first, last
-    count = round((last - first) / step)
-    decimals = max(0, -math.floor(math.log10(step) + 1e-9))
-    return low, high, [first + index * step for index in range(count + 1)], decimals
+def line(axes, xs, ys, label=None, **style):
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise DatasheetError(f"curve {label!r} needs two or more points, each with one value")
+    axes.plot(xs, ys, label=label, **style)
 
 
-def quote(text):
-    return "'" + text.replace("\\", "\\\\").replace("'", "\\'") + "'"
+def frequency_axis(axes):
+    axes.set_xscale("log")
+    axes.xaxis.set_major_formatter(ticker.EngFormatter(sep=""))
 
 
-class Plot:
-    """A line or bar chart drawn in ImageMagick's vector language."""
-
-    def __init__(self, title, x_label, y_label, log_x=False):
-        self.title, self.x_label, self.y_label, self.log_x = title, x_label, y_label, log_x
-        self.series, self.bars, self.markers = [], [], []
-
-    def line(self, xs, ys, label, dashed=False):
-        if len(xs) != len(ys) or len(xs) < 2:
-            raise DatasheetError(f"curve {label!r} needs two or more points, each with one value")
-        self.series.append((list(xs), list(ys), label, dashed))
-
-    def bar(self, low, high, height):
-        self.bars.append((low, high, height))
-
-    def marker(self, x, label):
-        self.markers.append((x, label))
-
-    def ranges(self):
-        xs = [x for series in self.series for x in series[0]] + [edge for bar in self.bars for edge in bar[:2]]
-        xs += [x for x, _ in self.markers]
-        ys = [y for series in self.series for y in series[1]] + [bar[2] for bar in self.bars]
-        if self.bars:
-            ys.append(0)
-        return min(xs), max(xs), min(ys), max(ys)
-
-    def draw(self):
-        x_low, x_high, y_low, y_high = self.ranges()
-        if self.log_x:
-            x_first, x_last = math.floor(math.log10(x_low)), math.ceil(math.log10(x_high))
-            x_ticks = list(range(x_first, x_last + 1))
-        else:
-            x_first, x_last, x_ticks, x_decimals = linear_ticks(x_low, x_high, tight=True)
-        y_first, y_last, y_ticks, y_decimals = linear_ticks(y_low, y_high)
-        right, bottom = WIDTH - RIGHT, HEIGHT - BOTTOM
-
-        def px(x):
-            value = math.log10(x) if self.log_x else x
-            return LEFT + (value - x_first) / (x_last - x_first) * (right - LEFT)
-
-        def py(y):
-            return bottom - (y - y_first) / (y_last - y_first) * (bottom - TOP)
-
-        def tick_x(tick):
-            return LEFT + (tick - x_first) / (x_last - x_first) * (right - LEFT)
-
-        commands = [f"viewbox 0 0 {WIDTH} {HEIGHT}", "fill white", f"rectangle 0,0 {WIDTH},{HEIGHT}",
-                    f"font {FONT}", "font-size 13"]
-
-        # Draw the grid and tick labels
-        commands += ["push graphic-context", "stroke #d9d9d9", "stroke-width 1", "fill none"]
-        for tick in x_ticks:
-            commands.append(f"line {tick_x(tick):.1f},{TOP} {tick_x(tick):.1f},{bottom}")
-        for tick in y_ticks:
-            commands.append(f"line {LEFT},{py(tick):.1f} {right},{py(tick):.1f}")
-        commands += ["pop graphic-context", "push graphic-context", "fill black", "stroke none", "text-anchor middle"]
-        for tick in x_ticks:
-            label = engineering(10 ** tick) if self.log_x else f"{tick:.{x_decimals}f}"
-            commands.append(f"text {tick_x(tick):.1f},{bottom + 17} {quote(label)}")
-        commands.append("text-anchor end")
-        for tick in y_ticks:
-            commands.append(f"text {LEFT - 6},{py(tick) + 4:.1f} {quote(f'{tick:.{y_decimals}f}')}")
-
-        # Label the axes and the plot
-        commands += ["text-anchor middle", f"text {(LEFT + right) / 2:.1f},{HEIGHT - 12} {quote(self.x_label)}",
-                     "text-anchor start", f"text 8,{TOP - 10} {quote(self.y_label)}",
-                     "font-size 15", "text-anchor middle", f"text {WIDTH / 2:.1f},22 {quote(self.title)}",
-                     "pop graphic-context"]
-
-        # Draw the bars, markers and curves
-        commands += ["push graphic-context", "stroke #333333", "stroke-width 1", f"fill {COLOURS[0]}"]
-        for low, high, height in self.bars:
-            if height > 0:
-                commands.append(f"rectangle {px(low):.1f},{py(height):.1f} {px(high):.1f},{py(0):.1f}")
-        commands += ["pop graphic-context", "push graphic-context", "fill none", "stroke #555555", "stroke-width 1.5",
-                     "stroke-dasharray 4 3"]
-        for x, _ in self.markers:
-            commands.append(f"line {px(x):.1f},{TOP} {px(x):.1f},{bottom}")
-        commands += ["pop graphic-context", "push graphic-context", "fill #333333", "stroke none"]
-        for x, label in self.markers:
-            left_half = px(x) < (LEFT + right) / 2
-            commands += [f"text-anchor {'start' if left_half else 'end'}",
-                         f"text {px(x) + (5 if left_half else -5):.1f},{TOP + 16} {quote(label)}"]
-        commands.append("pop graphic-context")
-        for index, (xs, ys, label, dashed) in enumerate(self.series):
-            points = " ".join(f"{px(x):.1f},{py(y):.1f}" for x, y in zip(xs, ys))
-            commands += ["push graphic-context", "fill none", f"stroke {COLOURS[index % len(COLOURS)]}",
-                         "stroke-width 2", *(["stroke-dasharray 7 4"] if dashed else []), f"polyline {points}",
-                         "pop graphic-context"]
-
-        # Frame the plot and add the legend
-        commands += ["push graphic-context", "fill none", "stroke black", "stroke-width 1",
-                     f"rectangle {LEFT},{TOP} {right},{bottom}", "pop graphic-context"]
-        labelled = [(index, series) for index, series in enumerate(self.series) if series[2]]
-        if labelled:
-            width = 34 + 7.4 * max(len(series[2]) for _, series in labelled)
-            height = 8 + 18 * len(labelled)
-            corner_x, corner_y = right - width - 8, self.legend_top(px, py, width, height, right, bottom)
-            commands += ["push graphic-context", "fill white", "stroke #999999", "stroke-width 1",
-                         f"rectangle {corner_x:.1f},{corner_y:.1f} {corner_x + width:.1f},{corner_y + height:.1f}",
-                         "pop graphic-context"]
-            for row, (index, (_, _, label, dashed)) in enumerate(labelled):
-                y = corner_y + 13 + 18 * row
-                commands += ["push graphic-context", "fill none", f"stroke {COLOURS[index % len(COLOURS)]}",
-                             "stroke-width 2", *(["stroke-dasharray 7 4"] if dashed else []),
-                             f"line {corner_x + 6:.1f},{y - 4:.1f} {corner_x + 26:.1f},{y - 4:.1f}",
-                             "pop graphic-context", "push graphic-context", "fill black", "stroke none",
-                             "text-anchor start", f"text {corner_x + 31:.1f},{y:.1f} {quote(label)}",
-                             "pop graphic-context"]
-        return "\n".join(commands) + "\n"
-
-    def legend_top(self, px, py, width, height, right, bottom):
-        """The legend's top edge in whichever right-hand corner the curves cross least."""
-        left = right - width - 8
-
-        def crossings(top):
-            return sum(left <= px(x) <= left + width and top <= py(y) <= top + height
-                       for xs, ys, _, _ in self.series for x, y in zip(xs, ys))
-
-        upper, lower = TOP + 8, bottom - height - 8
-        return upper if crossings(upper) <= crossings(lower) else lower
-
-    def save(self, path):
-        path.unlink(missing_ok=True)
-        done = subprocess.run(["magick", "-size", f"{WIDTH}x{HEIGHT}", "mvg:-", "-alpha", "off", "-depth", "8",
-                               f"png24:{path}"], input=self.draw().encode(), capture_output=True)
-        if done.returncode != 0 or not Path(path).is_file():
-            raise DatasheetError(f"ImageMagick failed on {path}: {done.stderr.decode().strip()[:200]}")
-        print(f"wrote {path.relative_to(ROOT)}", flush=True)
-
-
-def engineering(value):
-    for scale, prefix in ((1e6, "M"), (1e3, "k"), (1, "")):
-        if value >= scale:
-            return f"{value / scale:g}{prefix}"
-    return f"{value:g}"
+def save(figure, axes, title, image):
+    axes.set_title(title)
+    if axes.get_legend_handles_labels()[1]:
+        axes.legend(loc="best")
+    figure.tight_layout()
+    path = CURVES / image
+    figure.savefig(path)
+    pyplot.close(figure)
+    print(f"wrote {path.relative_to(ROOT)}", flush=True)
 
 
 # Run folders
@@ -322,54 +198,59 @@ def netlist(paths):
 # Curves
 
 def temperature_curve(runs, corners):
-    plot = Plot("", "Temperature (C)", "V_REF (V)")
+    figure, axes = chart("Temperature (C)", "V_REF (V)")
     used = []
     for corner in CORNER_ORDER:
         path = runs.pick("tc", corner, "tc.log", temp=None)
         found = macro_deck.values((path / "tc.log").read_text(), "tcpoint_coefficient_")
         volts = [macro_deck.settled(found, f"tcpoint_coefficient_{index}") for index in range(len(tc_sweep.TEMPERATURES))]
-        plot.line(tc_sweep.TEMPERATURES, volts, f"{corner}, {corners[corner]['vdd']:g} V")
+        line(axes, tc_sweep.TEMPERATURES, volts, f"{corner}, {corners[corner]['vdd']:g} V")
         used.append(path)
-    plot.title = f"V_REF over temperature after trim at 27 C ({netlist(used)})"
-    plot.save(CURVES / "vref_temperature.png")
+    save(figure, axes, f"V_REF over temperature after trim at 27 C ({netlist(used)})", "vref_temperature.png")
 
 
 def supply_curve(runs, corners):
-    plot = Plot("", "Supply VDD (V)", "V_REF (V)")
+    figure, axes = chart("Supply VDD (V)", "V_REF (V)")
     used = []
-    for corner in CORNER_ORDER:
+    for index, corner in enumerate(CORNER_ORDER):
         path = runs.pick("line", corner, "line_sweep.txt", temp=corners[corner]["temp"])
         rows = measure.read_columns(path / "line_sweep.txt", 4)
-        plot.line([row[0] for row in rows], [row[1] for row in rows], f"{corner}, {corners[corner]['temp']:g} C")
+
+        # Dash the later lines, since trim can put two corners on one flat line
+        line(axes, [row[0] for row in rows], [row[1] for row in rows], f"{corner}, {corners[corner]['temp']:g} C",
+             linestyle="--" if index else "-")
         used.append(path)
-    plot.title = f"V_REF over supply ({netlist(used)})"
-    plot.save(CURVES / "vref_supply.png")
+    save(figure, axes, f"V_REF over supply ({netlist(used)})", "vref_supply.png")
 
 
 def rejection_curve(runs, corners):
     path = runs.pick("psrr", "tt", "psrr_ac.txt", temp=corners["tt"]["temp"], vdd=corners["tt"]["vdd"])
     rows = measure.read_columns(path / "psrr_ac.txt", 6)
     frequencies = [row[0] for row in rows]
-    plot = Plot(f"Supply rejection at tt, 27 C, 3.3 V ({netlist([path])})", "Frequency (Hz)", "Rejection (dB)", log_x=True)
+    figure, axes = chart("Frequency (Hz)", "Rejection (dB)")
+    frequency_axis(axes)
     for label, column in (("VDD to V_REF", 1), ("VDD to VRR", 4)):
-        plot.line(frequencies, [-20 * math.log10(gain) for gain in measure.magnitudes(rows, column)], label,
-                  dashed=column == 4)
-    plot.save(CURVES / "psrr.png")
+        line(axes, frequencies, [-20 * math.log10(gain) for gain in measure.magnitudes(rows, column)], label,
+             linestyle="--" if column == 4 else "-")
+    save(figure, axes, f"Supply rejection at tt, 27 C, 3.3 V ({netlist([path])})", "psrr.png")
 
 
-def run_curves(runs, bench, file_name, title, x_label, y_label, x_scale, image):
+def run_curves(runs, bench, file_name, title, x_label, y_label, x_scale):
     """One line for each run of bench, from the two columns of file_name, leaving out the mismatch samples."""
     paths = [path for path in runs.every(bench, file_name) if "sample" not in runs.conditions(path.name)[1]]
-    plot = Plot(f"{title} ({netlist(paths)})", x_label, y_label)
+    figure, axes = chart(x_label, y_label)
     for path in paths:
         rows = measure.read_columns(path / file_name, 2)
-        plot.line([row[0] * x_scale for row in rows], [row[1] for row in rows], runs.label(path.name))
-    plot.save(CURVES / image)
+        line(axes, [row[0] * x_scale for row in rows], [row[1] for row in rows], runs.label(path.name))
+    return figure, axes, f"{title} ({netlist(paths)})"
 
 
 def startup_curve(runs):
-    run_curves(runs, "startup", "startup_vref.txt", "Start-up after a 10 us supply ramp", "Time (us)", "V_REF (V)",
-               1e6, "startup.png")
+    figure, axes, title = run_curves(runs, "startup", "startup_vref.txt", "Start-up after a 10 us supply ramp",
+                                     "Time (us)", "V_REF (V)", 1e6)
+    axes.set_xlim(left=0)
+    axes.set_ylim(bottom=0)
+    save(figure, axes, title, "startup.png")
 
 
 def spread_histogram(runs):
@@ -383,21 +264,31 @@ def spread_histogram(runs):
     bounds = [value for _, value in runs.values.get("untrimmed_spread", [])]
     if len(bounds) != 2:
         raise DatasheetError(f"values.csv holds {len(bounds)} untrimmed_spread values, not the two 3 sigma bounds")
-    plot = Plot(f"V_REF error before trim, {len(errors)} mismatch samples at tt ({netlist(paths)})",
-                "Error against 0.600 V (%)", "Samples")
+
+    # Count the samples in bins of 1% that take in both bounds
+    figure, axes = chart("Error against 0.600 V (%)", "Samples")
     low, high = math.floor(min(errors + bounds)), math.ceil(max(errors + bounds))
-    for edge in range(low, high):
-        plot.bar(edge, edge + 1, sum(edge <= error < edge + 1 or (edge + 1 == high and error == high) for error in errors))
-    plot.marker(min(bounds), "mean - 3 sigma")
-    plot.marker(max(bounds), "mean + 3 sigma")
-    plot.save(CURVES / "untrimmed_spread.png")
+    axes.hist(errors, bins=range(low, high + 1), color=COLOURS[0], edgecolor="#333333", linewidth=0.8)
+    axes.margins(x=0.03)
+    axes.yaxis.set_major_locator(ticker.MaxNLocator(integer=True))
+    axes.grid(axis="x", visible=False)
+
+    # Mark the 3 sigma bounds
+    middle = (low + high) / 2
+    for bound, label in ((min(bounds), "mean - 3 sigma"), (max(bounds), "mean + 3 sigma")):
+        axes.axvline(bound, color="#333333", linestyle="--", linewidth=1.2)
+        axes.annotate(label, (bound, 1), xycoords=("data", "axes fraction"), xytext=(5 if bound < middle else -5, -12),
+                      textcoords="offset points", ha="left" if bound < middle else "right", color="#333333")
+    save(figure, axes, f"V_REF error before trim, {len(errors)} mismatch samples at tt ({netlist(paths)})",
+         "untrimmed_spread.png")
     print(f"untrimmed error over {len(errors)} samples: {min(errors):.3g}% to {max(errors):.3g}%, "
           f"3 sigma bounds {min(bounds):.3g}% and {max(bounds):.3g}%", flush=True)
 
 
 def load_curve(runs):
-    run_curves(runs, "load", "vref_load.txt", "V_REF against a DC load to ground", "Load current (nA)", "V_REF (V)",
-               1e9, "vref_load.png")
+    figure, axes, title = run_curves(runs, "load", "vref_load.txt", "V_REF against a DC load to ground",
+                                     "Load current (nA)", "V_REF (V)", 1e9)
+    save(figure, axes, title, "vref_load.png")
 
 
 def trim_curve(runs):
@@ -408,9 +299,38 @@ def trim_curve(runs):
         return
     path = sorted(paths, key=lambda path: runs.order(path.name))[0]
     rows = measure.read_columns(path / "model_trim.txt", 2)
-    plot = Plot(f"V_REF against the trim code at {runs.label(path.name)} (model)", "Trim code", "V_REF (V)")
-    plot.line([row[0] for row in rows], [row[1] for row in rows], "")
-    plot.save(CURVES / "vref_trim.png")
+    figure, axes = chart("Trim code", "V_REF (V)")
+    line(axes, [row[0] for row in rows], [row[1] for row in rows])
+    axes.xaxis.set_major_locator(ticker.MaxNLocator(integer=True))
+    save(figure, axes, f"V_REF against the trim code at {runs.label(path.name)} (model)", "vref_trim.png")
+
+
+def noise_densities(runs):
+    """(run folder, frequencies in Hz, densities in nV/rtHz) of the noise run at each corner."""
+    found = []
+    for corner in CORNER_ORDER:
+        path = runs.pick("noise", corner, "noise_density.txt", vdd=NOISE_SUPPLY)
+        rows = measure.read_columns(path / "noise_density.txt", 2)
+        if min(row[0] for row in rows) <= 0 or min(row[1] for row in rows) <= 0:
+            raise DatasheetError(f"{path / 'noise_density.txt'} holds a frequency or density that is not positive")
+        found.append((path, [row[0] for row in rows], [row[1] * 1e9 for row in rows]))
+    return found
+
+
+def noise_curve(runs):
+    found = noise_densities(runs)
+    figure, axes = chart("Frequency (Hz)", "Noise density (nV/rtHz)")
+    frequency_axis(axes)
+    for path, frequencies, densities in found:
+        line(axes, frequencies, densities, runs.label(path.name))
+
+    # Tick each decade at 1, 2 and 5, since the densities span little more than one decade
+    axes.set_yscale("log")
+    axes.yaxis.set_major_locator(ticker.LogLocator(subs=(1, 2, 5)))
+    axes.yaxis.set_major_formatter(ticker.FuncFormatter(lambda value, _: f"{value:g}"))
+    axes.yaxis.set_minor_formatter(ticker.NullFormatter())
+    title = f"V_REF output noise density at {NOISE_SUPPLY:g} V ({netlist([path for path, _, _ in found])})"
+    save(figure, axes, title, "noise_density.png")
 
 
 # Results table
@@ -514,8 +434,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if not shutil.which("magick"):
-            raise DatasheetError("ImageMagick (magick) is not on the path, and the curves need it")
+        if matplotlib is None:
+            raise DatasheetError(f"matplotlib is not installed, and the curves need it: pip install -r {REQUIREMENTS}")
+        matplotlib.rcParams.update({**STYLE, "axes.prop_cycle": matplotlib.cycler(color=COLOURS)})
         rows, corners = specification()
         runs = Runs(args.folders, corners)
         CURVES.mkdir(parents=True, exist_ok=True)
@@ -528,6 +449,7 @@ def main(argv=None):
         spread_histogram(runs)
         load_curve(runs)
         trim_curve(runs)
+        noise_curve(runs)
 
         # Fill in the results table
         text, missing = results_table(runs, rows, args.name)

@@ -103,6 +103,96 @@ def settle_time(times, volts, tolerance, final=None, start=0.0):
     return max(entered - start, 0.0)
 
 
+# Noise shares
+
+NOISE_GROUPS = [
+    ("core_resistors", "xcore", "r"),
+    ("core_pnps", "xcore", "q"),
+    ("core_mos", "xcore", "m"),
+    ("ota", "xota", None),
+    ("bias", "xbias", None),
+    ("prereg", "xprereg", None),
+]
+
+
+def read_ascii_raw(path):
+    """{vector: value} of a one-point ASCII raw file, as ngspice writes the integrated noise plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{path}: not an ASCII raw file") from None
+    if points != 1:
+        raise MeasureError(f"{path}: {points} points, expected the one of an integrated noise plot")
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise MeasureError(f"{path}: garbled variable line {line.strip()[:60]!r}")
+        name = fields[1]
+        names.append(name[2:-1] if name.startswith("v(") and name.endswith(")") else name)
+    words = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    if len(words) != count:
+        raise MeasureError(f"{path}: {len(words)} values for {count} variables")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    return dict(zip(names, values))
+
+
+def device_noise(vectors):
+    """{device: integrated output noise in V rms} from an integrated noise plot, one entry a noise source.
+
+    ngspice names a device's total onoise_total, a separator and the device, and each of its parts the
+    same with a further separator and the part's name, so a name that extends another one is a part."""
+    names = sorted(name for name in vectors if name.startswith("onoise_total") and name != "onoise_total")
+    devices = {}
+    for name in names:
+        if any(name.startswith(other) and name[len(other)] in "._" for other in devices):
+            continue
+        devices[name] = vectors[name]
+    if "onoise_total" not in vectors:
+        raise MeasureError("the plot has no onoise_total")
+    if not devices:
+        raise MeasureError("the plot names no noise source")
+    return {name[len("onoise_total") + 1:]: value for name, value in devices.items()}
+
+
+def noise_group(device):
+    """(block, kind) of a device name: kind is the element letter, block the instance under the macro."""
+    if len(device) > 2 and device[1] == ".":
+        kind, path = device[0].lower(), device[2:].lower().split(".")
+        return (path[1] if len(path) > 2 and path[0] == "xdut" else "other"), kind
+    words = device.lower().split("_")
+    if words[0] == "rthermal" and len(words) > 2:
+        return words[1], "r"
+    return "other", device[0].lower()
+
+
+def noise_shares(vectors, tolerance=0.01):
+    """Percent of the output noise power in each group of NOISE_GROUPS, and in the rest."""
+    devices = device_noise(vectors)
+    total = vectors["onoise_total"]
+    power = sum(value * value for value in devices.values())
+    if total <= 0 or abs(power - total * total) > tolerance * total * total:
+        raise MeasureError(f"the sources add up to {math.sqrt(power):g} V rms, not the total {total:g}")
+    shares = {name: 0.0 for name, _, _ in NOISE_GROUPS}
+    shares["other"] = 0.0
+    for device, value in devices.items():
+        block, kind = noise_group(device)
+        group = next((name for name, where, letter in NOISE_GROUPS
+                      if where == block and letter in (None, kind)), "other")
+        shares[group] += 100 * value * value / power
+    return shares
+
+
 # Command line
 
 def main(argv=None):
@@ -123,6 +213,8 @@ def main(argv=None):
     settle.add_argument("--tolerance", type=float, required=True)
     settle.add_argument("--start", type=float, default=0.0)
     settle.add_argument("--name", default="settle_us")
+    shares = commands.add_parser("noise-shares", help="each block's share of the output noise from an integrated noise plot")
+    shares.add_argument("file")
     args = parser.parse_args(argv)
 
     try:
@@ -141,6 +233,9 @@ def main(argv=None):
             for gain in gains:
                 for frequency in args.at:
                     print(f"{next(names)} = {rejection_db(frequencies, gain, frequency):.6g}")
+        elif args.command == "noise-shares":
+            for name, share in noise_shares(read_ascii_raw(args.file)).items():
+                print(f"noise_{name}_pct = {share:.4g}")
         else:
             rows = read_columns(args.file, 2)
             seconds = settle_time([row[0] for row in rows], [row[1] for row in rows], args.tolerance, start=args.start)

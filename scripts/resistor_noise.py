@@ -58,9 +58,11 @@ def main():
         "* resistor of value R on a node of its own, whose open-circuit noise drives a transconductance of 1/R.",
         "",
     ]
-    for index, (path, first, second, ohms) in enumerate(found):
-        lines += [f"* {path}", f"Rthermal{index} thermal{index} 0 {ohms:.6g}",
-                  f"Gthermal{index} {first} {second} thermal{index} 0 {1 / ohms:.6g}"]
+    # Name each source after its resistor, so that the noise shares can tell the blocks apart
+    for path, first, second, ohms in found:
+        name = path.removeprefix(f"{INSTANCE}.").replace(".", "_")
+        lines += [f"* {path}", f"Rthermal_{name} thermal_{name} 0 {ohms:.6g}",
+                  f"Gthermal_{name} {first} {second} thermal_{name} 0 {1 / ohms:.6g}"]
     (ROOT / "benches" / "resistor_noise.spice").write_text("\n".join(lines) + "\n")
     print(f"wrote benches/resistor_noise.spice: {len(found)} resistors")
 

@@ -120,3 +120,46 @@ def test_settle_refuses_unsettled_and_disordered_waveforms():
         measure.settle_time([0, 1, 2], [0, 0.3, 0.6], 0.01, final=0.5)
     with pytest.raises(measure.MeasureError):
         measure.settle_time([0, 2, 1], [0, 0.6, 0.6], 0.01)
+
+
+# Noise shares
+
+def test_noise_shares_of_known_sources(capsys):
+    code, out, _ = run(capsys, "noise-shares", CASES / "noise_sources.raw")
+    assert code == 0
+    found = figures(out)
+    # Shares of power, not of rms volts: the OTA's 3 uV in 5.59 uV is 28.8%, not 53.7%
+    assert found["noise_core_resistors_pct"] == pytest.approx(100 * 17 / 31.25, rel=1e-3)
+    assert found["noise_core_pnps_pct"] == pytest.approx(100 * 4 / 31.25, rel=1e-3)
+    assert found["noise_ota_pct"] == pytest.approx(100 * 9 / 31.25, rel=1e-3)
+    assert found["noise_bias_pct"] == pytest.approx(100 * 1 / 31.25, rel=1e-3)
+    assert found["noise_other_pct"] == pytest.approx(100 * 0.25 / 31.25, rel=1e-3)
+    assert found["noise_core_mos_pct"] == 0
+    assert sum(found.values()) == pytest.approx(100)
+
+
+def test_noise_shares_same_in_both_orders():
+    forward = measure.noise_shares(measure.read_ascii_raw(CASES / "noise_sources.raw"))
+    backward = measure.noise_shares(measure.read_ascii_raw(CASES / "noise_sources_reversed.raw"))
+    assert forward == pytest.approx(backward)
+
+
+def test_noise_groups_by_block_and_element():
+    assert measure.noise_group("m.xdut.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt") == ("xota", "m")
+    assert measure.noise_group("q.xdut.xcore.x25.qsky130_fd_pr__pnp_05v5_w3p40l3p40") == ("xcore", "q")
+    assert measure.noise_group("rthermal_xcore_xr2a1") == ("xcore", "r")
+    assert measure.noise_group("rsupply") == ("other", "r")
+
+
+def test_noise_shares_refuse_missing_values_and_a_wrong_total(capsys, tmp_path):
+    code, out, err = run(capsys, "noise-shares", CASES / "noise_sources_short.raw")
+    assert code == 1 and out == "" and "values" in err
+    code, _, err = run(capsys, "noise-shares", CASES / "no_such_file.raw")
+    assert code == 1 and "no such file" in err
+    text = (CASES / "noise_sources.raw").read_text().splitlines()
+    at = text.index("Values:") + 12
+    text[at] = "\t1.0e-05"
+    wrong = tmp_path / "wrong_total.raw"
+    wrong.write_text("\n".join(text) + "\n")
+    code, _, err = run(capsys, "noise-shares", wrong)
+    assert code == 1 and "add up" in err

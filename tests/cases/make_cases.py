@@ -40,7 +40,36 @@ def exponential():
     (here / "settle_exponential.txt").write_text("\n".join(rows) + "\n")
 
 
+# Write integrated noise plots whose sources have known shares: core resistors 17, pnps 4, OTA 9, bias 1 and
+# the rest 0.25 parts in 31.25 of the power, listed in ngspice's order, reversed, and with one value missing
+def noise_sources():
+    sources = [
+        ("onoise_total.m.xdut.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt", 3e-6),
+        ("onoise_total.m.xdut.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt.1overf", 2e-6),
+        ("onoise_total.m.xdut.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt.id", math.sqrt(5) * 1e-6),
+        ("onoise_total_q.xdut.xcore.x25.qsky130_fd_pr__pnp_05v5_w3p40l3p40", 2e-6),
+        ("onoise_total_q.xdut.xcore.x25.qsky130_fd_pr__pnp_05v5_w3p40l3p40_ic", 2e-6),
+        ("onoise_total_rthermal_xcore_xr2a1", 4e-6),
+        ("onoise_total_rthermal_xcore_xr2a1_thermal", 4e-6),
+        ("onoise_total_r.xdut.xcore.x3.x0.rend1", 1e-6),
+        ("onoise_total.m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8", 1e-6),
+        ("onoise_total_rsupply", 0.5e-6),
+        ("inoise_total", 4.0e3),
+        ("onoise_total", math.sqrt(31.25) * 1e-6),
+        ("vn_uvrms", math.sqrt(31.25)),
+    ]
+    for name, order, drop in [("noise_sources.raw", sources, None), ("noise_sources_reversed.raw", sources[::-1], None),
+                              ("noise_sources_short.raw", sources, 3)]:
+        lines = ["Title: * synthetic noise case", "Plotname: Integrated Noise", "Flags: real",
+                 f"No. Variables: {len(order)}", "No. Points: 1", "Variables:"]
+        lines += [f"\t{index}\tv({vector})\tvoltage" for index, (vector, _) in enumerate(order)]
+        values = [f"{value:.15e}" for index, (_, value) in enumerate(order) if index != drop]
+        lines += ["Values:", f" 0\t{values[0]}"] + [f"\t{value}" for value in values[1:]]
+        (here / name).write_text("\n".join(lines) + "\n")
+
+
 ptat_ctat()
 one_pole()
 exponential()
-print("wrote tc_ptat_ctat.txt, psrr_one_pole.txt, settle_exponential.txt")
+noise_sources()
+print("wrote tc_ptat_ctat.txt, psrr_one_pole.txt, settle_exponential.txt, noise_sources*.raw")

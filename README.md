@@ -136,7 +136,7 @@ Run the tests, which is what .ci/run calls:
 
 `make ci` builds the controller netlist and the core's GDS from source, runs the pytest cases of the measurement code in scripts/, and then runs `signoff run` on every configuration in signoff/.
 
-`make logic` and `make flow` run the controller's testbench and its flow alone. After a whole run, `make datasheet` draws the datasheet's curves in doc/datasheet/ and writes its results table from build/signoff/pregap (scripts/datasheet.py, which needs ImageMagick).
+`make logic` and `make flow` run the controller's testbench and its flow alone. After a whole run, `make datasheet` draws the datasheet's curves in doc/datasheet/ and writes its results table from build/signoff/pregap (scripts/datasheet.py, which draws with matplotlib, installed by the target from scripts/datasheet-requirements.txt).
 
 Two longer sweeps run outside CI. `make crossings` runs the main, startup and stability benches where the corners do not reach (doc/crossings.md), and `make resistor-tc` runs startup, psrr and stability at both temperature ends with the res_xhigh_po body coefficient applied by length scaling (doc/design_notes.md).
 

@@ -55,7 +55,7 @@ Open TRIM pins give code 16, the centre of the range. TEN, TCK and TDI can be le
 | TEN, TCK and TDI high level | | VRR | | |
 | TCK frequency | | | 1 | MHz |
 
-VREF has a source resistance of about 300 kOhm, so you must buffer it or keep its DC load under 10 nA. A load of 10 nA to ground lowers V_REF by 3.05 mV at tt (3.3 V, 27 C), 3.51 mV at ss_cold (2.4 V, -40 C) and 2.60 mV at ff_hot (5.5 V, 125 C), in the load bench of the same run on the core's extracted netlist. Every figure in this datasheet was taken with 1 pF on VREF, the input of the next stage.
+VREF has a source resistance of about 300 kOhm, so you must buffer it or keep its DC load under 10 nA. A load of 10 nA to ground lowers V_REF by 3.05 mV at tt (3.3 V, 27 C), 3.51 mV at ss_cold (2.4 V, -40 C) and 2.60 mV at ff_hot (5.5 V, 125 C), in the load bench of the same run on the core's extracted netlist, so each nA of DC load moves V_REF by 0.26 mV to 0.35 mV. The trim corrects V_REF with the load that is present while you trim, so trim with the final load connected: a load that changes after trim moves V_REF by that much per nA on top of the trim error. Every figure in this datasheet was taken with 1 pF on VREF, the input of the next stage.
 
 TEN, TCK and TDI are 1.8 V inputs of the controller, so the tester drives them at the level of VRR (the benches use 1.5 V at ss_cold, 1.6 V at tt and 1.7 V at ff_hot) and never above 1.95 V. The supply may ramp up in 10 us or more slowly, and it may step between 2.4 V and 5.5 V in 1 us.
 
@@ -173,6 +173,8 @@ You trim at 27 C in test mode:
 3. Wait 1 ms and read TEST, which then follows V_REF within 1 mV.
 4. Try codes with override words (0x81 + 4 x code, which keeps VREF selected), waiting 1 ms after each, and keep the highest code whose V_REF does not exceed 0.6015 V.
 5. Put that code on TRIM[4:0] and lower TEN.
+
+While VREF is selected, any leakage of the tester channel on TEST is drawn from VREF through the T-switch, with V_REF's source resistance and the switch (about 350 kOhm) behind the pin. Keep the channel's leakage under 1 nA, which moves V_REF and the reading by at most about 0.35 mV, a quarter of half a trim step. A channel that leaks 3 nA already moves them by about 1 mV.
 
 The override lasts only while TEN is high. Once TEN falls the controller resets and the core takes TRIM[4:0] again, so the code must be held on the pins (from fuses or the host) in functional mode.
 

@@ -156,6 +156,22 @@ The startup bench on the extracted core (`signoff sim signoff/pregap.toml startu
 
 **Faster core loop against the test mode.** Halving the OTA's Miller capacitor to 2.5 pF (with 460 kOhm of nulling resistance, 59 degrees at ff_hot, 125 C) brought V_REF within 1% 8 to 17 us after the release instead of 14 to 23 us. It also let V_REF follow the ringing of VRR after the mux switches in the VRR/2 divider boost (a step of about 1 uA on VRR, 12 mV of dip), and the disturbance at ss_cold rose to 0.38 mV against 0.18 mV with 5 pF (schematic). The Miller capacitor stays at 5 pF, which leaves 40 us at ss_cold, -40 C.
 
+## Noise
+
+**Output-sink filter capacitors at their bias.** The filter on NK (the gate of the OTA's output sink) used two nfet_01v8 capacitors of 20 x 20 um with their gate at 0.66 V to 0.73 V, near the threshold. In a capacitance deck at 1 kHz they gave 2.80 pF each at 0.7 V at every corner, but 2.0 pF at ss, -40 C and 2.5 pF at ff, 125 C with the gate at 0.5 V, so the filter's value followed NK's bias. They are now pfet_01v8 devices in accumulation, with the gate on NK and the well and diffusions on VSS, which hold 2.77 pF to 3.23 pF from 0.5 V to 0.9 V at every corner. A PMOS to VRR is not used, because it coupled VRR into the output sink (see the output sink filter note above). The filter's corner in benches/ota_filter.sp went from 55.2, 64.9 and 77.5 kHz to 50.7, 59.8 and 73.2 kHz at ss_cold, tt and ff_hot.
+
+**Where the noise comes from.** The noise bench now writes the integrated output noise of every source and prints each block's share of the power. In a run of the noise bench on the extracted core at tt (3.3 V, 27 C, 269.4 uVrms), the OTA gave 47.2% (input pair, folding sinks and their degeneration), the core's resistors 41.6% (mostly the R2 segments below the taps), the core's pnps 9.5% (Q1's flicker), the core's MOS devices 0.9% and the bias 0.7%. V_REF's density is 9.3 uV/rtHz at 10 Hz and 1.3 uV/rtHz to 1.6 uV/rtHz from 1 kHz up to V_REF's pole near 35 kHz, and the integral passes 100 uVrms at 3.2 kHz. The row therefore needs V_REF's bandwidth near 1.5 kHz, or the white floor cut about four times, which takes about sixteen times the current of the core and the OTA against the 30 uA supply limit.
+
+**Three attempts at 100 uVrms on VREF.** Each was a copy of the macro's schematic (`signoff sim ... --schematic`), run in the noise bench at tt and the startup bench at ss_cold, -40 C, 2.4 V. The same runs of the unchanged schematic gave 271.1 uVrms and 36.2 us.
+
+| Attempt | Noise at tt | Start-up at ss_cold, -40 C |
+|---|---|---|
+| VREF capacitor four times larger (16 units, about 30 pF) | 194.7 uVrms | 77.2 us |
+| VREF capacitor 32 times larger (128 units, about 243 pF) | 99.4 uVrms | V_REF still at 0.349 V after 110 us |
+| OTA Miller capacitor four times larger (20 pF), a slower core loop | 202.1 uVrms | 90.3 us, release at 34.0 us |
+
+Only the 243 pF filter reaches the row, and there the pnps' flicker is 43% of what is left. It would need a start-up path that charges 243 pF to within about 0.2% of V_REF before it is joined to VREF, which takes a unity-gain buffer that follows V_REF while the core starts, and about 120,000 um2 of MIM (about 60,000 um2 stacked over MOS capacitance), more than twice the drawn core. The trim search also settles 30 us a bit, against the filter's 72 us time constant, so the filter would have to stay off VREF in test mode. A buffer, a switched filter capacitor and its area are the buffered, filtered output planned beyond the specification, so the stretch row stays a printed miss on the unbuffered output.
+
 ## Test mux and controller
 
 **VRR/2 settling.** The 2 MOhm Thevenin resistance of the always-on divider against the 100 pF tester load (200 us) left the pin 5 to 7 mV short of VRR/2 after 1 ms. A second divider of 2 x 2 MOhm is switched in parallel while VRR/2 is selected.
@@ -210,7 +226,7 @@ The startup bench on the extracted core (`signoff sim signoff/pregap.toml startu
 
 ## Datasheet
 
-**No plotting library.** matplotlib is not installed, and ImageMagick's SVG renderer dropped lines and rotated text. scripts/datasheet.py draws each curve in ImageMagick's own drawing language and converts it with `magick`.
+**Hand-drawn plots.** matplotlib is not installed on the machine, and ImageMagick's SVG renderer dropped lines and rotated text, so the first datasheet script drew each curve in ImageMagick's own drawing language, about 175 lines of axes, ticks and legends. `make datasheet` now installs matplotlib from scripts/datasheet-requirements.txt (pinned) and the script draws every curve with it.
 
 **Start-up curve crowded by samples.** The first start-up plot drew every run of the startup bench, the 30 mismatch samples of start_core_mismatch among them. The curves now leave out the sample runs.
 
