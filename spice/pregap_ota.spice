@@ -64,7 +64,7 @@ XCK2 VSS NK VSS VSS sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=
 XMBP NB VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; a sixteenth of a bias slice, 0.03 uA
 XMBN NB NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; trips with NR near VBN
 XMBS VRR NB NR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; source follower into NR
-XMBK VRR NB NK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; source follower into NK, wide because the accumulation capacitors keep their value while NK is still low
+XMBK VRR NB NK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; source follower into NK
 
 * Miller compensation
 XCC1 NC OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, sets the core loop's slew during start-up

@@ -158,7 +158,7 @@ The startup bench on the extracted core (`signoff sim signoff/pregap.toml startu
 
 ## Noise
 
-**Output-sink filter capacitors at their bias.** The filter on NK (the gate of the OTA's output sink) used two nfet_01v8 capacitors of 20 x 20 um with their gate at 0.66 V to 0.73 V, near the threshold. In a capacitance deck at 1 kHz they gave 2.80 pF each at 0.7 V at every corner, but 2.0 pF at ss, -40 C and 2.5 pF at ff, 125 C with the gate at 0.5 V, so the filter's value followed NK's bias. They are now pfet_01v8 devices in accumulation, with the gate on NK and the well and diffusions on VSS, which hold 2.77 pF to 3.23 pF from 0.5 V to 0.9 V at every corner. A PMOS to VRR is not used, because it coupled VRR into the output sink (see the output sink filter note above). The filter's corner in benches/ota_filter.sp went from 55.2, 64.9 and 77.5 kHz to 50.7, 59.8 and 73.2 kHz at ss_cold, tt and ff_hot. An accumulation capacitor also keeps its value while NK is still low at power-up, where the NMOS had about half, so the follower that charges NK was too weak: the whole run of commit efc6099 gave startup_time 32.5 us to 42.0 us (37.1 us at tt, 125 C, against 28.0 us) and start_time_mismatch up to 43.8 us. The follower XMBK is now 1 um wide instead of 0.42 um, which gave 28.8 us to 37.6 us in runs of the startup bench at every corner and 28.7 us to 40.5 us over the 30 mismatch samples at tt, -40 C. A follower of 2 um was slower again in the same runs (31.1 us to 39.0 us).
+**Output-sink filter capacitors at their bias.** The filter on NK (the gate of the OTA's output sink) used two nfet_01v8 capacitors of 20 x 20 um with their gate at 0.66 V to 0.73 V, near the threshold. In a capacitance deck at 1 kHz they gave 2.80 pF each at 0.7 V at every corner, but 2.0 pF at ss, -40 C and 2.5 pF at ff, 125 C with the gate at 0.5 V, so the filter's value followed NK's bias. They are now pfet_01v8 devices in accumulation, with the gate on NK and the well and diffusions on VSS, which hold 2.77 pF to 3.23 pF from 0.5 V to 0.9 V at every corner. A PMOS to VRR is not used, because it coupled VRR into the output sink (see the output sink filter note above). The filter's corner in benches/ota_filter.sp went from 55.2, 64.9 and 77.5 kHz to 50.7, 59.8 and 73.2 kHz at ss_cold, tt and ff_hot. An accumulation capacitor also keeps its value while NK is still low at power-up, where the NMOS had about half, so the follower that charges NK was too weak: the whole run of commit efc6099 gave startup_time 32.5 us to 42.0 us (37.1 us at tt, 125 C, against 28.0 us) and start_time_mismatch up to 43.8 us. A follower XMBK of 1 um instead of 0.42 um gave 28.8 us to 37.6 us in runs of the startup bench at every corner and 28.7 us to 40.5 us over the 30 mismatch samples at tt, -40 C, and one of 2 um was slower again (31.1 us to 39.0 us). The whole run with the 1 um follower (commit 6f6c550) then failed vref_corners, vrr_band and vrr_peak_ramp in the main bench at ff_hot, 125 C, with V_REF at 7.45 V, VRR at 6.45 V above the 5.5 V supply and the supply taking 1.6 mA back. A rerun with every node saved showed the nodes between the four series units of R3's base (NR1 to NR3, which meet nothing but poly) at up to -1.06e7 V from about 22 us on, the negative-resistance state of res_xhigh_po's body term that the trim segments met before, reached by a different solver path. The follower is back at 0.42 um, where the whole run of commit efc6099 passed every row, and the poly-only nodes of R3's base stay a hazard for any change of the start-up's path.
 
 **Where the noise comes from.** The noise bench now writes the integrated output noise of every source and prints each block's share of the power. In a run of the noise bench on the extracted core at tt (3.3 V, 27 C, 269.4 uVrms), the OTA gave 47.2% (input pair, folding sinks and their degeneration), the core's resistors 41.6% (mostly the R2 segments below the taps), the core's pnps 9.5% (Q1's flicker), the core's MOS devices 0.9% and the bias 0.7%. V_REF's density is 9.3 uV/rtHz at 10 Hz and 1.3 uV/rtHz to 1.6 uV/rtHz from 1 kHz up to V_REF's pole near 35 kHz, and the integral passes 100 uVrms at 3.2 kHz. The row therefore needs V_REF's bandwidth near 1.5 kHz, or the white floor cut about four times, which takes about sixteen times the current of the core and the OTA against the 30 uA supply limit.
 
