@@ -125,7 +125,7 @@ def test_settle_refuses_unsettled_and_disordered_waveforms():
 # Noise shares
 
 def test_noise_shares_of_known_sources(capsys):
-    code, out, _ = run(capsys, "noise-shares", CASES / "noise_sources.raw")
+    code, out, _ = run(capsys, "noise-shares", CASES / "noise_sources.txt")
     assert code == 0
     found = figures(out)
     # Shares of power, not of rms volts: the OTA's 3 uV in 5.59 uV is 28.8%, not 53.7%
@@ -139,8 +139,8 @@ def test_noise_shares_of_known_sources(capsys):
 
 
 def test_noise_shares_same_in_both_orders():
-    forward = measure.noise_shares(measure.read_ascii_raw(CASES / "noise_sources.raw"))
-    backward = measure.noise_shares(measure.read_ascii_raw(CASES / "noise_sources_reversed.raw"))
+    forward = measure.noise_shares(measure.read_ascii_raw(CASES / "noise_sources.txt"))
+    backward = measure.noise_shares(measure.read_ascii_raw(CASES / "noise_sources_reversed.txt"))
     assert forward == pytest.approx(backward)
 
 
@@ -152,14 +152,14 @@ def test_noise_groups_by_block_and_element():
 
 
 def test_noise_shares_refuse_missing_values_and_a_wrong_total(capsys, tmp_path):
-    code, out, err = run(capsys, "noise-shares", CASES / "noise_sources_short.raw")
+    code, out, err = run(capsys, "noise-shares", CASES / "noise_sources_short.txt")
     assert code == 1 and out == "" and "values" in err
-    code, _, err = run(capsys, "noise-shares", CASES / "no_such_file.raw")
+    code, _, err = run(capsys, "noise-shares", CASES / "no_such_file.txt")
     assert code == 1 and "no such file" in err
-    text = (CASES / "noise_sources.raw").read_text().splitlines()
+    text = (CASES / "noise_sources.txt").read_text().splitlines()
     at = text.index("Values:") + 12
     text[at] = "\t1.0e-05"
-    wrong = tmp_path / "wrong_total.raw"
+    wrong = tmp_path / "wrong_total.txt"
     wrong.write_text("\n".join(text) + "\n")
     code, _, err = run(capsys, "noise-shares", wrong)
     assert code == 1 and "add up" in err

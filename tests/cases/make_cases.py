@@ -58,8 +58,8 @@ def noise_sources():
         ("onoise_total", math.sqrt(31.25) * 1e-6),
         ("vn_uvrms", math.sqrt(31.25)),
     ]
-    for name, order, drop in [("noise_sources.raw", sources, None), ("noise_sources_reversed.raw", sources[::-1], None),
-                              ("noise_sources_short.raw", sources, 3)]:
+    for name, order, drop in [("noise_sources.txt", sources, None), ("noise_sources_reversed.txt", sources[::-1], None),
+                              ("noise_sources_short.txt", sources, 3)]:
         lines = ["Title: * synthetic noise case", "Plotname: Integrated Noise", "Flags: real",
                  f"No. Variables: {len(order)}", "No. Points: 1", "Variables:"]
         lines += [f"\t{index}\tv({vector})\tvoltage" for index, (vector, _) in enumerate(order)]
@@ -72,4 +72,4 @@ ptat_ctat()
 one_pole()
 exponential()
 noise_sources()
-print("wrote tc_ptat_ctat.txt, psrr_one_pole.txt, settle_exponential.txt, noise_sources*.raw")
+print("wrote tc_ptat_ctat.txt, psrr_one_pole.txt, settle_exponential.txt, noise_sources*.txt")

@@ -68,7 +68,7 @@ The controller (rtl/pregap_ctrl.sv) is checked in two command benches. tests/log
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit c1953db on 2026-12-26, with an empty HOME, which took 27.9 minutes on 8 cores while other simulations shared the machine, and ended SIGNOFF PASS for both signoff/pregap.toml and signoff/pregap_core.toml. The core is simulated from its extracted layout (marked extracted); the other blocks from their schematics, with the controller as its synthesised gate netlist on the kit's transistor models. The worst value over the row's corners, temperatures and samples is given. The datasheet's table gives the minimum, typical and maximum of every row from the same run.
+Every figure below comes from one run of `.ci/run` in a clean clone of commit 4bd19da on 2026-12-26, with an empty HOME and nothing else running, which took 40.0 minutes on 8 cores and ended SIGNOFF PASS for both signoff/pregap.toml and signoff/pregap_core.toml. A run of commit efc6099, whose circuits, benches and scripts are the same, took 31.7 minutes and wrote the same spec/values.csv. The core is simulated from its extracted layout (marked extracted); the other blocks from their schematics, with the controller as its synthesised gate netlist on the kit's transistor models. The worst value over the row's corners, temperatures and samples is given. The datasheet's table gives the minimum, typical and maximum of every row from the same run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -78,8 +78,8 @@ Every figure below comes from one run of `.ci/run` in a clean clone of commit c1
 | tc_trimmed | at most 60 ppm/C | 29.2 ppm/C | ss_cold | extracted | met |
 | line_regulation | at most 2 mV | 0.0002 mV | every corner, 2.4 V to 5.5 V | extracted | met |
 | psrr_10k | at least 55 dB | 89.4 dB | ss_cold, 125 C | extracted | met |
-| psrr_1m (stretch) | at least 30 dB | 95.4 dB | ff_hot, -40 C | extracted | met |
-| startup_time | at most 50 us | 37.5 us | ss_cold, -40 C, 2.4 V (28.0 us at tt, 125 C) | extracted | met |
+| psrr_1m (stretch) | at least 30 dB | 95.3 dB | ff_hot, -40 C | extracted | met |
+| startup_time | at most 50 us | 42.0 us | ss_cold, 125 C, 2.4 V (32.5 us at ff_hot, 125 C) | extracted | met |
 | start_prereg | 1.45 V to 1.85 V | 1.567 V | ss_cold, 125 C | extracted | met |
 | start_bias | at least 0.1 uA | 0.400 uA | ss_cold, -40 C | extracted | met |
 | start_core | 0.552 V to 0.648 V | 0.5960 V | ff_hot, 125 C | extracted | met |
@@ -88,18 +88,18 @@ Every figure below comes from one run of `.ci/run` in a clean clone of commit c1
 | trim_error | -0.5% to 0.5% | -0.20% to 0.24% | 30 samples at tt | extracted | met |
 | untrimmed_spread (stretch) | -8% to 8% at 3 sigma | -4.8% to 4.8% | 30 samples at tt | extracted | met |
 | testmode_settle | at most 1 mV | 0.002 mV | ff_hot | extracted | met |
-| testmode_disturb | at most 0.5 mV | 0.18 mV | tt | extracted | met |
+| testmode_disturb | at most 0.5 mV | 0.184 mV | tt | extracted | met |
 | noise (stretch) | at most 100 uVrms | 302 uVrms | ff_hot | extracted | missed |
 | model_agreement | at most 1 mV | 0.256 mV | tt, -40 C | model against extracted | met |
 | logic_bench, logic_reset | 0 | 0, 0 | one run | RTL in Icarus | met |
 | flow_setup, flow_hold | at least 0 ns | 15.14 ns, 0.230 ns | ss_n40C_1v40, ff_n40C_1v95 | routed controller | met |
 | flow_routed | 0 | 0 | one run | routed controller | met |
-| brownout_restart (own) | -1% to 1% | 0.032% | ss_cold, -40 C | extracted | met |
+| brownout_restart (own) | -1% to 1% | 0.046% | ss_cold, -40 C | extracted | met |
 | brownout_vrr_peak (own) | at most 1.95 V | 1.893 V | ff_hot, 125 C | extracted | met |
-| start_time_mismatch (own) | at most 50 us | 39.4 us | 30 samples at tt, -40 C, 2.4 V | extracted | met |
+| start_time_mismatch (own) | at most 50 us | 43.8 us | 30 samples at tt, -40 C, 2.4 V | extracted | met |
 | dead_state_restart (own, pregap_core.toml) | -1% to 1% | 0.022% | ss_cold, -40 C | extracted core, ideal rail | met |
 | vrr_band (own) | 1.45 V to 1.85 V | 1.567 V | ss_cold, 125 C | extracted | met |
-| vrr_peak_ramp, vrr_peak_startup, vrr_peak_step (own) | at most 1.95 V | 1.646 V, 1.636 V, 1.872 V | ff_hot, -40 C; ff_hot, -40 C; ss_cold, -40 C | extracted | met |
+| vrr_peak_ramp, vrr_peak_startup, vrr_peak_step (own) | at most 1.95 V | 1.650 V, 1.637 V, 1.876 V | ff_hot, -40 C; ff_hot, -40 C; ss_cold, -40 C | extracted | met |
 | vrr_min_step (own) | at least 1.35 V | 1.467 V | ss_cold, 125 C | extracted | met |
 | step_keeps_test_word, step_keeps_selection (own) | at most 2 mV, 1 mV | 0.0018 mV, 0.0026 mV | ss_cold | extracted | met |
 | tenup_mux_off, tenup_pin_trim (own) | at most 5 mV, 0.582 V to 0.618 V | 0.015 mV, 0.5960 V | ff_hot, 125 C | extracted | met |
@@ -113,14 +113,13 @@ Every figure below comes from one run of `.ci/run` in a clean clone of commit c1
 | ota_saturation (own) | at least 50 mV | 110 mV | ss_cold, -40 C | extracted | met |
 | core_start_residual, prereg_start_residual (own) | at most 1 nA, 50 nA | 0.0008 nA, 0.002 nA | ff_hot, 125 C | extracted | met |
 | load_shift_10na, load_state (own) | at most 4 mV, 0.582 V to 0.618 V | 3.51 mV, 0.5960 V | ss_cold; ff_hot | extracted | met |
+| ota_filter_corner (own) | at most 80 kHz | 73.2 kHz | ff_hot | schematic | met |
 
-The startup bench prints the power-up's milestones beside settle_us. At ss_cold, -40 C, 2.4 V, VRR is in its band at 17.0 us, the bias at 90% of its current at 12.9 us, the core's start-up released at 25.8 us and V_REF within 1% at 37.5 us (the datasheet gives every corner). The planted faults were all caught: swapped OTA inputs and a reversed trim bus in the top (vref_typical), R1 typed 2 um short in the core's schematic (model_agreement), swapped VRR/2 and VEB select codes in the controller (logic bench), and a missing trim unit in the core's layout (LVS). signoff/pregap_core.toml reports zero DRC errors, an LVS match of the core's 88 devices and 16 ports, vref_block within 0.582 V to 0.618 V and dead_state_restart within 1% at every corner.
+The startup bench prints the power-up's milestones beside settle_us. At ss_cold, 125 C, 2.4 V, VRR is in its band at 17.2 us, the bias at 90% of its current at 11.3 us, the core's start-up released at 20.5 us and V_REF within 1% at 42.0 us (the datasheet gives every corner). The planted faults were all caught: swapped OTA inputs and a reversed trim bus in the top (vref_typical), R1 typed 2 um short in the core's schematic (model_agreement), swapped VRR/2 and VEB select codes in the controller (logic bench), and a missing trim unit in the core's layout (LVS). signoff/pregap_core.toml reports zero DRC errors, an LVS match of the core's 88 devices and 16 ports, vref_block within 0.582 V to 0.618 V and dead_state_restart within 1% at every corner.
 
-The noise stretch row is further from its limit than before (302 uVrms against 266 uVrms), because the VREF capacitor is now 7.6 pF so that V_REF's filter fits the start-up budget. The dead-state block run of the core also passes with the former detector, because the OTA then drifts out of the dead region on its own in that run, so the macro's brown-out bench is the test that shows the fault of that detector (-63.6% at tt, -40 C).
+The noise stretch row is missed at 241 uVrms to 302 uVrms. The noise bench prints each block's share of the noise power: the OTA 40% to 53%, the core's resistors 38% to 46% and the core's pnps 7% to 13%. Three trials recorded in doc/design_notes.md show that 100 uVrms on VREF needs about 243 pF there (99.4 uVrms at tt) and a buffered path that charges it while the core starts, which is the buffered output planned beyond the specification, so the row stays a printed miss. The OTA's output-sink filter capacitors are PMOS devices in accumulation, which hold their value at NK's bias at every corner (ota_filter_corner), and they cost the start-up about 4.5 us at ss_cold, 125 C and 9 us at tt, 125 C against the run of commit c1953db, still inside the 50 us limit. The dead-state block run of the core also passes with the former detector, because the OTA then drifts out of the dead region on its own in that run, so the macro's brown-out bench is the test that shows the fault of that detector (-63.6% at tt, -40 C).
 
-A second run of `.ci/run` in a clean clone of commit 7839817, which adds those defaults and the documents, took 23.4 minutes on 8 cores with nothing else running, ended SIGNOFF PASS for both configurations and wrote the same spec/values.csv to the last digit.
-
-After the first run the model's default parameters were set to the values that its bench took in the run, and the controller's testbench was run again with them by hand (`make logic`: 0 failures, 0 unknown outputs). The bench overrides every default with its own figures, so model_agreement does not depend on them.
+The model's default parameters are the values that its bench took in the run of commit c1953db, and model_agreement, the logic bench and the flow gave the same figures in this run. The bench overrides every default with its own figures, so model_agreement does not depend on them.
 
 ## Running it
 

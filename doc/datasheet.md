@@ -64,7 +64,7 @@ TEN, TCK and TDI are 1.8 V inputs of the controller, so the tester drives them a
 The table below is written from the sign-off run by scripts/datasheet.py (`make datasheet`). Each row is held at the corners, temperatures, supplies and mismatch samples named in signoff/pregap.toml, and the limit is the specification's. The three corners are tt (3.3 V, 27 C), ss_cold (ss devices, 2.4 V, -40 C, high resistors and capacitors) and ff_hot (ff devices, 5.5 V, 125 C, low resistors and capacitors). Rows marked stretch gate nothing, and rows marked own are the project's checks beside the specification's.
 
 <!-- results table: written by scripts/datasheet.py -->
-Figures from the whole run of commit c1953db. Min and max are taken over every corner, temperature, supply and mismatch sample of the row, and typical is the tt corner at 27 C and 3.3 V.
+Figures from the whole run of commit 4bd19da. Min and max are taken over every corner, temperature, supply and mismatch sample of the row, and typical is the tt corner at 27 C and 3.3 V.
 
 | Row | Limit | Min | Typical | Max | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -72,20 +72,20 @@ Figures from the whole run of commit c1953db. Min and max are taken over every c
 | vref_corners | 0.582 V to 0.618 V | 0.596 V |  | 0.6013 V | extracted core | met |
 | idd_typical | at most 30 uA | 16.73 uA | 16.73 uA | 16.73 uA | extracted core | met |
 | tc_trimmed | at most 60 ppm/C | 24.52 ppm/C | 27.52 ppm/C | 29.24 ppm/C | extracted core | met |
-| line_regulation | at most 2 mV | 2.672e-05 mV | 5.098e-05 mV | 0.0001619 mV | extracted core | met |
-| psrr_10k | at least 55 dB | 89.42 dB | 93 dB | 97.15 dB | extracted core | met |
-| psrr_1m (stretch) | at least 30 dB | 95.35 dB | 102.4 dB | 108.8 dB | extracted core | met |
-| startup_time | at most 50 us | 27.97 us |  | 37.49 us | extracted core | met |
+| line_regulation | at most 2 mV | 2.675e-05 mV | 5.099e-05 mV | 0.000162 mV | extracted core | met |
+| psrr_10k | at least 55 dB | 89.39 dB | 92.99 dB | 97.15 dB | extracted core | met |
+| psrr_1m (stretch) | at least 30 dB | 95.29 dB | 102.4 dB | 108.6 dB | extracted core | met |
+| startup_time | at most 50 us | 32.53 us |  | 42.04 us | extracted core | met |
 | start_prereg | 1.45 V to 1.85 V | 1.567 V |  | 1.623 V | extracted core | met |
 | start_bias | at least 0.1 uA | 0.3996 uA |  | 0.7806 uA | extracted core | met |
 | start_core | 0.552 V to 0.648 V | 0.596 V |  | 0.6013 V | extracted core | met |
 | stability_core | at least 45 deg | 74.66 deg |  | 81.82 deg | extracted core | met |
-| stability_prereg | at least 45 deg | 74.64 deg |  | 81.89 deg | extracted core | met |
+| stability_prereg | at least 45 deg | 74.64 deg |  | 81.9 deg | extracted core | met |
 | trim_error | -0.5% to 0.5% | -0.2038% |  | 0.239% | extracted core | met |
 | untrimmed_spread (stretch) | -8% to 8% at 3 sigma | -4.841% |  | 4.821% | extracted core | met |
 | testmode_settle | at most 1 mV | 0 mV | 0.0001 mV | 0.002 mV | extracted core | met |
-| testmode_disturb | at most 0.5 mV | 0.1711 mV | 0.1822 mV | 0.1822 mV | extracted core | met |
-| noise (stretch) | at most 100 uV | 241.2 uV | 269.7 uV | 302.4 uV | extracted core | missed |
+| testmode_disturb | at most 0.5 mV | 0.1733 mV | 0.1843 mV | 0.1843 mV | extracted core | met |
+| noise (stretch) | at most 100 uV | 240.8 uV | 269.4 uV | 302 uV | extracted core | missed |
 | model_agreement | at most 1 mV | 0.2559 mV | 0.2559 mV | 0.2559 mV | model against extracted core | met |
 | logic_bench | at most 0 | 0 | 0 | 0 | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 | 0 | 0 | RTL in Icarus | met |
@@ -93,9 +93,9 @@ Figures from the whole run of commit c1953db. Min and max are taken over every c
 | flow_hold | at least 0 ns | 0.2303 ns | 0.2303 ns | 0.2303 ns | routed controller | met |
 | flow_routed | at most 0 | 0 | 0 | 0 | routed controller | met |
 | vrr_band (own) | 1.45 V to 1.85 V | 1.567 V | 1.586 V | 1.623 V | extracted core | met |
-| vrr_peak_ramp (own) | at most 1.95 V | 1.571 V |  | 1.645 V | extracted core | met |
-| vrr_peak_startup (own) | at most 1.95 V | 1.571 V |  | 1.636 V | extracted core | met |
-| vrr_peak_step (own) | at most 1.95 V | 1.66 V |  | 1.872 V | extracted core | met |
+| vrr_peak_ramp (own) | at most 1.95 V | 1.573 V |  | 1.65 V | extracted core | met |
+| vrr_peak_startup (own) | at most 1.95 V | 1.573 V |  | 1.637 V | extracted core | met |
+| vrr_peak_step (own) | at most 1.95 V | 1.66 V |  | 1.876 V | extracted core | met |
 | vrr_min_step (own) | at least 1.35 V | 1.467 V |  | 1.529 V | extracted core | met |
 | step_keeps_test_word (own) | at most 2 mV | 0.0004 mV |  | 0.0018 mV | extracted core | met |
 | step_keeps_selection (own) | at most 1 mV | 0 mV |  | 0.0026 mV | extracted core | met |
@@ -104,7 +104,7 @@ Figures from the whole run of commit c1953db. Min and max are taken over every c
 | testmode_half (own) | at most 1 mV | 0.0001 mV | 0.0001 mV | 0.0014 mV | extracted core | met |
 | testmode_veb (own) | at most 1 mV | 0.0001 mV | 0.0001 mV | 0.0011 mV | extracted core | met |
 | psrr_prereg_10k (own, stretch) | at least 30 dB | 47.3 dB | 49.45 dB | 51.63 dB | extracted core | met |
-| psrr_core_10k (own, stretch) | at least 35 dB | 42.11 dB | 43.55 dB | 45.52 dB | extracted core | met |
+| psrr_core_10k (own, stretch) | at least 35 dB | 42.09 dB | 43.54 dB | 45.52 dB | extracted core | met |
 | tc_plain (own, stretch) | at most 60 ppm/C | 42.48 ppm/C | 42.48 ppm/C | 49.53 ppm/C | extracted core | met |
 | stability_state_core (own) | 0.582 V to 0.618 V | 0.596 V |  | 0.6013 V | extracted core | met |
 | stability_state_prereg (own) | 0.582 V to 0.618 V | 0.596 V |  | 0.6013 V | extracted core | met |
@@ -115,13 +115,14 @@ Figures from the whole run of commit c1953db. Min and max are taken over every c
 | core_step_overshoot (own) | at most 25% | 0% |  | 0.001666% | extracted core | met |
 | load_shift_10na (own) | at most 4 mV | 2.595 mV | 3.052 mV | 3.508 mV | extracted core | met |
 | load_state (own) | 0.582 V to 0.618 V | 0.596 V | 0.6013 V | 0.6013 V | extracted core | met |
+| ota_filter_corner (own) | at most 80 kHz | 50.68 kHz | 59.8 kHz | 73.21 kHz | schematic | met |
 | core_start_transitions (own) | at most 1 | 0 |  | 0 | extracted core | met |
-| brownout_restart (own) | -1% to 1% | 0.0002852% |  | 0.03158% | extracted core | met |
+| brownout_restart (own) | -1% to 1% | 0.0004027% |  | 0.04585% | extracted core | met |
 | brownout_vrr_peak (own) | at most 1.95 V | 1.788 V |  | 1.893 V | extracted core | met |
 | start_core_mismatch (own) | 0.552 V to 0.648 V | 0.5806 V |  | 0.621 V | extracted core | met |
-| start_time_mismatch (own) | at most 50 us | 28.55 us |  | 39.43 us | extracted core | met |
+| start_time_mismatch (own) | at most 50 us | 30.37 us |  | 43.83 us | extracted core | met |
 | ota_saturation (own) | at least 50 mV | 110 mV |  | 133 mV | extracted core | met |
-| core_start_residual (own) | at most 1 nA | 1.323e-10 nA |  | 0.0008394 nA | extracted core | met |
+| core_start_residual (own) | at most 1 nA | 5.338e-10 nA |  | 0.0008394 nA | extracted core | met |
 | prereg_start_residual (own) | at most 50 nA | 3.556e-12 nA |  | 0.001799 nA | extracted core | met |
 <!-- end of results table -->
 
@@ -143,24 +144,42 @@ The curves are drawn by the same script from the waveform files of the same run.
 
 ![V_REF against trim code](datasheet/vref_trim.png)
 
+![Output noise density](datasheet/noise_density.png)
+
 ## Start-up
 
-After a 10 us supply ramp to 2.4 V, V_REF settles within 1% in 28.0 us to 37.5 us over the corners and temperatures, and within 39.4 us over 30 mismatch samples at tt, -40 C (startup curve above, startup_time and start_time_mismatch in the table). Allow 40 us from the start of the ramp before you use V_REF. The power-up runs in four phases, which the startup bench prints as milestones from the start of the ramp:
+After a 10 us supply ramp to 2.4 V, V_REF settles within 1% in 32.5 us to 42.0 us over the corners and temperatures, and within 43.8 us over 30 mismatch samples at tt, -40 C (startup curve above, startup_time and start_time_mismatch in the table). Allow 45 us from the start of the ramp before you use V_REF. The power-up runs in four phases, which the startup bench prints as milestones from the start of the ramp:
 
 | Corner, 2.4 V | VRR in its band | Bias at 90% | Core start-up released | V_REF within 1% |
 |---|---|---|---|---|
-| tt, -40 C | 14.8 us | 11.4 us | 22.2 us | 30.8 us |
-| tt, 125 C | 15.0 us | 10.2 us | 18.3 us | 28.0 us |
-| ss_cold, -40 C | 17.0 us | 12.9 us | 25.8 us | 37.5 us |
-| ss_cold, 125 C | 17.3 us | 11.3 us | 20.3 us | 33.7 us |
-| ff_hot, -40 C | 12.9 us | 10.2 us | 19.5 us | 31.4 us |
-| ff_hot, 125 C | 13.1 us | 9.5 us | 16.8 us | 30.7 us |
+| tt, -40 C | 14.8 us | 11.4 us | 22.5 us | 38.9 us |
+| tt, 125 C | 15.0 us | 10.2 us | 18.5 us | 37.1 us |
+| ss_cold, -40 C | 17.0 us | 12.9 us | 26.2 us | 36.0 us |
+| ss_cold, 125 C | 17.2 us | 11.3 us | 20.5 us | 42.0 us |
+| ff_hot, -40 C | 12.9 us | 10.2 us | 19.8 us | 34.5 us |
+| ff_hot, 125 C | 13.1 us | 9.5 us | 16.9 us | 32.5 us |
 
 The bias runs before the rail has settled into its band, and the OTA's folding stage is charged by followers while the bias starts. The core's start-up compares Q1's emitter with a replica pnp fed from the bias and injects current into Q1's side until Q1 conducts, so the core leaves both its zero-current state and the state in which both pnps are off. The controller accepts words once VRR_OK is high.
 
 ## Brown-out
 
-A dip of the supply ends the way a cold start begins. When VDD falls to 1.0 V for 20 us with 1 us edges and returns to the corner supply, V_REF is back within 0.032% of its value before the dip 50 us after the return at every corner, -40 C and 125 C, and VRR peaks at 1.79 V to 1.89 V on the return (brownout_restart and brownout_vrr_peak in the table). During the dip VRR_OK falls, so the controller resets, a trim override is lost and the mux turns off. Shift the test words again after the supply has returned.
+A dip of the supply ends the way a cold start begins. When VDD falls to 1.0 V for 20 us with 1 us edges and returns to the corner supply, V_REF is back within 0.046% of its value before the dip 50 us after the return at every corner, -40 C and 125 C, and VRR peaks at 1.79 V to 1.89 V on the return (brownout_restart and brownout_vrr_peak in the table). During the dip VRR_OK falls, so the controller resets, a trim override is lost and the mux turns off. Shift the test words again after the supply has returned.
+
+## Noise
+
+V_REF's output noise from 10 Hz to 100 kHz is 241 uVrms at ss_cold, 269 uVrms at tt and 302 uVrms at ff_hot, all at 3.3 V, in the noise bench of the whole run of commit 4bd19da on the core's extracted netlist. That misses the specification's stretch limit of 100 uVrms. The density is about 9 uV/rtHz at 10 Hz, where the pnps' flicker dominates, and 1.3 uV/rtHz to 1.6 uV/rtHz from 1 kHz up to V_REF's own pole near 35 kHz (noise curve above). The figures are estimates from .noise. The kit's res_xhigh_po makes no thermal noise in ngspice, so the bench adds a 4kT/R noise current across every one of them.
+
+The bench also gives each block's share of the noise power:
+
+| Source | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| OTA (input pair, folding sinks and their degeneration) | 39.9% | 47.2% | 53.4% |
+| Core resistors (mostly R2 below the taps) | 45.9% | 41.6% | 38.0% |
+| Core pnps | 12.6% | 9.5% | 6.8% |
+| Core MOS devices | 0.8% | 0.9% | 1.0% |
+| Bias and pre-regulator | 0.8% | 0.8% | 0.7% |
+
+If your circuit needs less noise, buffer V_REF and filter it after the buffer. A single pole near 2 kHz brought the noise to 99 uVrms at tt in a trial with the filter on VREF itself (design notes), and the pnps' flicker then sets most of what is left.
 
 ## Trimming
 
