@@ -68,7 +68,7 @@ The controller (rtl/pregap_ctrl.sv) is checked in two command benches. tests/log
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit 4bd19da on 2026-12-26, with an empty HOME and nothing else running, which took 40.0 minutes on 8 cores and ended SIGNOFF PASS for both signoff/pregap.toml and signoff/pregap_core.toml. A run of commit efc6099, whose circuits, benches and scripts are the same, took 31.7 minutes and wrote the same spec/values.csv. The core is simulated from its extracted layout (marked extracted); the other blocks from their schematics, with the controller as its synthesised gate netlist on the kit's transistor models. The worst value over the row's corners, temperatures and samples is given. The datasheet's table gives the minimum, typical and maximum of every row from the same run.
+Every figure below comes from one run of `.ci/run` in a clean clone of commit 4bd19da on 2026-12-26, with an empty HOME and nothing else running, which took 40.0 minutes on 8 cores and ended SIGNOFF PASS for both signoff/pregap.toml and signoff/pregap_core.toml. A run of commit efc6099, whose circuits, benches and scripts are the same, took 31.7 minutes and wrote the same spec/values.csv, and a run of commit 17ca70f, which adds the documents and renames three test-case files, took 35.9 minutes, ended SIGNOFF PASS for both configurations and gave the same minimum and maximum of every row. The core is simulated from its extracted layout (marked extracted); the other blocks from their schematics, with the controller as its synthesised gate netlist on the kit's transistor models. The worst value over the row's corners, temperatures and samples is given. The datasheet's table gives the minimum, typical and maximum of every row from the same run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
