@@ -52,8 +52,8 @@ XMK OUT NK VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=2
 XMKP NKD VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; half slice, 0.25 uA
 XMKD NKD NKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; half of the bias diode, so NKD sits at VBN
 XRK NK NKD VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50 ; about 370 kohm
-* Hold the filter capacitance in accumulation. A PMOS with its gate on NK and its well on VSS keeps at
-* least 2.8 pF from 0.5 V to 0.9 V at every corner, where an NMOS at NK sits near its threshold.
+* Hold the filter capacitance in accumulation. A PMOS with its gate on NK and its well on VSS keeps 2.77 pF
+* to 3.23 pF from 0.5 V to 0.9 V at every corner, where an NMOS at NK sits near its threshold.
 XCK1 VSS NK VSS VSS sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; accumulation capacitor, about 3 pF, well tied to VSS
 XCK2 VSS NK VSS VSS sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 
