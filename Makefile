@@ -6,7 +6,7 @@ CONFIG := signoff/pregap.toml
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl wires layout main test logic signoff ci kit-check blocks resistor-tc crossings flow datasheet clean
+.PHONY: all ctrl wires layout layout-plots main test logic signoff ci kit-check blocks resistor-tc crossings flow datasheet clean
 
 all: ctrl wires layout
 
@@ -24,12 +24,13 @@ wires:
 	$(PYTHON) scripts/resistor_noise.py
 	git diff --exit-code -- benches/testmode_wires.spice benches/teststep_wires.spice benches/resistor_noise.spice
 
-# Draw the core and write its GDS
-layout: build/layout/pregap_core.gds
+# Draw the analog blocks and write their GDS
+BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/pregap_*.tcl))
+layout: $(patsubst %,build/layout/%.gds,$(BLOCKS))
 
-build/layout/pregap_core.gds: layout/pregap_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc < layout/pregap_core.tcl > build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc < $< > build/layout/$*.log
 	test -s $@
 
 # Run the main bench at one corner and print V_REF
@@ -80,3 +81,7 @@ kit-check:
 
 clean:
 	rm -rf build
+
+# Draw the layout pictures in doc/
+layout-plots: layout
+	$(PYTHON) layout/plot_layout.py $(BLOCKS)

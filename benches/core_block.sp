@@ -20,8 +20,8 @@ RT0 B0 T0 1k
 
 * core with the OTA and bias as schematics
 XBIAS VRR 0 VBP VBN VBNC VCP pregap_bias
-XOTA VRR 0 VTB VTA VG VBP VBN VBNC pregap_ota
-XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VRR pregap_core
+XOTA VRR 0 VTB VTA VG VBP VBNC pregap_ota
+XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VRR pregap_core
 CLOAD VREF 0 1p
 
 .control

@@ -22,14 +22,14 @@ RT0 B0 T0 1k
 
 * plain power-up for the running value
 XBIAS VRR 0 VBP VBN VBNC VCP pregap_bias
-XOTA VRR 0 VTB VTA VG VBP VBN VBNC pregap_ota
-XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VRR pregap_core
+XOTA VRR 0 VTB VTA VG VBP VBNC pregap_ota
+XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VRR pregap_core
 CLOAD VREF 0 1p
 
 * second copy with its gate line held
 XBIASH VRRH 0 VBPH VBNH VBNCH VCPH pregap_bias
-XOTAH VRRH 0 VTBH VTAH VGH VBPH VBNH VBNCH pregap_ota
-XCOREH VRRH 0 VGH VCPH VTAH VTBH VREFH VEBH T0 T1 T2 T3 T4 VBPH VBNH VRRH pregap_core
+XOTAH VRRH 0 VTBH VTAH VGH VBPH VBNCH pregap_ota
+XCOREH VRRH 0 VGH VCPH VTAH VTBH VREFH VEBH T0 T1 T2 T3 T4 VBPH VRRH pregap_core
 CLOADH VREFH 0 1p
 
 * once the core runs, hold its gate drive at vg_drive through 1 kohm for 50 us, with 1 us edges

@@ -7,7 +7,7 @@ Rrail rail_drive VRR 2k
 Crail VRR 0 65p
 
 Xbias VRR 0 VBP VBN VBNC VCP pregap_bias
-Xota VRR 0 INP INN OUT VBP VBN VBNC pregap_ota
+Xota VRR 0 INP INN OUT VBP VBNC pregap_ota
 
 * tap common mode at half the V_EB of a pnp at the Q1 current
 Iq1 0 emitter DC 0.9u

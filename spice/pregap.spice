@@ -6,8 +6,8 @@ Xprereg VDD VSS VRR VRR VRRD VRR_OK pregap_prereg
 
 * bias and core loop
 Xbias VRR VSS VBP VBN VBNC VCP pregap_bias
-Xota VRR VSS VTB VTA VG VBP VBN VBNC pregap_ota
-Xcore VRR VSS VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VRR pregap_core
+Xota VRR VSS VTB VTA VG VBP VBNC pregap_ota
+Xcore VRR VSS VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VRR pregap_core
 
 * test path
 Xctrl VRRD VSS VRR_OK TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T4 T3 T2 T1 T0 SELREF SELHALF SELVEB pregap_ctrl

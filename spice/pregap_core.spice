@@ -1,5 +1,5 @@
 * Pregap Banba core
-.subckt pregap_core VRR VSS VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VINJ
+.subckt pregap_core VRR VSS VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VINJ
 
 * cascoded PMOS legs
 XRL1 VRR NL1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=98.13 ; one R3 base unit, about 0.14 V of degeneration

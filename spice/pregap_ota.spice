@@ -1,5 +1,5 @@
 * Pregap core loop OTA
-.subckt pregap_ota VRR VSS INP INN OUT VBP VBN VBNC
+.subckt pregap_ota VRR VSS INP INN OUT VBP VBNC
 
 * tail
 XMT NT VBP VRR VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; two slices of the bias leg, 1 uA

@@ -22,7 +22,7 @@ RGATE GATE VG 1k
 VFEED VINJ 0 0
 
 XBIAS VRR 0 VBP VBN VBNC VCP pregap_bias
-XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VINJ pregap_core
+XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VINJ pregap_core
 
 .control
 set num_threads=1

@@ -22,8 +22,8 @@ RT0 B0 T0 1k
 * offset on the OTA input from the Q1 side, stepped by 1 mV once settled
 VOFF VTAO VTA DC 0 PWL(0 0 300u 0 301u 1m)
 XBIAS VRR 0 VBP VBN VBNC VCP pregap_bias
-XOTA VRR 0 VTB VTAO VG VBP VBN VBNC pregap_ota
-XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VRR pregap_core
+XOTA VRR 0 VTB VTAO VG VBP VBNC pregap_ota
+XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VRR pregap_core
 CLOAD VREF 0 1p
 
 .control

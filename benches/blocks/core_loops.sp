@@ -24,8 +24,8 @@ RT0 B0 T0 1k
 * the blocks as the top wires them, mux idle, controller as a resistor on VRRD
 XPRE VDD 0 VRR VRRS VRRD VRR_OK pregap_prereg
 XBIAS VRR 0 VBP VBN VBNC VCP pregap_bias
-XOTA VRR 0 VTB VTA OUT VBP VBN VBNC pregap_ota
-XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VRR pregap_core
+XOTA VRR 0 VTB VTA OUT VBP VBNC pregap_ota
+XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VRR pregap_core
 XMUX VRR 0 VREF VEB TEST 0 0 0 pregap_mux
 RCTL VRRD 0 8Meg
 CNEXT VREF 0 1p

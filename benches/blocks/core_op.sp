@@ -29,8 +29,8 @@ RT1 B1 T1 1k
 RT0 B0 T0 1k
 
 XBIAS VRRB 0 VBP VBN VBNC VCP pregap_bias
-XOTA VRRO 0 VTB VTA VG VBP VBN VBNC pregap_ota
-XCORE VRRC 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VRRC pregap_core
+XOTA VRRO 0 VTB VTA VG VBP VBNC pregap_ota
+XCORE VRRC 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VRRC pregap_core
 
 * next stage, the test mux T-switch input and wiring
 CLOAD VREF 0 0.2p

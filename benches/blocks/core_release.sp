@@ -19,7 +19,7 @@ VGATE GATE 0 PWL(0 {rail} 100u {rail} 1100u 0.3 2100u {rail})
 RGATE GATE VG 1k
 
 XBIAS VRR 0 VBP VBN VBNC VCP pregap_bias
-XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN VRR pregap_core
+XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VRR pregap_core
 
 .control
 set num_threads=1

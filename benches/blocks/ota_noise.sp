@@ -8,7 +8,7 @@ Crail VRR 0 130p
 Vota_feed VRR ota_rail 0
 
 Xbias VRR 0 VBP VBN VBNC VCP pregap_bias
-Xota ota_rail 0 INP INN OUT VBP VBN VBNC pregap_ota
+Xota ota_rail 0 INP INN OUT VBP VBNC pregap_ota
 
 * tap common mode at half the V_EB of a pnp at the Q1 current
 Iq1 0 emitter DC 0.9u

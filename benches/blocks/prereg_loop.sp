@@ -11,8 +11,8 @@ Rsupply supply_drive VDD 1
 * the macro's blocks as in spice/pregap.spice, with the sense line split from the rail
 Xprereg VDD 0 VRR VRRS VRRD VRR_OK pregap_prereg
 Xbias VRR 0 VBP VBN VBNC VCP pregap_bias
-Xota VRR 0 VTB VTA VG VBP VBN VBNC pregap_ota
-Xcore VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VBN pregap_core
+Xota VRR 0 VTB VTA VG VBP VBNC pregap_ota
+Xcore VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VRR pregap_core
 Xctrl VRRD 0 VRR_OK TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T4 T3 T2 T1 T0 SELREF SELHALF SELVEB pregap_ctrl
 Xmux VRR 0 VREF VEB TEST SELREF SELHALF SELVEB pregap_mux
 

@@ -1,13 +1,10 @@
-"""Core layout picture"""
+"""Layout pictures of the drawn blocks"""
 
 import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
-
-GDS = "build/layout/pregap_core.gds"
-PNG = "doc/pregap_core_layout.png"
 
 # Layers drawn, bottom to top, with their colours
 LAYERS = [
@@ -24,13 +21,15 @@ LAYERS = [
 ]
 
 
-def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"{GDS} is missing; run make layout first")
+def plot(cell):
+    gds = f"build/layout/{cell}.gds"
+    png = f"doc/{cell}_layout.png"
+    if not os.path.exists(gds):
+        sys.exit(f"{gds} is missing; run make layout first")
 
-    print(f"reading {GDS}")
+    print(f"reading {gds}")
     view = lay.LayoutView()
-    index = view.load_layout(GDS, False)
+    index = view.load_layout(gds, False)
     view.max_hier()
     layout = view.cellview(index).layout()
     top = layout.top_cell()
@@ -50,8 +49,9 @@ def main():
         view.insert_layer(view.end_layers(), node)
 
     # Add rulers along the bottom and the left edge
-    for start, end in (((box.left, box.bottom - 10), (box.right, box.bottom - 10)),
-                       ((box.left - 4, box.bottom), (box.left - 4, box.top))):
+    pad = 0.04 * max(width, height)
+    for start, end in (((box.left, box.bottom - 2 * pad), (box.right, box.bottom - 2 * pad)),
+                       ((box.left - pad, box.bottom), (box.left - pad, box.top))):
         ruler = lay.Annotation()
         ruler.p1 = db.DPoint(*start)
         ruler.p2 = db.DPoint(*end)
@@ -63,12 +63,18 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.zoom_box(db.DBox(box.left - 40, box.bottom - 24, box.right + 12, box.top + 12))
+    view.zoom_box(db.DBox(box.left - 8 * pad, box.bottom - 5 * pad, box.right + 3 * pad, box.top + 3 * pad))
 
     # Write the picture
-    os.makedirs(os.path.dirname(PNG), exist_ok=True)
-    view.save_image(PNG, 900, 800)
-    print(f"wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
+    os.makedirs(os.path.dirname(png), exist_ok=True)
+    view.save_image(png, 900, 800)
+    print(f"wrote {png} ({os.path.getsize(png) // 1024} kB)")
+
+
+def main():
+    cells = sys.argv[1:] or ["pregap_core"]
+    for cell in cells:
+        plot(cell)
 
 
 if __name__ == "__main__":
