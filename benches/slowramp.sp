@@ -10,14 +10,19 @@ Vsupply supply_drive 0 PWL(0 0 1m {vdd})
 Rsupply supply_drive VDD 1
 Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 
+* copy of the bias diode XM1 at VBN, because the extraction renumbers the bias's devices
+EREP RG 0 xdut.vbn 0 1
+VREP RG RD 0
+XREP RD RG 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
 .control
-save v(VREF) v(xdut.vrr) v(xdut.xcore.nx) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+save v(VREF) v(xdut.vrr) v(xdut.xcore.nx) i(VREP)
 tran 1u 1100u 0 1u uic
 
 * rail, bias current and reference once the ramp is over
 meas tran vrr_v avg v(xdut.vrr) from=1050u to=1100u
 meas tran vref_v avg v(VREF) from=1050u to=1100u
-meas tran ibias avg @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id] from=1050u to=1100u
+meas tran ibias avg i(VREP) from=1050u to=1100u
 let ibias_ua = 1e6*ibias
 print ibias_ua
 

@@ -56,7 +56,7 @@ print ibias_block_ua ota_ua core_ua
 
 * margins at the end of the code 16 run
 echo step margins
-let ibias_ua = @m.xbias.xm2.msky130_fd_pr__nfet_01v8[id]*1e6
+let ibias_ua = 8*@m.xbias.xm2a.msky130_fd_pr__nfet_01v8[id]*1e6
 let leg_ua = abs(@m.xcore.xmp3.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 let startup_residual_na = abs(@m.xcore.xmisw.msky130_fd_pr__pfet_01v8[id])*1e9
 print ibias_ua leg_ua startup_residual_na

@@ -60,7 +60,7 @@ let err = abs(v(VREF) - vref_slow_v)
 let late = time*(err gt 0.01*vref_slow_v)
 let settle_slow_us = maximum(late)*1e6
 let residual_slow_na = abs(@m.xcore.xmisw.msky130_fd_pr__pfet_01v8[id])*1e9
-let ibias_ua = @m.xbias.xm2.msky130_fd_pr__nfet_01v8[id]*1e6
+let ibias_ua = 8*@m.xbias.xm2a.msky130_fd_pr__nfet_01v8[id]*1e6
 print settle_slow_us residual_slow_na ibias_ua
 .endc
 .end
