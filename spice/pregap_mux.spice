@@ -45,9 +45,4 @@ XMP1 TEST ref_b pull1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=
 XMP2 pull1 half_b pull2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMP1
 XMP3 pull2 veb_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMP1
 
-* Estimated wire loads
-Cw_ref_mid ref_mid VSS 10f
-Cw_half half VSS 20f
-Cw_test TEST VSS 20f
-
 .ends pregap_mux
