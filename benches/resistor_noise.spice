@@ -5,14 +5,17 @@
 * resistor of value R on a node of its own, whose open-circuit noise drives a transconductance of 1/R.
 
 * xdut.xprereg.xrbm
-Rthermal_xprereg_xrbm thermal_xprereg_xrbm 0 264903
-Gthermal_xprereg_xrbm xdut.xprereg.rs 0 thermal_xprereg_xrbm 0 3.77496e-06
+Rthermal_xprereg_xrbm thermal_xprereg_xrbm 0 244495
+Gthermal_xprereg_xrbm xdut.xprereg.rs 0 thermal_xprereg_xrbm 0 4.09006e-06
 * xdut.xprereg.xry
 Rthermal_xprereg_xry thermal_xprereg_xry 0 3.97919e+06
 Gthermal_xprereg_xry xdut.xprereg.vref 0 thermal_xprereg_xry 0 2.51307e-07
 * xdut.xprereg.xrx
 Rthermal_xprereg_xrx thermal_xprereg_xrx 0 2.7547e+06
 Gthermal_xprereg_xrx xdut.xprereg.vref xdut.xprereg.eq thermal_xprereg_xrx 0 3.63016e-07
+* xdut.xprereg.xrlf
+Rthermal_xprereg_xrlf thermal_xprereg_xrlf 0 448577
+Gthermal_xprereg_xrlf xdut.xprereg.lr 0 thermal_xprereg_xrlf 0 2.22927e-06
 * xdut.xprereg.xrfa
 Rthermal_xprereg_xrfa thermal_xprereg_xrfa 0 3.33973e+06
 Gthermal_xprereg_xrfa xdut.vrr xdut.xprereg.fb thermal_xprereg_xrfa 0 2.99425e-07
@@ -44,14 +47,14 @@ Gthermal_xprereg_xro2 xdut.xprereg.tap xdut.xprereg.nh thermal_xprereg_xro2 0 1.
 Rthermal_xprereg_xro3 thermal_xprereg_xro3 0 2.65266e+06
 Gthermal_xprereg_xro3 xdut.xprereg.nh 0 thermal_xprereg_xro3 0 3.7698e-07
 * xdut.xbias.xrs
-Rthermal_xbias_xrs thermal_xbias_xrs 0 202436
-Gthermal_xbias_xrs xdut.xbias.ns 0 thermal_xbias_xrs 0 4.93983e-06
+Rthermal_xbias_xrs thermal_xbias_xrs 0 171026
+Gthermal_xbias_xrs xdut.xbias.ns 0 thermal_xbias_xrs 0 5.84707e-06
 * xdut.xbias.xrnc
-Rthermal_xbias_xrnc thermal_xbias_xrnc 0 1.30604e+06
-Gthermal_xbias_xrnc xdut.xbias.nq 0 thermal_xbias_xrnc 0 7.65674e-07
+Rthermal_xbias_xrnc thermal_xbias_xrnc 0 1.24041e+06
+Gthermal_xbias_xrnc xdut.xbias.nq 0 thermal_xbias_xrnc 0 8.06183e-07
 * xdut.xbias.xrcp
-Rthermal_xbias_xrcp thermal_xbias_xrcp 0 1.35108e+06
-Gthermal_xbias_xrcp xdut.vrr xdut.xbias.np thermal_xbias_xrcp 0 7.40146e-07
+Rthermal_xbias_xrcp thermal_xbias_xrcp 0 1.28259e+06
+Gthermal_xbias_xrcp xdut.vrr xdut.xbias.np thermal_xbias_xrcp 0 7.79672e-07
 * xdut.xota.xrr1
 Rthermal_xota_xrr1 thermal_xota_xrr1 0 163164
 Gthermal_xota_xrr1 xdut.xota.sr xdut.xota.rr1 thermal_xota_xrr1 0 6.12878e-06

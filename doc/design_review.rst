@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it and had only the requirements
 and the plan. They worked concrete cases through it by hand and reported only faults they could show.
-A second reading of the plan added cases C1 to C4, a review of the first cut added findings F1 to F9, and a review of the built macro added findings G1 to G7. Each row gives the failing case, its severity, the fix
+A second reading of the plan added cases C1 to C4, a review of the first cut added findings F1 to F9, a review of the built macro added findings G1 to G7, and a review of the signed-off macro added findings H1 to H4. Each row gives the failing case, its severity, the fix
 (or the reason for none) and the run that covers it. Rows of the project's own configuration are named
 as in ``signoff/pregap.toml``.
 
@@ -235,3 +235,33 @@ as in ``signoff/pregap.toml``.
      - scripts/datasheet.py draws every curve with matplotlib, which ``make datasheet`` installs from a pinned
        requirements file, and adds V_REF's noise density.
      - ``make datasheet`` after the whole run.
+   * - H1
+     - At ff, 125 C, from 5.5 V with 1 us edges, 20 us dips to 1.3 V, 1.5 V and 1.6 V gave VRR peaks of 1.962 V,
+       2.042 V and 1.957 V after the return, and 100 us at 1.5 V gave 2.466 V. In dropout the error amplifier
+       drives the pass gate to ground, and the gate capacitor to VDD carries that drive across the return.
+     - serious
+     - A current limit on the pass device at any VDD. A one-finger replica of the pass is compared with a
+       threshold set mostly by a resistor, and four times the excess lifts the pass gate.
+     - ``brownout_vrr_peak`` and ``brownout_restart`` on a train of dips to 1.0 V, 1.3 V, 1.5 V and 1.8 V for
+       20 us and 100 us, at every corner, -40 C and 125 C.
+   * - H2
+     - A power-up on a 1 us edge to 5.5 V at ss, -40 C took VRR to 2.21 V: the start-up charged the rail at
+       about 4 V/us while the pre-regulator's reference was still starting, and the clamp let go when that
+       reference overshot.
+     - serious
+     - The same current limit bounds the start-up's pass current, and 1 pF on the reference's output holds the
+       clamp's threshold while the reference starts.
+     - ``vrr_peak_edge``, a power-up on a 1 us edge to 2.4 V and to 5.5 V at every corner, -40 C and 125 C.
+   * - H3
+     - The OTA and the core carried a VBN port that reached no device, which LVS passes as a floating pin.
+     - minor
+     - The port is removed from both blocks, the top, the benches and the core's layout.
+     - LVS of each drawn block with its port list (``pregap_core.toml``, ``pregap_ota.toml``).
+   * - H4
+     - The bias start-up and the OTA's boost feed drew about 195 nA once running at ff, 125 C on the macro's
+       rail (280 nA at 1.85 V), over the plan's 0.2 uA for start-up currents.
+     - minor
+     - The bias start-up's pull-up takes its gates from VBNC, which is at VSS only in the zero-current state.
+       The two currents are now 127 nA at ff, 125 C.
+     - ``block`` bench of ``pregap_bias.toml``, which prints ``pullup_na``, ``boost_feed_na`` and
+       ``start_left_na`` at every corner.

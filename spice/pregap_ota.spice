@@ -22,10 +22,12 @@ XRR1 SR RR1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=228 ; one and a half times t
 XRR2 RR1 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=228
 
 * degenerated folding sinks
-XMSP NFP NR SP VSS sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 ; 0.75 uA, 480 um2 against flicker noise
+XMSPA NFP NR SP VSS sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; 0.75 uA, 480 um2 against flicker noise, as two units
+XMSPB NFP NR SP VSS sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 XRSP1 SP RSP1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=152 ; two units of 108 kohm, 0.16 V
 XRSP2 RSP1 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=152
-XMSN NFN NR SN VSS sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+XMSNA NFN NR SN VSS sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+XMSNB NFN NR SN VSS sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 XRSN1 SN RSN1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=152
 XRSN2 RSN1 VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=152
 
@@ -36,10 +38,12 @@ XMCN ND VBNC NFN VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 * degenerated load mirror
 XRLD1 VRR RLD1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=140 ; two units of 205 kohm, 0.1 V
 XRLD2 RLD1 LD VSS sky130_fd_pr__res_xhigh_po w=1.41 l=140
-XMLD ND ND LD VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; diode, 0.25 uA
+XMLDA ND ND LD VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; diode, 0.25 uA, as two units
+XMLDB ND ND LD VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XRLO1 VRR RLO1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=140
 XRLO2 RLO1 LO VSS sky130_fd_pr__res_xhigh_po w=1.41 l=140
-XMLO O1 ND LO VRR sky130_fd_pr__pfet_01v8_lvt w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XMLOA O1 ND LO VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMLOB O1 ND LO VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * PMOS common-source output stage
 XMO OUT O1 VRR VRR sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 13 uS at 1.7 uA, V_SG leaves XMLO 0.1 V at ff_hot

@@ -5,8 +5,17 @@
 * Feed the reference and every tap junction from VRRS, so that a break at VRRS opens the whole loop.
 * The top ties VRRS to VRR.
 XMR1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit device of the 1:8 weak-inversion pair
-XMR2 VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; eight units wide for n VT ln 8 across RBM
-XRBM RS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=39 ; sets 0.25 uA at 27 C
+* Write XMR2 as the eight units that are drawn. One w=32 device carries more current per micron than
+* eight w=4 units in the kit's models, and the extracted VRR came out 80 mV low.
+XMR2A VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; eight units of XMR1 for n VT ln 8 across RBM
+XMR2B VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMR2C VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMR2D VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMR2E VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMR2F VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMR2G VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMR2H VBP VBN RS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XRBM RS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=36 ; sets 0.25 uA at 27 C with the eight units
 XKRS RS RS RS VRRS sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; junction against the false solution, as on the divider taps
 XMR3 VBN VBP VRRS VRRS sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; long L for supply rejection
 XMR4 VBP VBP VRRS VRRS sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; long L for supply rejection
@@ -22,7 +31,9 @@ XRY VREF VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=585 ; scales V_EB to about 
 XRX VREF EQ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=405 ; PTAT share of VREF
 XQR VSS VSS EQ sky130_fd_pr__pnp_05v5_W3p40L3p40
 XJEQ EQ EQ EQ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; junction against the false solution, as on the divider taps
-XCREF VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 ; 0.4 pF filters VRR ripple on VREF, small so that VREF follows the reference current within about 1.5 us at power-up
+* Slow VREF to about 3 us. On a 1 us power-up edge at ss, -40 C the reference current overshoots as VRR
+* rises, and with 0.4 pF VREF followed it to 1.0 V, which lifted the clamp's threshold to 2.1 V.
+XCREF VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 nf=1 ; 1 pF filters VRR ripple on VREF and holds the clamp's threshold while the reference starts
 
 * amplifier bias from the reference
 XMBN VBC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; copy of the reference current, 0.25 uA
@@ -41,9 +52,24 @@ XMPD DP DP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XMPO PG DP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; output source, unit mirror
 
 * pass device and gate tie
-XMPASS VRR PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 ; weak inversion at 20 uA, Vsd down to 0.8 V
+XMPASS VRR PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=20 ; weak inversion at 20 uA, Vsd down to 0.8 V, fingers of 2 um as the limit's replica
 XCPG PG VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF holds the pass gate on VDD through supply steps
 XCC VRR DB sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 3 pF Miller current into the mirror node keeps PG off VRR, splits the poles against the VRR decoupling
+
+* pass current limit
+* Copy the pass current at 1:20 against a threshold and lift PG with four times the excess. In dropout
+* the amplifier pulls PG to ground, and a supply return then finds the pass fully on. XRLF carries most
+* of the threshold, which falls with temperature as the diode's V_GS does. A threshold of reference
+* copies alone follows VRR while the reference starts, and the rail held at 0.74 V.
+XMLR LR PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; one finger of the pass, 1:20
+XMLC LR VRRS LX VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; keeps VDD off the copy device
+XMLIA LX VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; two reference copies, 0.5 uA at 27 C
+XMLIB LX VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XRLF LR VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=66 ; 375 kohm, 1.3 uA to 2.7 uA at the diode's V_GS, a limit of 40 uA to 60 uA with the copies
+XMLD LR LR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; takes the excess
+XMLM LP LR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; mirrors the excess
+XMLP LP LP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; mirror input on VDD
+XMLU PG LP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; lifts PG with four times the excess
 
 * feedback divider
 XRFA VRRS FB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=491 ; upper leg, 3.6 Mohm, sets VRR at 1.905 VREF
@@ -139,8 +165,4 @@ XCO VSS OKB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=
 XMI2P VRR_OK OKB VRRD VRRD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; standard threshold keeps hot leakage low, drives the reset inputs
 XMI2N VRR_OK OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; standard threshold keeps hot leakage low, drives the reset inputs
 
-* estimated wire loads
-Cw_PG PG VSS 20f
-Cw_FB FB VSS 10f
-Cw_VREF VREF VSS 20f
 .ends pregap_prereg

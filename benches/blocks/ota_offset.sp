@@ -52,7 +52,7 @@ print ota_offset_mv ota_out_v ota_target_v tap_cm_v ota_supply_ua vbnc_v
 * find the smallest margin above saturation, diodes left out
 let ota_margin_mv = 1e4
 set margin_device = none
-foreach dev xmt xmp1 xmp2 xmp3 xmp4 xmn1 xmn2 xmn3 xmn4 xmrp xmlo xmo
+foreach dev xmt xmp1 xmp2 xmp3 xmp4 xmn1 xmn2 xmn3 xmn4 xmrp xmloa xmlob xmo
   let margin = 1e3*(abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   echo $dev pfet_01v8_lvt margin $&margin mV
   if margin < ota_margin_mv
@@ -60,7 +60,7 @@ foreach dev xmt xmp1 xmp2 xmp3 xmp4 xmn1 xmn2 xmn3 xmn4 xmrp xmlo xmo
     set margin_device = $dev
   end
 end
-foreach dev xmsp xmsn xmcp xmcn xmk
+foreach dev xmspa xmsna xmcp xmcn xmk
   let margin = 1e3*(abs(@m.xota.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
   echo $dev nfet_01v8 margin $&margin mV
   if margin < ota_margin_mv

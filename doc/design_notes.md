@@ -88,6 +88,14 @@ The times come from the startup bench (`signoff sim signoff/pregap.toml startup 
 | tt | 1.840 V | 1.870 V |
 | ff_hot | 1.870 V | 1.898 V |
 
+**Supply return from dropout.** Between about 1.2 V and 2.0 V the error amplifier still works, and in dropout it drives the pass gate to ground. The gate capacitor to VDD carries that drive across the return, so the pass turns hard on. A train of dips at ff_hot, 125 C on the blocks' schematics gave VRR peaks of 1.893 V and 1.922 V after 20 us and 100 us at 1.0 V, 1.983 V and 2.253 V at 1.3 V, 2.072 V and 2.407 V at 1.5 V, and 1.717 V at 1.8 V. A current limit on the pass now bounds its current at any VDD: a replica compares the pass current with a threshold, and four times the excess lifts the pass gate. The worst return of the same train is now 1.789 V.
+
+**Limit that followed the reference.** The limit's first threshold was four copies of the reference current alone, with a 1 um replica at 1:40. The reference runs from VRR, so the limit shrank with the rail, and with a 107 kOhm load at ss, -40 C, 2.4 V the pre-regulator held VRR at 0.74 V. In the macro, the brown-out train at ss_cold, -40 C left V_REF 86% low after one return. A resistor from the replica's node to VSS now sets most of the threshold (XRLF), which falls with temperature as the diode's V_GS does, while the reference copies rise with it.
+
+**Narrow replica.** A 1 um wide replica of the 40 um pass carried several times its 1:40 share in the kit's models, because a narrow g5v0d10v5 device has a lower threshold per micron. At ss, -40 C, 2.4 V the limit then held its node at 0.49 V with the normal 15 uA load, and the core's settling slowed to 52.0 us. The pass is now 20 fingers of 2 um and the replica is one such finger, so the ratio is 1:20 at every corner. The limit node stays at 0.11 V to 0.18 V with the load (fully off), and the pass gives 100 uA to 125 uA into an overload at 5.5 V.
+
+**Power-up on a 1 us edge.** At ss, -40 C to 5.5 V the start-up charged the rail at about 1 V/us while the pre-regulator's reference was still starting. The reference current overshot as VRR rose fast, VREF followed it to 1.0 V against 0.85 V running, and the clamp's threshold (2.14 times VREF) rose to 2.1 V and let VRR pass 1.95 V. Tried on that case: half the start-up's sink (1.61 V, but start-up at ss_cold, -40 C took 58.8 us), a limit gain of 8 and 16 (1.85 V and 1.81 V), 0.2 pF from the reference's mirror gates to VRRS (2.14 V), and fewer reference copies in the threshold (1.80 V with four, 1.58 V with two, which starved the rail at ss, -40 C). 1 pF on VREF instead of 0.4 pF slows VREF to about 3 us, holds the clamp's threshold while the reference starts, and with the one-finger replica gives 1.625 V. Start-up at ss_cold, -40 C takes 37.2 us and at ss_cold, 125 C 44.7 us (42.0 us before).
+
 ## Core, OTA and bias
 
 **PMOS threshold.** A plain pfet_01v8 needs about 1.28 V of source-gate voltage at 2 uA (1.36 V at ss, -40 C), which leaves no headroom on a 1.45 V rail. Every PMOS current source, cascode and OTA device, and the bias PMOS, are pfet_01v8_lvt.
@@ -196,9 +204,23 @@ Only the 243 pF filter reaches the row, and there the pnps' flicker is 43% of wh
 
 **Drawing slips.** The VA track first ended at a mistyped Q1 emitter position, a capacitor column was left open where a metal 3 link stopped 0.1 um short of its via, a switch's gate via sat 0.115 um from its source and drain (m1.2), and lone via pads were under the minimum metal 1 and metal 3 areas (m1.6, m3.6). Each was found by LVS or DRC and mended in the script.
 
-**Start-up replica and rows.** The replica pnp of the start-up takes the ring place to the right of Q1, two pitches from it, in place of a dummy. The start-up devices sit in an NMOS row and a PMOS row around a shared channel of metal 3 tracks, each row aligned on its ring edge next to the channel, so the 8 x 8 um comparator pair and the small switches share it. VBN is still a pin of the core for the top's wiring but reaches no device, so it is a labelled stub.
+**Start-up replica and rows.** The replica pnp of the start-up takes the ring place to the right of Q1, two pitches from it, in place of a dummy. The start-up devices sit in an NMOS row and a PMOS row around a shared channel of metal 3 tracks, each row aligned on its ring edge next to the channel, so the 8 x 8 um comparator pair and the small switches share it.
 
 **VREF beside VEB.** The VREF and VEB tracks of the leg outputs first ran side by side for about 100 um and coupled 8.2 fF between them. Once the VREF capacitor was cut to four units, the 0.8 V step of VEB when the test mux selects it moved V_REF by 0.71 mV at ss_cold on the extracted core, against the 0.5 mV limit. A VSS track now runs between the two and is tied to the VSS trunk at x = 111.65 um. That leaves 0.4 fF and 0.12 mV.
+
+**VBN port with no device.** The OTA and the core carried a VBN port that reached no device after the start-up changes. LVS passes such a pin as floating, which invites a wrong connection at the top. The port is gone from both subcircuits, the top, the benches and the core's layout.
+
+## Layout of the bias, OTA and mux
+
+**Narrow units against one wide device.** The bias block's 1:8 pair was one w = 8 um device in the schematic and eight w = 1 um units in the layout. In the kit's models a wide device carries about 35% more current per micron than a 1 um unit, so the extracted bias current came out 8% to 21% below the schematic's. XM2 is now eight unit instances in the schematic too, and XRS was shortened to l = 25.2 um, which puts the current back near 0.53 uA at tt.
+
+**Resistor widths.** The kit's res_xhigh_po generator offers only 0.35, 0.69, 1.41, 2.85 and 5.73 um. The bias resistors were 0.5 um wide and are now 0.35 um, with lengths that keep their resistance.
+
+**Bias start-up standing current.** With its gates on VBN, the three-device pull-up of the bias start-up kept 86 nA at ff_hot, 125 C on a 1.6 V rail (170 nA at 1.85 V) for as long as the macro ran. Its gates now take VBNC, which is at VSS in the zero-current state and near 1.05 V once running, so the pull-up kicks as before and leaves 12 nA. With the OTA's boost feed (116 nA) the standing start-up current is 127 nA at ff_hot, 125 C, under the plan's 0.2 uA, and the start-up time moved by at most 3.1 us (39.1 us at ss_cold, -40 C).
+
+**XCX is no capacitor.** The bias start-up's XCX has its drain on NX and its gate on VSS, so it gives NX a few fF of junction and not the 0.25 pF its comment claimed. The start-up was tuned with the device as it is, and it is drawn as the schematic has it. The comment now says what it is.
+
+**Extracted divider in a block bench.** The mux's 4 MOhm divider legs are drawn as 16 series units each, interleaved with the boost divider. Run by hand on the extracted mux at tt, benches/blocks/mux_select.sp settled in a false operating point with VRR at 4.5 V and the units' body nodes near 1e14 V. It needs both that deck's 2 kOhm rail and its pnp on VEB; the schematic converges. The macro's testmode, psrr and stability benches on the extracted mux settle in the state meant. Every node between two poly units is such a hazard, like R3's base in the core, so an operating point of a block on its own must be checked against a transient.
 
 ## Resistor coefficient
 
