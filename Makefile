@@ -6,7 +6,7 @@ CONFIG := signoff/pregap.toml
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl wires layout layout-plots main test logic signoff ci kit-check blocks resistor-tc crossings flow datasheet clean
+.PHONY: all ctrl wires layout layout-plots schematic-run main test logic signoff ci kit-check blocks resistor-tc crossings flow datasheet clean
 
 all: ctrl wires layout
 
@@ -85,3 +85,9 @@ clean:
 # Draw the layout pictures in doc/
 layout-plots: layout
 	$(PYTHON) layout/plot_layout.py $(BLOCKS)
+
+# Run every macro row on the blocks' schematics, outside CI, for the results table's comparison
+schematic-run: ctrl
+	mkdir -p build/schematic
+	sed -e '/^layout = /d' -e '/^parasitics = /d' signoff/pregap.toml > build/schematic/pregap_schematic.toml
+	signoff run build/schematic/pregap_schematic.toml --only spec || true

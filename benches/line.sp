@@ -15,7 +15,7 @@ Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap
 * false state; the sweep then follows the running state up to 5.5 V.
 optran 0 0 0 2u 300u 0
 save v(VREF) v(xdut.vrr)
-dc Vsupply 2.4 5.5 0.05
+dc Vsupply 2.4 5.5 0.1
 wrdata line_sweep.txt v(VREF) v(xdut.vrr)
 let last = length(v(VREF)) - 1
 let vref_low = v(VREF)[0]

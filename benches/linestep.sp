@@ -7,7 +7,7 @@
 
 * ramp to 5.5 V, then 1 us steps down to 2.4 V and back
 * Step only once V_REF has recovered from sharing its charge with the 100 pF pin, which takes about
-* 10 time constants of R3 against 115 pF after the word at 49 us.
+* 10 time constants of R3 against 115 pF after the word at 79 us.
 Vsupply supply_drive 0 PWL(0 0 10u 5.5 800u 5.5 801u 2.4 950u 2.4 951u 5.5 1100u 5.5)
 Rsupply supply_drive VDD 1
 Xdut VDD 0 VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pregap

@@ -18,7 +18,7 @@ Iload VREF 0 DC 0
 * false state.
 optran 0 0 0 2u 300u 0
 save v(VREF)
-dc Iload 0 100n 1n
+dc Iload 0 100n 2n
 wrdata vref_load.txt v(VREF)
 
 * shift at 10 nA

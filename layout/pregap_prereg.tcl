@@ -55,13 +55,36 @@ proc pin {channel net x} {
     lappend pins($channel,$net) $x
 }
 
+# Nets that swing with VDD, kept apart from the quiet high-impedance nets
+# With G and DP beside FB and GT, a 1 us supply step coupled about 45 fF into the divider, and the clamp
+# pulled VRR down to 0.88 V.
+set swinging {VDD G PG DP LP VBH TAIL SB RQ}
+
+# Put the swinging nets first, then the rest, in a channel or a row of trunks
+proc split_nets {nets} {
+    global swinging
+    set loud {}
+    set quiet {}
+    foreach net $nets {
+        if {[lsearch $swinging $net] >= 0} {
+            lappend loud $net
+        } else {
+            lappend quiet $net
+        }
+    }
+    return [list $loud $quiet]
+}
+
 # Stack tracks upwards from y and return the top one
+# Leave 3 um between the swinging and the quiet tracks.
 proc channel {name nets y {wide {}}} {
+    lassign [split_nets $nets] loud quiet
     set top $y
     set previous 0.0
-    foreach net $nets {
+    foreach net [concat $loud $quiet] {
         set width [expr {[lsearch $wide $net] >= 0 ? 1.0 : 0.4}]
-        set top [expr {$top + $previous / 2.0 + 0.45 + $width / 2.0}]
+        set gap [expr {[llength $loud] > 0 && $net eq [lindex $quiet 0] ? 3.0 : 0.45}]
+        set top [expr {$top + $previous / 2.0 + $gap + $width / 2.0}]
         slot $name $net $top $width
         set previous $width
     }
@@ -437,12 +460,18 @@ dict for {key entry} $slots {
 }
 
 # Place a metal4 trunk left of the rows for each net on more than one track
+# Order them swinging nets, then VSS as a shield, then the quiet nets, 3 um on from the shield.
+lassign [split_nets [lsort [array names trunked]]] loud quiet
+set quiet [concat VSS [lsearch -all -inline -not -exact $quiet VSS]]
 set x -1.0
-foreach net [lsort [array names trunked]] {
+foreach net [concat $loud $quiet] {
     if {$trunked($net) < 2} {
         continue
     }
     set half [expr {[lsearch {VDD VSS VRR} $net] >= 0 ? 0.5 : 0.2}]
+    if {$net eq [lindex $quiet 1]} {
+        set x [expr {$x - 2.6}]
+    }
     set x [expr {$x - $half}]
     set trunk_x($net) $x
     set x [expr {$x - $half - 0.4}]

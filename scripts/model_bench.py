@@ -125,7 +125,7 @@ def ota_deck(netlist, res_corner, core, vrr):
 .ends
 Vrail vrr 0 DC {{vrail}}
 Xbias vrr 0 vbp vbn vbnc vcp pregap_bias
-Xota vrr 0 inp inn vg vbp vbn vbnc pregap_ota
+Xota vrr 0 inp inn vg vbp vbnc pregap_ota
 Xleg vrr vg vcp ld 0 pregap_leg
 Vleg ld lb 0
 Vlb lb 0 DC {{2*vcm}}
@@ -142,8 +142,8 @@ def core_group(netlist, rail_source):
 .include "{netlist}"
 {rail_source}
 Xbias vrr 0 vbp vbn vbnc vcp pregap_bias
-Xota vrr 0 vtb vta vg vbp vbn vbnc pregap_ota
-Xcore vrr 0 vg vcp vta vtb vref veb 0 0 0 0 b4 vbp vbn vrr pregap_core
+Xota vrr 0 vtb vta vg vbp vbnc pregap_ota
+Xcore vrr 0 vg vcp vta vtb vref veb 0 0 0 0 b4 vbp vrr pregap_core
 Cload vref 0 1p
 """
 

@@ -20,10 +20,13 @@ SEQUENCES = {
         (1640e-6, 0, 16, "half"),
     ],
     "teststep": [
-        (41e-6, 1, 20, "vref"),
+        (71e-6, 1, 20, "vref"),
     ],
 }
-TEN_RISE = {"testmode": 70e-6, "teststep": 40e-6}
+
+# Shift the first word once VRR_OK is up at every corner. At 41 us the controller was still in reset at
+# ss_cold, -40 C, and the word was lost.
+TEN_RISE = {"testmode": 70e-6, "teststep": 70e-6}
 
 
 def word_bits(override, code, select):

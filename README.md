@@ -29,9 +29,26 @@ with one pnp_05v5 against eight, res_xhigh_po resistors throughout and a 5-bit b
 
 Each block is one hand-written SPICE subcircuit in spice/, and spice/pregap.spice is the macro top. The test controller is SystemVerilog in rtl/pregap_ctrl.sv. The build maps it to sky130_fd_sc_hd cells with Yosys and writes build/ctrl/pregap_ctrl.spice, which the benches simulate on the kit's transistor models.
 
-The core (pregap_core) is drawn by layout/pregap_core.tcl, a Magic script on the kit's device generators: the 3 x 3 pnp array with Q1 at the centre inside a ring of dummies, one of whose places holds the start-up's replica pnp, interdigitated res_xhigh_po units for R1, the two R2 halves and R3 with its trim, the four legs in common centroid, the start-up comparator and the VREF capacitor. `make layout` writes build/layout/pregap_core.gds, and signoff/pregap_core.toml checks it in DRC and LVS. Every macro bench simulates the core's extracted netlist; the other blocks are still simulated from their schematics, with estimated wire loads between them.
+Each analog block is drawn by a short Magic script in layout/ on the kit's device generators, with the drawing primitives shared in layout/draw.tcl. `make layout` writes each block's GDS under build/layout/, and each block has a sign-off configuration of its own (signoff/pregap_BLOCK.toml) with zero DRC errors, an LVS match, one row on the block alone and one planted layout fault. Every macro bench simulates the five extracted analog blocks and the controller's gate netlist. Only the wires between the blocks are still estimated, in spice/pregap.spice, until the top is drawn.
 
-![Core layout](doc/pregap_core_layout.png)
+| Block | Schematic | Layout | Size | DRC, LVS | Row on the block alone | Model |
+|---|---|---|---|---|---|---|
+| pregap_prereg | spice/pregap_prereg.spice | layout/pregap_prereg.tcl | 200.2 x 357.5 um, 71,573 um2 | clean, match | vrr_block | in model/pregap_model.sv |
+| pregap_bias | spice/pregap_bias.spice | layout/pregap_bias.tcl | 127.2 x 61.3 um, 7,797 um2 | clean, match | ibias_block | in model/pregap_model.sv |
+| pregap_ota | spice/pregap_ota.spice | layout/pregap_ota.tcl | 212.8 x 218.7 um, 46,539 um2 | clean, match | ota_offset_block | in model/pregap_model.sv |
+| pregap_core | spice/pregap_core.spice | layout/pregap_core.tcl | 229.4 x 198.1 um, 45,448 um2 | clean, match | vref_block, dead_state_restart | in model/pregap_model.sv |
+| pregap_mux | spice/pregap_mux.spice | layout/pregap_mux.tcl | 81.2 x 74.3 um, 6,033 um2 | clean, match | pin_follow | in model/pregap_model.sv |
+| pregap_ctrl | rtl/pregap_ctrl.sv, gate netlist build/ctrl/pregap_ctrl.spice | routed by the OpenROAD flow (flow/) | | flow's own checks | logic and flow rows | rtl/pregap_ctrl.sv inside the model |
+
+The extracted netlist of every drawn block is what the macro benches simulate (`signoff extract signoff/pregap_BLOCK.toml` writes it to build/extracted/). The blocks' areas add up to 177,390 um2 before the top's wiring.
+
+| Pre-regulator | Bias | OTA |
+|---|---|---|
+| ![Pre-regulator layout](doc/pregap_prereg_layout.png) | ![Bias layout](doc/pregap_bias_layout.png) | ![OTA layout](doc/pregap_ota_layout.png) |
+
+| Core | Test mux |
+|---|---|
+| ![Core layout](doc/pregap_core_layout.png) | ![Mux layout](doc/pregap_mux_layout.png) |
 
 ## Ports
 
@@ -133,9 +150,9 @@ Run the tests, which is what .ci/run calls:
 
     make ci
 
-`make ci` builds the controller netlist and the core's GDS from source, runs the pytest cases of the measurement code in scripts/, and then runs `signoff run` on every configuration in signoff/.
+`make ci` builds the controller netlist and every analog block's GDS from source, runs the pytest cases of the measurement code in scripts/, and then runs `signoff run` on every configuration in signoff/.
 
-`make logic` and `make flow` run the controller's testbench and its flow alone. After a whole run, `make datasheet` draws the datasheet's curves in doc/datasheet/ and writes its results table from build/signoff/pregap (scripts/datasheet.py, which draws with matplotlib, installed by the target from scripts/datasheet-requirements.txt).
+`make logic` and `make flow` run the controller's testbench and its flow alone. `make layout-plots` draws the blocks' layout pictures in doc/ (layout/plot_layout.py). After a whole run, `make datasheet` draws the datasheet's curves in doc/datasheet/ and writes its results table from build/signoff/pregap (scripts/datasheet.py, which draws with matplotlib, installed by the target from scripts/datasheet-requirements.txt).
 
 Two longer sweeps run outside CI. `make crossings` runs the main, startup and stability benches where the corners do not reach (doc/crossings.md), and `make resistor-tc` runs startup, psrr and stability at both temperature ends with the res_xhigh_po body coefficient applied by length scaling (doc/design_notes.md).
 

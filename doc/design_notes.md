@@ -198,6 +198,8 @@ Only the 243 pF filter reaches the row, and there the pnps' flicker is 43% of wh
 
 **Slow power-up at 125 C.** The power-up at 125 C took about 2,400 time points in its first 10 us, most of them where the TRIM4 pull-up stack of five series PMOS devices had floating internal nodes swinging to -1.9 V while VRRD was still near 0 V and the pin was driven. The pull-up is now a 13 MOhm poly resistor, which has no floating node and no junction that a driven pin could forward-bias into VRRD.
 
+**Test word before VRR_OK.** The linestep bench shifted its word at 41 us. With the extracted blocks VRR enters its band later at ss_cold, -40 C (23.6 us), VRR_OK rose between 40 us and 60 us, and the controller was still in reset when the word came, so neither the trim override nor the selection was applied. step_keeps_selection caught it (601 mV), but step_keeps_test_word passed without an override to keep. The word now starts at 71 us, as in the testmode bench.
+
 ## Layout of the core
 
 **MIM generator width.** The kit's generator refuses a MIM capacitor wider than 30 um, so the VREF capacitor units are 30 x 31 um, the same area.
@@ -210,7 +212,7 @@ Only the 243 pF filter reaches the row, and there the pnps' flicker is 43% of wh
 
 **VBN port with no device.** The OTA and the core carried a VBN port that reached no device after the start-up changes. LVS passes such a pin as floating, which invites a wrong connection at the top. The port is gone from both subcircuits, the top, the benches and the core's layout.
 
-## Layout of the bias, OTA and mux
+## Layout of the bias, OTA, mux and pre-regulator
 
 **Narrow units against one wide device.** The bias block's 1:8 pair was one w = 8 um device in the schematic and eight w = 1 um units in the layout. In the kit's models a wide device carries about 35% more current per micron than a 1 um unit, so the extracted bias current came out 8% to 21% below the schematic's. XM2 is now eight unit instances in the schematic too, and XRS was shortened to l = 25.2 um, which puts the current back near 0.53 uA at tt.
 
@@ -221,6 +223,18 @@ Only the 243 pF filter reaches the row, and there the pnps' flicker is 43% of wh
 **XCX is no capacitor.** The bias start-up's XCX has its drain on NX and its gate on VSS, so it gives NX a few fF of junction and not the 0.25 pF its comment claimed. The start-up was tuned with the device as it is, and it is drawn as the schematic has it. The comment now says what it is.
 
 **Extracted divider in a block bench.** The mux's 4 MOhm divider legs are drawn as 16 series units each, interleaved with the boost divider. Run by hand on the extracted mux at tt, benches/blocks/mux_select.sp settled in a false operating point with VRR at 4.5 V and the units' body nodes near 1e14 V. It needs both that deck's 2 kOhm rail and its pnp on VEB; the schematic converges. The macro's testmode, psrr and stability benches on the extracted mux settle in the state meant. Every node between two poly units is such a hazard, like R3's base in the core, so an operating point of a block on its own must be checked against a transient.
+
+**Split units in the OTA.** The OTA's folding sinks (w = 24 um) and load mirror halves (w = 8 um) are drawn as two units each for their common centroid. With the schematic's single devices the offset at ff_hot was -0.152 mV against -0.207 mV on the extraction, and a schematic with only that split gave the extraction's figure, so the wiring adds about 0.2 uV. The schematic now carries the units.
+
+**Start-up boost line.** XMBP feeds the OTA's start-up boost line NB with only 30 nA. Routed round the left trunk column it carried 52 fF, and the start-up at ss_cold, -40 C took 3.3 us longer on the extracted OTA. A short local trunk with XMBP's drain turned towards it brings NB to 22 fF and the start-up to 39.9 us.
+
+**Miller capacitor.** The kit's MIM generator stops at 30 um, so the OTA's 50 x 50 um XCC1 is drawn with the generator's wmax raised. It passes both DRC decks.
+
+**Reference pair of the pre-regulator.** XMR2 is drawn as eight w = 4 um units around XMR1. Against the schematic's one w = 32 um device they gave a smaller V_GS difference, so the extracted VRR came out 80 mV low at tt and 118 mV low at ss_cold (1.484 V against the 1.45 V floor). The schematic now has the eight units (and XMLI as two), and XRBM is 36 um instead of 39 um, which puts VRR at 1.56 V to 1.63 V over the corners on the schematic.
+
+**Snake resistors.** Every long res_xhigh_po of the pre-regulator is one snake from the kit's generator, which extracts as one device within 0.01% of the schematic's length, so no node lies between two poly units. The generator leaves the snake's ends on local interconnect, so the script adds their contacts to metal1.
+
+**Divider beside the supply-swinging nets.** The pre-regulator's script first ordered the tracks of each channel and the metal 4 trunks by name, so FB sat beside G (20.8 fF) and DP (10.7 fF), and GT beside G (12.6 fF). G and DP follow VDD, and a 1 us step from 2.4 V to 5.5 V lifted the divider far enough that the clamp fired and pulled VRR down to 0.88 V at ss_cold, 125 C (the schematic held 1.54 V). The nets that swing with VDD now come first in every channel and in the trunk row, with 3 um and a VSS trunk between them and the quiet nets. The largest coupling from a swinging net to a quiet one is now 3.9 fF (G to the power-good comparator's Z2), and the same step leaves VRR at 1.45 V or more.
 
 ## Resistor coefficient
 
