@@ -6,7 +6,7 @@ CONFIG := signoff/pregap.toml
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all ctrl wires layout layout-plots schematic-run main test logic signoff ci kit-check blocks resistor-tc crossings flow datasheet clean
+.PHONY: all ctrl wires layout layout-plots schematic-run results-table main test logic signoff ci kit-check blocks resistor-tc crossings flow datasheet clean
 
 all: ctrl wires layout
 
@@ -90,4 +90,9 @@ layout-plots: layout
 schematic-run: ctrl
 	mkdir -p build/schematic
 	sed -e '/^layout = /d' -e '/^parasitics = /d' signoff/pregap.toml > build/schematic/pregap_schematic.toml
-	signoff run build/schematic/pregap_schematic.toml --only spec || true
+	signoff run build/schematic/pregap_schematic.toml --only spec
+
+# Write the README's results table from the whole run, beside the schematic runs where there are some
+SCHEMATIC_RUNS := $(wildcard build/signoff/pregap_schematic/spec/values.csv build/signoff/pregap_schematic.sim.*/spec/values.csv)
+results-table:
+	$(PYTHON) scripts/results_table.py build/signoff/pregap $(if $(SCHEMATIC_RUNS),--schematic $(patsubst %/spec/values.csv,%,$(SCHEMATIC_RUNS)))

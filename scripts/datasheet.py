@@ -184,14 +184,23 @@ def number_or_text(word):
         return word
 
 
+ANALOG_BLOCKS = ["pregap_prereg", "pregap_bias", "pregap_ota", "pregap_core", "pregap_mux"]
+
+
 def netlist(paths):
-    """The netlist named in the cells of these runs: extracted core or schematic."""
+    """The netlist named in the cells of these runs: extracted blocks, some of them, or schematics."""
     kinds = set()
     for path in paths:
         cells = Path(path) / "cells.spice"
         if not cells.is_file():
             raise DatasheetError(f"{path} holds no cells.spice, so its netlist is unknown")
-        kinds.add("extracted core" if re.search(r"(?m)^\* pregap_core, extracted", cells.read_text()) else "schematic")
+        drawn = set(re.findall(r"(?m)^\* (pregap_\w+), extracted", cells.read_text()))
+        if drawn >= set(ANALOG_BLOCKS):
+            kinds.add("extracted blocks")
+        elif drawn:
+            kinds.add("extracted " + ", ".join(block.removeprefix("pregap_") for block in ANALOG_BLOCKS if block in drawn))
+        else:
+            kinds.add("schematic")
     return " and ".join(sorted(kinds))
 
 

@@ -47,3 +47,32 @@ def test_noise_missing_run_stops(tmp_path, capsys):
     shutil.rmtree(noise_folder(tmp_path) / "spec/noise/ff_hot_vdd_3.3")
     with pytest.raises(datasheet.DatasheetError, match="no noise run at ff_hot"):
         datasheet.noise_densities(runs(tmp_path, capsys))
+
+
+# Netlist of a bench
+
+def cells_folder(root, name, blocks):
+    run = root / name
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("".join(f"* {block}, extracted by Magic\n.subckt {block}\n.ends\n" for block in blocks))
+    return run
+
+
+def test_netlist_names_every_extracted_block(tmp_path):
+    run = cells_folder(tmp_path, "all", datasheet.ANALOG_BLOCKS)
+    assert datasheet.netlist([run]) == "extracted blocks"
+
+
+def test_netlist_names_some_extracted_blocks(tmp_path):
+    run = cells_folder(tmp_path, "some", ["pregap_ota", "pregap_bias"])
+    assert datasheet.netlist([run]) == "extracted bias, ota"
+
+
+def test_netlist_names_schematics(tmp_path):
+    run = cells_folder(tmp_path, "none", [])
+    assert datasheet.netlist([run]) == "schematic"
+
+
+def test_netlist_without_cells_stops(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="holds no cells.spice"):
+        datasheet.netlist([tmp_path])

@@ -85,58 +85,87 @@ The controller (rtl/pregap_ctrl.sv) is checked in two command benches. tests/log
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit 4bd19da on 2026-12-26, with an empty HOME and nothing else running, which took 40.0 minutes on 8 cores and ended SIGNOFF PASS for both signoff/pregap.toml and signoff/pregap_core.toml. A run of commit efc6099, whose circuits, benches and scripts are the same, took 31.7 minutes and wrote the same spec/values.csv, and a run of commit 17ca70f, which adds the documents and renames three test-case files, took 35.9 minutes, ended SIGNOFF PASS for both configurations and gave the same minimum and maximum of every row. The core is simulated from its extracted layout (marked extracted); the other blocks from their schematics, with the controller as its synthesised gate netlist on the kit's transistor models. The worst value over the row's corners, temperatures and samples is given. The datasheet's table gives the minimum, typical and maximum of every row from the same run.
+Every figure below comes from one run of `.ci/run` in a clean clone of commit fcf352a on 2026-12-26, with an empty HOME, which took 52.5 minutes on 8 cores (3147 s, with a run of the schematic rows beside it at the lowest priority) and ended SIGNOFF PASS for signoff/pregap.toml and for the configurations of the five analog blocks. Every macro bench simulated the five extracted analog blocks and the controller's gate netlist, with estimated loads only on the wires between the blocks. The worst value over the row's corners, temperatures and samples is given. The schematic column gives the worst value of `make schematic-run`, the same rows on the blocks' schematics (commit fcf352a, outside CI), where it differs from the extracted one by more than a tenth of the row's margin. That run was started at the lowest priority beside the CI run, and 7 of the 21 runs of its stability and tc benches timed out, so both benches were run again alone with `signoff sim` on the same configuration, and their figures replace the first run's. The table was written by `make results-table` (scripts/results_table.py), and the datasheet's table gives the minimum, typical and maximum of every row from the same run.
 
-| Row | Limit | Worst | Where | Netlist | Status |
+| Row | Limit | Worst, extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
-| vref_typical | 0.594 V to 0.606 V | 0.6013 V | tt, 27 C | extracted | met |
-| vref_corners | 0.582 V to 0.618 V | 0.5960 V to 0.6013 V | every corner, -40 C and 125 C | extracted | met |
-| idd_typical | at most 30 uA | 16.7 uA | tt, 3.3 V | extracted | met |
-| tc_trimmed | at most 60 ppm/C | 29.2 ppm/C | ss_cold | extracted | met |
-| line_regulation | at most 2 mV | 0.0002 mV | every corner, 2.4 V to 5.5 V | extracted | met |
-| psrr_10k | at least 55 dB | 89.4 dB | ss_cold, 125 C | extracted | met |
-| psrr_1m (stretch) | at least 30 dB | 95.3 dB | ff_hot, -40 C | extracted | met |
-| startup_time | at most 50 us | 42.0 us | ss_cold, 125 C, 2.4 V (32.5 us at ff_hot, 125 C) | extracted | met |
-| start_prereg | 1.45 V to 1.85 V | 1.567 V | ss_cold, 125 C | extracted | met |
-| start_bias | at least 0.1 uA | 0.400 uA | ss_cold, -40 C | extracted | met |
-| start_core | 0.552 V to 0.648 V | 0.5960 V | ff_hot, 125 C | extracted | met |
-| stability_core | at least 45 deg | 74.7 deg | ff_hot, 125 C | extracted | met |
-| stability_prereg | at least 45 deg | 74.6 deg | ff_hot, 125 C, 5.5 V | extracted | met |
-| trim_error | -0.5% to 0.5% | -0.20% to 0.24% | 30 samples at tt | extracted | met |
-| untrimmed_spread (stretch) | -8% to 8% at 3 sigma | -4.8% to 4.8% | 30 samples at tt | extracted | met |
-| testmode_settle | at most 1 mV | 0.002 mV | ff_hot | extracted | met |
-| testmode_disturb | at most 0.5 mV | 0.184 mV | tt | extracted | met |
-| noise (stretch) | at most 100 uVrms | 302 uVrms | ff_hot | extracted | missed |
-| model_agreement | at most 1 mV | 0.256 mV | tt, -40 C | model against extracted | met |
-| logic_bench, logic_reset | 0 | 0, 0 | one run | RTL in Icarus | met |
-| flow_setup, flow_hold | at least 0 ns | 15.14 ns, 0.230 ns | ss_n40C_1v40, ff_n40C_1v95 | routed controller | met |
-| flow_routed | 0 | 0 | one run | routed controller | met |
-| brownout_restart (own) | -1% to 1% | 0.046% | ss_cold, -40 C | extracted | met |
-| brownout_vrr_peak (own) | at most 1.95 V | 1.893 V | ff_hot, 125 C | extracted | met |
-| start_time_mismatch (own) | at most 50 us | 43.8 us | 30 samples at tt, -40 C, 2.4 V | extracted | met |
-| dead_state_restart (own, pregap_core.toml) | -1% to 1% | 0.022% | ss_cold, -40 C | extracted core, ideal rail | met |
-| vrr_band (own) | 1.45 V to 1.85 V | 1.567 V | ss_cold, 125 C | extracted | met |
-| vrr_peak_ramp, vrr_peak_startup, vrr_peak_step (own) | at most 1.95 V | 1.650 V, 1.637 V, 1.876 V | ff_hot, -40 C; ff_hot, -40 C; ss_cold, -40 C | extracted | met |
-| vrr_min_step (own) | at least 1.35 V | 1.467 V | ss_cold, 125 C | extracted | met |
-| step_keeps_test_word, step_keeps_selection (own) | at most 2 mV, 1 mV | 0.0018 mV, 0.0026 mV | ss_cold | extracted | met |
-| tenup_mux_off, tenup_pin_trim (own) | at most 5 mV, 0.582 V to 0.618 V | 0.015 mV, 0.5960 V | ff_hot, 125 C | extracted | met |
-| testmode_half, testmode_veb (own) | at most 1 mV | 0.0014 mV, 0.0011 mV | ff_hot | extracted | met |
-| psrr_prereg_10k, psrr_core_10k (own, stretch) | at least 30 dB, 35 dB | 47.3 dB, 42.1 dB | ss_cold, 125 C | extracted | met |
-| tc_plain (own, stretch) | at most 60 ppm/C | 49.5 ppm/C | ff_hot | extracted | met |
-| stability, psrr, noise and line state rows (own) | 0.582 V to 0.618 V | 0.5960 V to 0.6017 V | every run | extracted | met |
-| prereg_step_overshoot, core_step_overshoot (own) | at most 25% | 5.9%, 0.002% | ff_hot, 125 C; ss_cold, 125 C | extracted | met |
-| core_start_transitions (own) | at most 1 | 0 | every corner, -40 C and 125 C | extracted | met |
-| start_core_mismatch (own) | 0.552 V to 0.648 V | 0.581 V to 0.621 V | 30 samples at tt, -40 C, 2.4 V | extracted | met |
-| ota_saturation (own) | at least 50 mV | 110 mV | ss_cold, -40 C | extracted | met |
-| core_start_residual, prereg_start_residual (own) | at most 1 nA, 50 nA | 0.0008 nA, 0.002 nA | ff_hot, 125 C | extracted | met |
-| load_shift_10na, load_state (own) | at most 4 mV, 0.582 V to 0.618 V | 3.51 mV, 0.5960 V | ss_cold; ff_hot | extracted | met |
-| ota_filter_corner (own) | at most 80 kHz | 73.2 kHz | ff_hot | schematic | met |
+| vref_typical | 0.594 V to 0.606 V | 0.6013 V | tt |  | met |
+| vref_corners | 0.582 V to 0.618 V | 0.5951 V | ff_hot temp=125 |  | met |
+| idd_typical | at most 30 uA | 17.48 uA | tt |  | met |
+| tc_trimmed | at most 60 ppm/C | 27.36 ppm/C | ss_cold |  | met |
+| line_regulation | at most 2 mV | 0.0003483 mV | ff_hot temp=-40 |  | met |
+| psrr_10k | at least 55 dB | 83.79 dB | ss_cold temp=27 vdd=3.3 | 92.49 dB | met |
+| psrr_1m (stretch) | at least 30 dB | 81.25 dB | ss_cold temp=-40 vdd=3.3 | 92.35 dB | met |
+| startup_time | at most 50 us | 44.23 us | ss_cold temp=125 vdd=2.4 |  | met |
+| start_prereg | 1.45 V to 1.85 V | 1.564 V | ss_cold temp=-40 |  | met |
+| start_bias | at least 0.1 uA | 0.3662 uA | ss_cold temp=-40 |  | met |
+| start_core | 0.552 V to 0.648 V | 0.5951 V | ff_hot temp=125 |  | met |
+| stability_core | at least 45 deg | 73.14 deg | ff_hot temp=-40 |  | met |
+| stability_prereg | at least 45 deg | 64.08 deg | ff_hot temp=125 vdd=5.5 | 81.46 deg | met |
+| trim_error | -0.5% to 0.5% | -0.3076% | tt sample 3 | 0.2366% | met |
+| untrimmed_spread (stretch) | -8% to 8% at 3 sigma | 5.902% | tt, 3sigma of 30 samples | 5.293% | met |
+| testmode_settle | at most 1 mV | 0.0018 mV | ff_hot |  | met |
+| testmode_disturb | at most 0.5 mV | 0.2739 mV | ff_hot | 0.1486 mV | met |
+| noise (stretch) | at most 100 uV | 298.1 uV | ff_hot vdd=3.3 |  | missed |
+| model_agreement | at most 1 mV | 0.3279 mV | tt |  | met |
+| logic_bench | at most 0 | 0 | tt |  | met |
+| logic_reset | at most 0 | 0 | tt |  | met |
+| flow_setup | at least 0 ns | 15.14 ns | tt |  | met |
+| flow_hold | at least 0 ns | 0.2303 ns | tt |  | met |
+| flow_routed | at most 0 | 0 | tt |  | met |
+| vrr_band (own) | 1.45 V to 1.85 V | 1.564 V | ss_cold temp=-40 |  | met |
+| vrr_peak_ramp (own) | at most 1.95 V | 1.672 V | ff_hot temp=125 |  | met |
+| vrr_peak_edge (own) | at most 1.95 V | 1.773 V | ss_cold temp=-40 vdd=5.5 | 1.658 V | met |
+| vrr_peak_startup (own) | at most 1.95 V | 1.663 V | ff_hot temp=125 vdd=2.4 |  | met |
+| vrr_peak_step (own) | at most 1.95 V | 1.777 V | ff_hot temp=125 | 1.715 V | met |
+| vrr_min_step (own) | at least 1.35 V | 1.374 V | ss_cold temp=-40 | 1.501 V | met |
+| step_keeps_test_word (own) | at most 2 mV | 0.0074 mV | ss_cold temp=-40 |  | met |
+| step_keeps_selection (own) | at most 1 mV | 0.0026 mV | ss_cold temp=125 |  | met |
+| tenup_mux_off (own) | at most 5 mV | 0.01429 mV | ff_hot temp=125 |  | met |
+| tenup_pin_trim (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot temp=125 |  | met |
+| testmode_half (own) | at most 1 mV | 0.0013 mV | ff_hot |  | met |
+| testmode_veb (own) | at most 1 mV | 0.0011 mV | ff_hot |  | met |
+| psrr_prereg_10k (own, stretch) | at least 30 dB | 45.31 dB | ss_cold temp=-40 vdd=3.3 | 50.21 dB | met |
+| psrr_core_10k (own, stretch) | at least 35 dB | 38.29 dB | ss_cold temp=27 vdd=3.3 | 42.29 dB | met |
+| tc_plain (own, stretch) | at most 60 ppm/C | 57.78 ppm/C | ff_hot |  | met |
+| stability_state_core (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot temp=125 |  | met |
+| stability_state_prereg (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot temp=125 vdd=2.4 |  | met |
+| psrr_state (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot temp=125 vdd=3.3 |  | met |
+| noise_state (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot vdd=3.3 |  | met |
+| line_state (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot temp=125 |  | met |
+| prereg_step_overshoot (own) | at most 25% | 15.54% | ff_hot temp=125 | 5.525% | met |
+| core_step_overshoot (own) | at most 25% | 0% | tt temp=-40 |  | met |
+| load_shift_10na (own) | at most 4 mV | 3.506 mV | ss_cold |  | met |
+| load_state (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot |  | met |
+| ota_filter_corner (own) | at most 80 kHz | 71.86 kHz | ff_hot | 73.06 kHz | met |
+| core_start_transitions (own) | at most 1 | 0 | tt temp=-40 |  | met |
+| brownout_restart (own) | -1% to 1% | 0.01822% | ss_cold temp=-40 |  | met |
+| brownout_vrr_peak (own) | at most 1.95 V | 1.912 V | ff_hot temp=-40 | 1.838 V | met |
+| start_core_mismatch (own) | 0.552 V to 0.648 V | 0.6211 V | tt temp=-40 vdd=2.4 sample 27 |  | met |
+| start_time_mismatch (own) | at most 50 us | 44.66 us | tt temp=-40 vdd=2.4 sample 13 | 41.63 us | met |
+| ota_saturation (own) | at least 50 mV | 99.16 mV | ss_cold temp=-40 |  | met |
+| core_start_residual (own) | at most 1 nA | 0.0008473 nA | ff_hot temp=125 |  | met |
+| prereg_start_residual (own) | at most 50 nA | 0.01007 nA | ff_hot temp=125 |  | met |
 
-The startup bench prints the power-up's milestones beside settle_us. At ss_cold, 125 C, 2.4 V, VRR is in its band at 17.2 us, the bias at 90% of its current at 11.3 us, the core's start-up released at 20.5 us and V_REF within 1% at 42.0 us (the datasheet gives every corner). The planted faults were all caught: swapped OTA inputs and a reversed trim bus in the top (vref_typical), R1 typed 2 um short in the core's schematic (model_agreement), swapped VRR/2 and VEB select codes in the controller (logic bench), and a missing trim unit in the core's layout (LVS). signoff/pregap_core.toml reports zero DRC errors, an LVS match of the core's 88 devices and 16 ports, vref_block within 0.582 V to 0.618 V and dead_state_restart within 1% at every corner.
+Each block's configuration passed with zero DRC errors in Magic's and KLayout's rules, an LVS match and its row on the block alone at every corner:
 
-The noise stretch row is missed at 241 uVrms to 302 uVrms. The noise bench prints each block's share of the noise power: the OTA 40% to 53%, the core's resistors 38% to 46% and the core's pnps 7% to 13%. Three trials recorded in doc/design_notes.md show that 100 uVrms on VREF needs about 243 pF there (99.4 uVrms at tt) and a buffered path that charges it while the core starts, which is the buffered output planned beyond the specification, so the row stays a printed miss. The OTA's output-sink filter capacitors are PMOS devices in accumulation, which hold their value at NK's bias at every corner (ota_filter_corner), and they cost the start-up about 4.5 us at ss_cold, 125 C and 9 us at tt, 125 C against the run of commit c1953db, still inside the 50 us limit. The dead-state block run of the core also passes with the former detector, because the OTA then drifts out of the dead region on its own in that run, so the macro's brown-out bench is the test that shows the fault of that detector (-63.6% at tt, -40 C).
+| Configuration | Row | Figures at tt, ss_cold, ff_hot | Planted layout fault, caught by |
+|---|---|---|---|
+| pregap_prereg.toml | vrr_block, 1.45 V to 1.85 V | 1.596, 1.564, 1.654 V | one pass-device finger left without its VDD strip (LVS) |
+| pregap_bias.toml | ibias_block, 0.3 uA to 1.0 uA | 0.526, 0.367, 0.829 uA | an XM2 unit of the 1:8 pair drawn as a dummy (LVS) |
+| pregap_ota.toml | ota_offset_block, -0.4 mV to 0.15 mV | -0.025, -0.011, -0.207 mV | an input-pair unit wired to the other side (LVS) |
+| pregap_core.toml | vref_block (0.582 V to 0.618 V) and dead_state_restart (-1% to 1% at -40 C) | 0.6013, 0.6015, 0.5951 V and 0.001, 0.042, 0.000% | a missing trim unit (LVS) |
+| pregap_mux.toml | pin_follow, -0.02 mV to 0.02 mV | 0, 0, -0.0019 mV | the grounding switch's drain on VSS instead of the T-switch's middle (LVS) |
 
-The model's default parameters are the values that its bench took in the run of commit c1953db, and model_agreement, the logic bench and the flow gave the same figures in this run. The bench overrides every default with its own figures, so model_agreement does not depend on them.
+The macro's planted faults were all caught: swapped OTA inputs and a reversed trim bus in the top (vref_typical), R1 typed 2 um short in the core's schematic (model_agreement) and swapped VRR/2 and VEB select codes in the controller (logic bench).
+
+The brown-out bench runs a train of dips to 1.0 V, 1.3 V, 1.5 V and 1.8 V, each for 20 us and 100 us, and the edge bench powers up on a 1 us edge to 2.4 V and to 5.5 V. Both hold VRR under 1.95 V at every corner, -40 C and 125 C, because the pre-regulator limits its pass current at any supply (doc/design_notes.md). The bias start-up and the OTA's boost feed together leave 127 nA once running at ff_hot, 125 C, under the 0.2 uA that the plan allows (bias block bench).
+
+The noise stretch row is missed at 242 uVrms to 298 uVrms. The noise bench prints each block's share of the noise power: the OTA 42% to 52%, the core's resistors 39% to 43% and the core's pnps 7% to 12%. Three trials recorded in doc/design_notes.md show that 100 uVrms on VREF needs about 243 pF there (99.4 uVrms at tt) and a buffered path that charges it while the core starts, which is the buffered output planned beyond the specification, so the row stays a printed miss.
+
+.ci/run is over its aim of 30 minutes on 8 cores. The macro's rows took about 376 CPU-minutes in a run of commit 9902b6f, led by stability (55), line (50, before its sweep was halved), tc (38), trim (36), startup with its 30 samples (34), brownout (29), testmode (28) and load (24, before its sweep was halved). The extracted blocks slow every bench, and the brown-out train and the edge bench are new. No row was dropped or eased to save time.
+
+The model's default parameters are the values that its bench took in the run of commit c1953db. The bench overrides every default with its own figures, so model_agreement does not depend on them.
 
 ## Running it
 
@@ -154,7 +183,7 @@ Run the tests, which is what .ci/run calls:
 
 `make logic` and `make flow` run the controller's testbench and its flow alone. `make layout-plots` draws the blocks' layout pictures in doc/ (layout/plot_layout.py). After a whole run, `make datasheet` draws the datasheet's curves in doc/datasheet/ and writes its results table from build/signoff/pregap (scripts/datasheet.py, which draws with matplotlib, installed by the target from scripts/datasheet-requirements.txt).
 
-Two longer sweeps run outside CI. `make crossings` runs the main, startup and stability benches where the corners do not reach (doc/crossings.md), and `make resistor-tc` runs startup, psrr and stability at both temperature ends with the res_xhigh_po body coefficient applied by length scaling (doc/design_notes.md).
+`make schematic-run` runs the macro's rows on the blocks' schematics outside CI, and `make results-table` then writes the results table above from build/signoff/pregap beside it. Two longer sweeps run outside CI. `make crossings` runs the main, startup and stability benches where the corners do not reach (doc/crossings.md), and `make resistor-tc` runs startup, psrr and stability at both temperature ends with the res_xhigh_po body coefficient applied by length scaling (doc/design_notes.md).
 
 ## Documents
 
