@@ -83,3 +83,11 @@ proc jogs {l x y reach} {
     rect m1 [expr {$x - $reach - 0.16}] [expr {$y - 0.15}] [expr {$x - $inner}] [expr {$y + 0.15}]
     rect m1 [expr {$x + $inner}] [expr {$y - 0.15}] [expr {$x + $reach + 0.16}] [expr {$y + 0.15}]
 }
+
+# Write the top cell's GDS under build/layout
+proc write_gds {cell} {
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/$cell.gds
+    puts "wrote build/layout/$cell.gds"
+}

@@ -230,8 +230,5 @@ label_on VBNC m3 40.0 $channel(VBNC)
 label_on VCP m3 30.0 $channel(VCP)
 
 # Write the GDS
-select top cell
-file mkdir build/layout
-gds write build/layout/pregap_bias.gds
-puts "wrote build/layout/pregap_bias.gds"
+write_gds pregap_bias
 quit -noprompt

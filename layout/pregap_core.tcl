@@ -471,8 +471,5 @@ label_on VBP m3 124.0 $start_track(VBP)
 label_on VINJ m3 118.0 $start_track(VINJ)
 
 # Write the GDS
-select top cell
-file mkdir build/layout
-gds write build/layout/pregap_core.gds
-puts "wrote build/layout/pregap_core.gds"
+write_gds pregap_core
 quit -noprompt

@@ -234,8 +234,5 @@ label_on SELHALF m3 [expr {$right_edge - 1.5}] $channel(SELHALF)
 label_on SELVEB m3 [expr {$right_edge - 1.5}] $channel(SELVEB)
 
 # Write the GDS
-select top cell
-file mkdir build/layout
-gds write build/layout/pregap_mux.gds
-puts "wrote build/layout/pregap_mux.gds"
+write_gds pregap_mux
 quit -noprompt

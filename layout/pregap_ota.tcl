@@ -274,8 +274,5 @@ label_on VBP m3 [lindex $pins(P,VBP) 0] $track(P,VBP)
 label_on VBNC m3 [lindex $pins(N2,VBNC) 0] $track(N2,VBNC)
 
 # Write the GDS
-select top cell
-file mkdir build/layout
-gds write build/layout/pregap_ota.gds
-puts "wrote build/layout/pregap_ota.gds"
+write_gds pregap_ota
 quit -noprompt

@@ -517,8 +517,5 @@ foreach net $ports {
 puts "pregap_prereg: [format %.1f [expr {$width - $left}]] x [format %.1f $top] um"
 
 # Write the GDS
-select top cell
-file mkdir build/layout
-gds write build/layout/pregap_prereg.gds
-puts "wrote build/layout/pregap_prereg.gds"
+write_gds pregap_prereg
 quit -noprompt
