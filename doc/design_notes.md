@@ -250,6 +250,8 @@ Only the 243 pF filter reaches the row, and there the pnps' flicker is 43% of wh
 
 **OTA offset in the model.** The OTA's input offset at tt is -23 uV at -40 C and -58 uV at 125 C. Through the taps, R2/R1 and R3/R2 it moves V_REF by about 11 times that, so the OTA run holds the OTA's output at the level that gives the core's own leg current, and the model takes a quadratic in temperature.
 
+**Port lists in the model bench.** The model bench writes its own decks with the OTA's and the core's port lists. After the VBN port was removed, its core run stopped with 'incomplete or empty netlist' and model_agreement was not measured, and the reversed-trim-bus fault patch still named VBN, so it broke the netlist instead of reversing the bus. Both now use the new port lists.
+
 ## Controller flow
 
 **Slack read as zero.** OpenSTA's `sta::worst_slack_cmd` returns seconds, so the first slack script printed 0.0000 ns for every corner. The script reads `worst_slack -max` and `-min` instead, which give nanoseconds.
