@@ -85,7 +85,7 @@ The controller (rtl/pregap_ctrl.sv) is checked in two command benches. tests/log
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit fcf352a on 2026-12-26, with an empty HOME, which took 52.5 minutes on 8 cores (3147 s, with a run of the schematic rows beside it at the lowest priority) and ended SIGNOFF PASS for signoff/pregap.toml and for the configurations of the five analog blocks. Every macro bench simulated the five extracted analog blocks and the controller's gate netlist, with estimated loads only on the wires between the blocks. The worst value over the row's corners, temperatures and samples is given. The schematic column gives the worst value of `make schematic-run`, the same rows on the blocks' schematics (commit fcf352a, outside CI), where it differs from the extracted one by more than a tenth of the row's margin. That run was started at the lowest priority beside the CI run, and 7 of the 21 runs of its stability and tc benches timed out, so both benches were run again alone with `signoff sim` on the same configuration, and their figures replace the first run's. The table was written by `make results-table` (scripts/results_table.py), and the datasheet's table gives the minimum, typical and maximum of every row from the same run.
+Every figure below comes from one run of `.ci/run` in a clean clone of commit fcf352a on 2026-12-26, with an empty HOME, which took 52.5 minutes on 8 cores (3147 s, with a run of the schematic rows beside it at the lowest priority) and ended SIGNOFF PASS for signoff/pregap.toml and for the configurations of the five analog blocks. A second run, of commit e36a46e (which adds only the results-table script, its tests, the datasheet's netlist names and one GDS-writing procedure), took 62.0 minutes (3717 s) with nothing else running, exited 0 and ended SIGNOFF PASS for all six configurations. Every macro bench simulated the five extracted analog blocks and the controller's gate netlist, with estimated loads only on the wires between the blocks. The worst value over the row's corners, temperatures and samples is given. The schematic column gives the worst value of `make schematic-run`, the same rows on the blocks' schematics (commit fcf352a, outside CI), where it differs from the extracted one by more than a tenth of the row's margin. That run was started at the lowest priority beside the CI run, and 7 of the 21 runs of its stability and tc benches timed out, so both benches were run again alone with `signoff sim` on the same configuration, and their figures replace the first run's. The table was written by `make results-table` (scripts/results_table.py), and the datasheet's table gives the minimum, typical and maximum of every row from the same run.
 
 | Row | Limit | Worst, extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
