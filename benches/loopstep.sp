@@ -5,7 +5,7 @@
 .param host_ramp=10u
 
 * macro blocks wired as in spice/pregap.spice, with the sense line split from the rail
-Xprereg VDD 0 VRR VRRS VRRD VRR_OK pregap_prereg
+Xprereg VDD 0 VRR VRR VRRS VRRD VRR_OK pregap_prereg
 Xbias VRR 0 VBP VBN VBNC VCP pregap_bias
 Xota VRR 0 VTB VTA VG VBP VBNC pregap_ota
 Xcore VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VRR pregap_core

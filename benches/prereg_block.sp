@@ -6,7 +6,7 @@ VSUP VSRC 0 PWL(0 0 10u {vdd})
 RSUP VSRC VDD 1
 
 * sense line tied to the rail, as the top does
-XDUT VDD 0 VRR VRR VRRD VRR_OK pregap_prereg
+XDUT VDD 0 VRR VRR VRR VRRD VRR_OK pregap_prereg
 
 * downstream load on VRR
 RLOAD VRR 0 107k

@@ -5,7 +5,7 @@
 .param host_ramp=10u
 
 * macro blocks wired as in spice/pregap.spice, with a probe in each loop
-Xprereg VDD 0 VRR VRRS VRRD VRR_OK pregap_prereg
+Xprereg VDD 0 VRR VRRP VRR VRRD VRR_OK pregap_prereg
 Xbias VRR 0 VBP VBN VBNC VCP pregap_bias
 Xota VRR 0 VTB VTA vg_drive VBP VBNC pregap_ota
 Xcore VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VINJ pregap_core
@@ -56,8 +56,9 @@ Xcopy_xmk copy_out copy_nk 0 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 p
 * Tian probes, a series source and a shunt current at each break
 Vprobe_core VG vg_drive DC 0 AC 0
 Iprobe_core 0 VG DC 0 AC 0
-Vprobe_prereg VRRS VRR DC 0 AC 0
-Iprobe_prereg 0 VRRS DC 0 AC 0
+* Break the pre-regulator at the pass drain, where every path from VRR back to the pass gate opens.
+Vprobe_prereg VRR VRRP DC 0 AC 0
+Iprobe_prereg 0 VRR DC 0 AC 0
 
 * supply
 Vsupply supply_drive 0 DC {vdd}
@@ -69,7 +70,7 @@ Rsupply supply_drive VDD 1
 * Take every operating point from a power-up transient. The macro has a zero-current state, and a plain
 * operating point also lands on unstable equilibria of the pre-regulator or on false states of the poly resistors.
 optran 0 0 0 2u 300u 0
-save i(Vinj) i(Vcopy_sw) v(VREF) v(VRR) v(VG) v(vg_drive) v(VTA) v(VTB) v(VRRS) i(Vprobe_core) i(Vprobe_prereg)
+save i(Vinj) i(Vcopy_sw) v(VREF) v(VRR) v(VG) v(vg_drive) v(VTA) v(VTB) i(Vprobe_core) i(Vprobe_prereg)
 
 * core loop, voltage then current injection
 alter @vprobe_core[acmag] = 1
@@ -126,12 +127,12 @@ alter @iprobe_core[acmag] = 0
 * pre-regulator loop, voltage then current injection
 alter @vprobe_prereg[acmag] = 1
 ac dec 20 1 100meg
-let v1 = v(VRRS)
+let v1 = v(VRR)
 let i1 = -i(Vprobe_prereg)
 alter @vprobe_prereg[acmag] = 0
 alter @iprobe_prereg[acmag] = 1
 ac dec 20 1 100meg
-let delta = ac3.i1*v(VRRS) + ac3.v1*i(Vprobe_prereg)
+let delta = ac3.i1*v(VRR) + ac3.v1*i(Vprobe_prereg)
 let prereg_gain = -(delta - i(Vprobe_prereg))/(delta - i(Vprobe_prereg) + 1)
 let prereg_db = db(prereg_gain)
 let prereg_phase = 180/pi*cph(prereg_gain)
@@ -141,5 +142,12 @@ meas ac prereg_ugf_hz when prereg_db=0 fall=1
 meas ac prereg_phase_ugf find prereg_phase when prereg_db=0 fall=1
 let prereg_pm_deg = 180 + prereg_phase_ugf
 print prereg_pm_deg
+
+* gain margin where the phase first passes -180 degrees above the crossover
+let prereg_ugf = prereg_ugf_hz
+meas ac prereg_gm_hz when prereg_phase=-180 cross=1 from=$&prereg_ugf
+meas ac prereg_gm_gain_db find prereg_db at=$&prereg_gm_hz
+let prereg_gain_margin_db = -prereg_gm_gain_db
+print prereg_gain_margin_db
 .endc
 .end

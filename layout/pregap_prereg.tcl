@@ -181,7 +181,8 @@ proc head {x y} {
 }
 
 # Pass device
-# Twenty fingers of 2 um, sources down to the VDD rail and drains up to a wide VRR track.
+# Twenty fingers of 2 um, sources down to the VDD rail and drains up to a wide VRRP track, which the top
+# joins to VRR.
 # XMLR, its replica, is one such finger at the head of the row beside it.
 set pass_fingers 20
 set pass_w 2.0
@@ -210,7 +211,7 @@ set hv_p {
     {XMB pfet_g5v0d10v5 8 2 TAIL DB VREF TAIL}
 }
 set start [expr {2.0 * $pass_x + 0.92}]
-lassign [row hv_p VDD 2.0 $hv_p $start 0.0 {VRR} {VRR}] right top edge rail_y
+lassign [row hv_p VDD 2.0 $hv_p $start 0.0 {VRRP} {VRRP}] right top edge rail_y
 set width $right
 
 # Draw the pass fingers, sources down and drains up
@@ -227,10 +228,10 @@ for {set k 0} {$k <= $pass_fingers} {incr k} {
         via via1 $x [expr {$y - [ring_offset pfet_g5v0d10v5 $pass_w]}]
         pin rail_hv_p VDD $x
     } else {
-        set track [slot_y hv_p VRR]
+        set track [slot_y hv_p VRRP]
         rect m2 [expr {$x - 0.15}] [expr {$y + [lindex $pass_vias 0]}] [expr {$x + 0.15}] $track
         via via2 $x $track
-        pin hv_p VRR $x
+        pin hv_p VRRP $x
     }
 }
 
@@ -499,8 +500,8 @@ foreach net [array names trunk_x] {
 }
 
 # Name the inner nets on their first track
-set ports {VDD VSS VRR VRRS VRRD VRR_OK}
-set port_slot {VDD rail_hv_p VSS rail_hv_n VRR hv_p VRRS rail_lv_p VRRD lv_p VRR_OK lv_p}
+set ports {VDD VSS VRR VRRP VRRS VRRD VRR_OK}
+set port_slot {VDD rail_hv_p VSS rail_hv_n VRR caps VRRP hv_p VRRS rail_lv_p VRRD lv_p VRR_OK lv_p}
 dict for {key entry} $slots {
     lassign $entry channel net y
     if {[lsearch $ports $net] < 0 && ![info exists named($net)]} {

@@ -207,7 +207,7 @@ def prereg_deck(netlist, load, analysis):
 .include "{macro_deck.environment('HEADER')}"
 .include "{netlist}"
 {source}
-Xprereg vdd 0 vrr vrr vrrd ok pregap_prereg
+Xprereg vdd 0 vrr vrr vrr vrrd ok pregap_prereg
 Iload vrr 0 DC {load:.4e}
 Cload vrr 0 200f
 .option keepopinfo

@@ -2,7 +2,7 @@
 .subckt pregap VDD VSS VREF TEST TEN TCK TDI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * pre-regulator, its sense tied to the rail
-Xprereg VDD VSS VRR VRR VRRD VRR_OK pregap_prereg
+Xprereg VDD VSS VRR VRR VRR VRRD VRR_OK pregap_prereg
 
 * bias and core loop
 Xbias VRR VSS VBP VBN VBNC VCP pregap_bias

@@ -1,9 +1,10 @@
 * Pregap pre-regulator
-.subckt pregap_prereg VDD VSS VRR VRRS VRRD VRR_OK
+.subckt pregap_prereg VDD VSS VRR VRRP VRRS VRRD VRR_OK
 
 * reference on the sense line
-* Feed the reference and every tap junction from VRRS, so that a break at VRRS opens the whole loop.
-* The top ties VRRS to VRR.
+* Feed the reference and every tap junction from VRRS, so that a step on the sense line moves them with
+* the divider. The top ties VRRS and VRRP to VRR. A break at VRRS leaves XCC's path from VRR to the pass
+* gate closed; only a break at VRRP, the pass drain, opens every path of the loop.
 XMR1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit device of the 1:8 weak-inversion pair
 * Write XMR2 as the eight units that are drawn. One w=32 device carries more current per micron than
 * eight w=4 units in the kit's models, and the extracted VRR came out 80 mV low.
@@ -52,7 +53,7 @@ XMPD DP DP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XMPO PG DP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; output source, unit mirror
 
 * pass device and gate tie
-XMPASS VRR PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=20 ; weak inversion at 20 uA, Vsd down to 0.8 V, fingers of 2 um as the limit's replica
+XMPASS VRRP PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=20 ; weak inversion at 20 uA, Vsd down to 0.8 V, fingers of 2 um as the limit's replica
 XCPG PG VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF holds the pass gate on VDD through supply steps
 XCC VRR DB sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 3 pF Miller current into the mirror node keeps PG off VRR, splits the poles against the VRR decoupling
 

@@ -1,4 +1,4 @@
-* Pregap core and pre-regulator loops together
+* Pregap core loop in the macro's blocks
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/pregap_prereg.spice
 .include ../../spice/pregap_bias.spice
@@ -22,7 +22,7 @@ RT1 B0 T1 1k
 RT0 B0 T0 1k
 
 * the blocks as the top wires them, mux idle, controller as a resistor on VRRD
-XPRE VDD 0 VRR VRRS VRRD VRR_OK pregap_prereg
+XPRE VDD 0 VRR VRR VRR VRRD VRR_OK pregap_prereg
 XBIAS VRR 0 VBP VBN VBNC VCP pregap_bias
 XOTA VRR 0 VTB VTA OUT VBP VBNC pregap_ota
 XCORE VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VRR pregap_core
@@ -30,11 +30,6 @@ XMUX VRR 0 VREF VEB TEST 0 0 0 pregap_mux
 RCTL VRRD 0 8Meg
 CNEXT VREF 0 1p
 CTEST TEST 0 100p
-
-* pre-regulator break at VRRS
-LPRE VRR VRRS 1e12
-CPRE VRRS PDRIVE 1
-VPRE PDRIVE 0 DC 0 AC 0
 
 * core break at VG, driven either from ground or from VRR
 LCORE OUT VG 1e12
@@ -48,15 +43,12 @@ RRREF CREF VRR 1e12
 
 .control
 set num_threads=1
-save v(OUT) v(VG) v(VRR) v(VRRS) v(VREF)
+save v(OUT) v(VG) v(VRR) v(VREF)
 op
 let vrr_op_v = v(VRR)
 let vref_op_v = v(VREF)
 print vrr_op_v vref_op_v
 
-* Close the pre-regulator loop while the core loop is measured.
-alter lpre = 1e-6
-alter cpre = 1e-21
 alter vcore acmag = 1
 
 * core loop, injection from ground as in the macro bench
@@ -84,26 +76,5 @@ meas ac core_vrr_ph_ugf find lgr_ph when lgr_db=0 fall=1
 let core_vrr_pm_deg = 180 + core_vrr_ph_ugf
 meas ac core_vrr_gm_db find lgr_db when lgr_ph=-180 fall=1
 print core_vrr_pm_deg
-
-* pre-regulator loop with the core loop closed
-alter rref = 1e-3
-alter rrref = 1e12
-alter vcore acmag = 0
-alter lcore = 1e-6
-alter ccore = 1e-21
-alter lpre = 1e12
-alter cpre = 1
-alter vpre acmag = 1
-ac dec 20 1 100meg
-let plg = -v(VRR)/v(VRRS)
-let plg_db = db(plg)
-let plg_ph = 180/pi*cph(plg)
-let plg_ph = plg_ph - 360*floor((plg_ph[0] + 180)/360)
-meas ac prereg_dc_db find plg_db at=10
-meas ac prereg_ugf_hz when plg_db=0 fall=1
-meas ac prereg_ph_ugf find plg_ph when plg_db=0 fall=1
-let prereg_pm_deg = 180 + prereg_ph_ugf
-meas ac prereg_gm_db find plg_db when plg_ph=-180 fall=1
-print prereg_pm_deg
 .endc
 .end

@@ -8,8 +8,8 @@
 Vsupply supply_drive 0 DC {vdd}
 Rsupply supply_drive VDD 1
 
-* the macro's blocks as in spice/pregap.spice, with the sense line split from the rail
-Xprereg VDD 0 VRR VRRS VRRD VRR_OK pregap_prereg
+* the macro's blocks as in spice/pregap.spice, with the pass drain split from the rail
+Xprereg VDD 0 VRR VRRP VRR VRRD VRR_OK pregap_prereg
 Xbias VRR 0 VBP VBN VBNC VCP pregap_bias
 Xota VRR 0 VTB VTA VG VBP VBNC pregap_ota
 Xcore VRR 0 VG VCP VTA VTB VREF VEB T0 T1 T2 T3 T4 VBP VRR pregap_core
@@ -26,18 +26,18 @@ Cw_vref VREF 0 40f
 Cw_veb VEB 0 30f
 Cw_test TEST 0 60f
 
-* double injection at the sense line
-Vprobe VRRS VRR DC 0 AC 1
-Iprobe 0 VRRS DC 0 AC 0
+* double injection at the pass drain, where every path from VRR back to the pass gate opens
+Vprobe VRR VRRP DC 0 AC 1
+Iprobe 0 VRR DC 0 AC 0
 
 * load step of 2 uA at 30 us
 Iload VRR 0 DC 0 PWL(0 0 30u 0 30.1u 2u)
 
 * steer the operating point to the running state
-.nodeset v(VRR)=1.6 v(VRRS)=1.6 v(xprereg.vref)=0.84 v(xprereg.fb)=0.84 v(xprereg.vbn)=0.45 v(xprereg.vbp)=0.75 v(xprereg.s)=0 v(VREF)=0.6 v(xcore.va)=0.68 v(xcore.vb)=0.68 v(VEB)=0.7
+.nodeset v(VRR)=1.6 v(VRRP)=1.6 v(xprereg.vref)=0.84 v(xprereg.fb)=0.84 v(xprereg.vbn)=0.45 v(xprereg.vbp)=0.75 v(xprereg.s)=0 v(VREF)=0.6 v(xcore.va)=0.68 v(xcore.vb)=0.68 v(VEB)=0.7
 
 .control
-save v(VRR) v(VRRS) v(VREF) i(Vprobe)
+save v(VRR) v(VREF) i(Vprobe)
 
 * Let a failed operating point fall back to a 200 us transient, long enough for the macro to settle.
 optran 1 1 1 100n 200u 0
@@ -69,12 +69,12 @@ print dip_mv prereg_overshoot_pct
 * voltage injection, then current injection
 echo "loop gain by double injection"
 ac dec 40 10 100meg
-let v1 = v(VRRS)
+let v1 = v(VRR)
 let i1 = -i(Vprobe)
 alter Vprobe acmag = 0
 alter Iprobe acmag = 1
 ac dec 40 10 100meg
-let v2 = v(VRRS)
+let v2 = v(VRR)
 let i2 = -i(Vprobe)
 
 * loop gain from Tian's formula, phase unwrapped from low frequency

@@ -3,7 +3,7 @@
 * supply
 Vsupply supply_drive 0 DC {vdd}
 Rsupply supply_drive VDD 1
-Xprereg VDD 0 VRR VRR VRRD VRR_OK pregap_prereg
+Xprereg VDD 0 VRR VRR VRR VRRD VRR_OK pregap_prereg
 
 * Load the rail with the current that the macro draws from it, so that the core's own states
 * stay out of the spread of VRR.

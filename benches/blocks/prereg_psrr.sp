@@ -7,7 +7,7 @@
 VSUP VSRC 0 DC {vsupply} AC 1
 RSUP VSRC VDD 1
 
-XDUT VDD 0 VRR VRR VRRD VRR_OK pregap_prereg
+XDUT VDD 0 VRR VRR VRR VRRD VRR_OK pregap_prereg
 
 RLOAD VRR 0 107k
 CLOAD VRR 0 20p

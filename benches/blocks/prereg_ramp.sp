@@ -8,7 +8,7 @@
 VSUP VSRC 0 PWL(0 0 1u 0 11u {vfinal})
 RSUP VSRC VDD 1
 
-XDUT VDD 0 VRR VRR VRRD VRR_OK pregap_prereg
+XDUT VDD 0 VRR VRR VRR VRRD VRR_OK pregap_prereg
 
 * downstream load on VRR
 RLOAD VRR 0 107k

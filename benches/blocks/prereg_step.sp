@@ -7,7 +7,7 @@
 VSUP VSRC 0 PWL(0 0 1u 0 11u 2.4 100u 2.4 101u 5.5 200u 5.5 201u 2.4 300u 2.4)
 RSUP VSRC VDD 1
 
-XDUT VDD 0 VRR VRR VRRD VRR_OK pregap_prereg
+XDUT VDD 0 VRR VRR VRR VRRD VRR_OK pregap_prereg
 
 RLOAD VRR 0 107k
 CLOAD VRR 0 20p
