@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it and had only the requirements
 and the plan. They worked concrete cases through it by hand and reported only faults they could show.
-A second reading of the plan added cases C1 to C4, a review of the first cut added findings F1 to F9, a review of the built macro added findings G1 to G7, and a review of the signed-off macro added findings H1 to H4. Each row gives the failing case, its severity, the fix
+A second reading of the plan added cases C1 to C4, a review of the first cut added findings F1 to F9, a review of the built macro added findings G1 to G7, and a review of the signed-off macro added findings H1 to H5. Each row gives the failing case, its severity, the fix
 (or the reason for none) and the run that covers it. Rows of the project's own configuration are named
 as in ``signoff/pregap.toml``.
 
@@ -265,3 +265,9 @@ as in ``signoff/pregap.toml``.
        The two currents are now 127 nA at ff, 125 C.
      - ``block`` bench of ``pregap_bias.toml``, which prints ``pullup_na``, ``boost_feed_na`` and
        ``start_left_na`` at every corner.
+   * - H5
+     - At the pass drain the pre-regulator loop kept 15 to 21 degrees. The bench's break at VRRS left XCC's
+       path closed.
+     - serious
+     - Two more reference copies into each mirror input raise DB's pole.
+     - ``stability_prereg`` and ``prereg_gain_margin`` at the pass drain.

@@ -191,7 +191,7 @@ set pass_span [expr {$pass_fingers * 1.0 + ($pass_fingers - 1) * 0.29}]
 set pass_x [expr {$pass_span / 2.0 + 1.85}]
 
 # High-voltage PMOS row on VDD
-# XMA and XMB sit in their own n-wells on TAIL.
+# XMA and XMB sit in their own n-wells on TAIL. The extra mirror feeds alternate A B B A beside them.
 set hv_p {
     {XMLR pfet_g5v0d10v5 2 1 VDD LR PG VDD}
     {XMBD pfet_g5v0d10v5 4 4 VDD VBH VBH VDD}
@@ -203,10 +203,14 @@ set hv_p {
     {XMSW pfet_g5v0d10v5 1 1 VDD SB G VDD}
     {XMSW2 pfet_g5v0d10v5 2 1 VDD RQ G VDD}
     {XMPR pfet_g5v0d10v5 1 1 RQ PG PG VDD}
-    {XMPD pfet_g5v0d10v5 1 4 VDD DP DP VDD}
-    {XMPO pfet_g5v0d10v5 1 4 VDD PG DP VDD}
+    {XMPD pfet_g5v0d10v5 8 4 VDD DP DP VDD}
+    {XMPO pfet_g5v0d10v5 8 4 VDD PG DP VDD}
     {XMLP pfet_g5v0d10v5 1 1 VDD LP LP VDD}
     {XMLU pfet_g5v0d10v5 4 1 VDD PG LP VDD}
+    {XMEA1 pfet_g5v0d10v5 4 4 VDD DA VBH VDD}
+    {XMEB1 pfet_g5v0d10v5 4 4 VDD DB VBH VDD}
+    {XMEB2 pfet_g5v0d10v5 4 4 VDD DB VBH VDD}
+    {XMEA2 pfet_g5v0d10v5 4 4 VDD DA VBH VDD}
     {XMA pfet_g5v0d10v5 8 2 TAIL DA FB TAIL}
     {XMB pfet_g5v0d10v5 8 2 TAIL DB VREF TAIL}
 }
@@ -248,10 +252,10 @@ foreach k {4 10 16} {
 # High-voltage NMOS row
 set hv_n {
     {XMBC nfet_g5v0d10v5 1 1 VBC VBH VRRS VSS}
-    {XMNA nfet_g5v0d10v5 1 4 VSS DA DA VSS}
-    {XMNB nfet_g5v0d10v5 1 4 VSS DB DB VSS}
-    {XMNO nfet_g5v0d10v5 1 4 VSS PG DA VSS}
-    {XMNF nfet_g5v0d10v5 1 4 VSS DP DB VSS}
+    {XMNA nfet_g5v0d10v5 8 4 VSS DA DA VSS}
+    {XMNB nfet_g5v0d10v5 8 4 VSS DB DB VSS}
+    {XMNO nfet_g5v0d10v5 8 4 VSS PG DA VSS}
+    {XMNF nfet_g5v0d10v5 8 4 VSS DP DB VSS}
     {XMLC nfet_g5v0d10v5 1 1 LX LR VRRS VSS}
     {XMLD nfet_g5v0d10v5 1 1 VSS LR LR VSS}
     {XMLM nfet_g5v0d10v5 1 1 VSS LP LR VSS}

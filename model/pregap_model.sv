@@ -20,25 +20,25 @@ module pregap_model #(
   parameter real TAP_GAIN        = 1.99982,       // R2 node voltage over its tap voltage
 
   // OTA, from its own run with the bias, its output at the legs' running level
-  parameter real OTA_OFFSET_V    = -2.56149e-05,  // input offset at 27 C, INP - INN at balance
-  parameter real OTA_OFFSET_TC   = -1.36899e-07,  // offset change per kelvin
-  parameter real OTA_OFFSET_TC2  = -1.51766e-09,  // offset change per kelvin squared
-  parameter real OTA_GAIN        = 365895,        // DC gain from the taps to the leg gates
+  parameter real OTA_OFFSET_V    = -2.39819e-05,  // input offset at 27 C, INP - INN at balance
+  parameter real OTA_OFFSET_TC   = -2.08494e-07,  // offset change per kelvin
+  parameter real OTA_OFFSET_TC2  = -2.45202e-09,  // offset change per kelvin squared
+  parameter real OTA_GAIN        = 318251,        // DC gain from the taps to the leg gates
 
   // Supply paths, from the pre-regulator and core runs
-  parameter real VRR_NOMINAL_V   = 1.58633,       // VRR at 3.3 V
-  parameter real VRR_DROPOUT_V   = 0.413808,      // VDD - VRR while VDD is too low to regulate
-  parameter real PREREG_LINE     = 4.81219e-05,   // VRR change per volt of VDD at 10 Hz
-  parameter real PREREG_ZERO_HZ  = 158.489,       // corner where the pre-regulator's rejection starts to fall
-  parameter real PREREG_POLE_HZ  = 388231,        // where VRR's own capacitor takes over
-  parameter real CORE_LINE       = 0.000214224,   // V_REF change per volt of VRR at 10 Hz, less the OTA's gain term
-  parameter real CORE_ZERO_HZ    = 354.813,       // corner where the core's rejection starts to fall
-  parameter real CORE_POLE_HZ    = 28462.4,
+  parameter real VRR_NOMINAL_V   = 1.59736,       // VRR at 3.3 V
+  parameter real VRR_DROPOUT_V   = 0.402664,      // VDD - VRR while VDD is too low to regulate
+  parameter real PREREG_LINE     = 0.000124631,   // VRR change per volt of VDD at 10 Hz
+  parameter real PREREG_ZERO_HZ  = 354.813,       // corner where the pre-regulator's rejection starts to fall
+  parameter real PREREG_POLE_HZ  = 129558,        // where VRR's own capacitor takes over
+  parameter real CORE_LINE       = 0.00022062,    // V_REF change per volt of VRR at 10 Hz, less the OTA's gain term
+  parameter real CORE_ZERO_HZ    = 223.872,       // corner where the core's rejection starts to fall
+  parameter real CORE_POLE_HZ    = 23329.5,
 
   // Start-up, from ramp runs
   parameter real VDD_START_V     = 2.0,           // supply at which the pre-regulator starts
-  parameter real PREREG_DELAY_NS = 24598.9,       // VDD past VDD_START_V to VRR_OK
-  parameter real CORE_DELAY_NS   = 16611,         // VRR_OK to the core's release
+  parameter real PREREG_DELAY_NS = 29602,         // VDD past VDD_START_V to VRR_OK
+  parameter real CORE_DELAY_NS   = 25347.6,       // VRR_OK to the core's release
   parameter real CORE_SETTLE_NS  = 5000.0,        // time constant of the last approach
 
   // Output and test path

@@ -45,12 +45,19 @@ XMBD VBH VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 XMT TAIL VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; tail equal to the reference current
 XMA DA FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; wide for weak inversion at 0.8 V input
 XMB DB VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; wide for weak inversion at 0.8 V input
-XMNA DA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; mirror input
-XMNB DB DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; mirror input
-XMNO PG DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; output sink, unit mirror
-XMNF DP DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; feeds the upper mirror
-XMPD DP DP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; upper mirror input
-XMPO PG DP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; output source, unit mirror
+* Feed each mirror input two more reference copies. XCC's current enters at DB, and DB's conductance
+* over XCC sets a pole that must lie well above the zero that XCC makes with the input pair. On the
+* pair's current alone the two lay within a factor of 1.3, and the loop kept 15 to 21 degrees.
+XMEA1 DA VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; reference copy into DA, balances the DB feed
+XMEA2 DA VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; reference copy into DA
+XMEB1 DB VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; reference copy into DB, five times its conductance with XMEB2
+XMEB2 DB VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; reference copy into DB
+XMNA DA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; mirror input, wide to stay in weak inversion at 2.5 reference currents
+XMNB DB DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; mirror input, wide to stay in weak inversion at 2.5 reference currents
+XMNO PG DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; output sink, unit mirror
+XMNF DP DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; feeds the upper mirror
+XMPD DP DP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; upper mirror input, keeps DP's pole above 5 MHz
+XMPO PG DP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; output source, unit mirror
 
 * pass device and gate tie
 XMPASS VRRP PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=20 ; weak inversion at 20 uA, Vsd down to 0.8 V, fingers of 2 um as the limit's replica

@@ -52,15 +52,15 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 **VRR_OK glitch.** After that change VRR_OK went high for about 1.5 us with VRRD at 0.77 V to 0.97 V during a 1 ms ramp at -40 C, because the reference trails its current by 1 to 3 us. The first inverter of the flag is fed from the reference with 0.3 pF on its output, so the flag rises about 3 us after the comparator and cannot rise while the reference is dead.
 
-**Loop break of the pre-regulator.** With the self-biased reference on VRR, the loop broken at VRRS read +19 dB with 180 degrees at low frequency: VRR also reached the error amplifier through the reference (about 60 mV/V), a path that the break left closed, so the bench measured a ratio and not the loop gain. The reference, its bias and the tap junctions now run from VRRS, which the top ties to VRR, so the break opens the whole loop.
+**Loop break of the pre-regulator.** With the self-biased reference on VRR, the loop broken at VRRS read +19 dB with 180 degrees at low frequency: VRR also reached the error amplifier through the reference (about 60 mV/V), a path that the break left closed, so the bench measured a ratio and not the loop gain. The reference, its bias and the tap junctions were moved to VRRS, which the top ties to VRR. A break at VRRS still leaves XCC's path from VRR to the pass gate closed (next note), so the stability bench breaks the loop at VRRP, the pass drain, which the top also ties to VRR.
 
 **VRR_OK over temperature.** Standard-threshold inverters failed below about 1.2 V at -40 C, and low-threshold ones leaked about 1 uA at ff, 125 C, enough to hold VRRD below the rising threshold. The first stages are low-threshold with long channels, the output stage standard.
 
-**Pre-regulator mismatch against start-up.** VRR spreads with a sigma of 3.2% over 30 samples, mostly from the reference's small mirrors and 1:8 pair. A trial with a larger pair, a wider bias resistor and mirrors of two 8/20 devices in series gave 0.87% and 86 to 99 degrees, but the mirrors put about 8 pF on VBP, the reference no longer started during the ramp at ss_cold, -40 C, and VRR peaked at 2.36 V. A stronger kick made it worse (83.5 us), the first-cut mirrors with the other changes gave 2.35% with a 2.04 V peak, and halving the VRR capacitor read 99 degrees in AC but oscillated in the transient. The first cut stays, and VRR's spread does not set a row.
+**Pre-regulator mismatch against start-up.** VRR spreads with a sigma of 3.2% over 30 samples, mostly from the reference's small mirrors and 1:8 pair. A trial with a larger pair, a wider bias resistor and mirrors of two 8/20 devices in series gave 0.87% and 86 to 99 degrees, but the mirrors put about 8 pF on VBP, the reference no longer started during the ramp at ss_cold, -40 C, and VRR peaked at 2.36 V. A stronger kick made it worse (83.5 us), the first-cut mirrors with the other changes gave 2.35% with a 2.04 V peak, and halving the VRR capacitor read 99 degrees in AC at the VRRS break but oscillated in the transient. The first cut stays, and VRR's spread does not set a row.
 
 **Slow rail at power-up.** In the startup bench at ss_cold, -40 C, 2.4 V, VRR first reached 1.45 V at 32.5 us, 22.5 us after the ramp. About 1 uA of start-up current could not pull the pass gate away from VDD against XCPG during the ramp, so VRR only began to rise at 15 us, and 133 pF then took about 14 uA. The start-up let go at VRR = 1.08 V, where the amplifier's tail behind XMBC was still starved, so VRR stalled for 5 us and then rose at the amplifier's slew limit (tail current over XCC, about 0.08 V/us). Four fixes were needed:
 
-- The VRR capacitor is 65 pF. The 133 pF came from the bench that opened both loops at once. Tian's double injection at VRRS with the core loop closed gives the pre-regulator 88 and 93 degrees at ss_cold, -40 C with 65 pF and 32 pF, and 95 and 99 degrees at ff_hot, 125 C, 5.5 V with 16 pF and with no capacitor, while the core loop keeps 74 to 81 degrees.
+- The VRR capacitor is 65 pF. The 133 pF came from the bench that opened both loops at once. Tian's double injection at VRRS (which leaves XCC's path closed) with the core loop closed gives the pre-regulator 88 and 93 degrees at ss_cold, -40 C with 65 pF and 32 pF, and 95 and 99 degrees at ff_hot, 125 C, 5.5 V with 16 pF and with no capacitor, while the core loop keeps 74 to 81 degrees.
 - XRS is 0.95 MOhm, which gives 1.4 uA to 4.6 uA of start-up current over the supply range.
 - The four copies of the bias line that lift G are short devices (w = 3, l = 1). The 0.55 pF of gate of the old 12 x 4 um copies held VBH near VDD during a 0.55 V/us ramp, so the tail was dead until VRR had overshot.
 - XCREF is 0.4 pF, and XCK 0.05 pF. Behind 0.8 pF, VREF trailed the reference current by about 3 us, so the amplifier took over while it still saw VRR as too high. The step of the old XCK (0.15 V at 5.5 V, 70 mV at 2.4 V) left the pass short of current right after the hand-over at 2.4 V.
@@ -76,9 +76,15 @@ With these, VRR enters its band for good between 12.5 us and 16.5 us at every co
 | ff_hot | -40 C | 12.5 us | 12.5 us |
 | ff_hot | 125 C | 12.7 us | 12.7 us |
 
-The times come from the startup bench (`signoff sim signoff/pregap.toml startup --corner CORNER -j 2 --samples 0`) at commit d430711, rerun with VRR saved. The stability bench at the same commit gives 74.0 degrees for the pre-regulator at ff_hot, 125 C, 5.5 V (47.9 degrees before) and 72.7 degrees or more for the core loop. With every res_xhigh_po length scaled by 0.795, the body coefficient at 125 C on the low resistor corner, the same bench at ff_hot, 125 C, 5.5 V gives 74.1 degrees for the pre-regulator and 72.7 degrees for the core loop.
+The times come from the startup bench (`signoff sim signoff/pregap.toml startup --corner CORNER -j 2 --samples 0`) at commit d430711, rerun with VRR saved. The stability bench at the same commit, broken at VRRS, gives 74.0 degrees for the pre-regulator at ff_hot, 125 C, 5.5 V (47.9 degrees before) and 72.7 degrees or more for the core loop. With every res_xhigh_po length scaled by 0.795, the body coefficient at 125 C on the low resistor corner, the same bench at ff_hot, 125 C, 5.5 V gives 74.1 degrees for the pre-regulator and 72.7 degrees for the core loop.
 
-**Start-up trials that failed.** A release of the start-up taken from the amplifier's balance (G lifted by a copy of DP) let go too early, because the Miller current of a fast VRR rise also pulls DP down, and at ff_hot, -40 C, 5.5 V the start-up re-armed and VRR oscillated up to 3.4 V. A slew boost with a dead zone, driven from the amplifier's branch currents, raised the brown-out peak to 2.33 V, and its pull-up half shifted VRR in the steady state. A 1.5 pF XCC left 31.8 degrees at ff_hot, 125 C. With XCREF at 0.2 pF the reference followed a fast VRR rise, VREF overshot by 4%, and the brown-out peak reached 1.93 V at ff_hot, 125 C. A clamp at 1.06 times the set point made VRR relax between 1.36 V and 1.88 V for 15 us after a 10 us ramp to 5.5 V at ss_cold, -40 C, so the clamp stays at 1.125 times the set point.
+**Compensation pole at DB.** XCC's current reaches the pass gate through DB, XMNF and the upper mirror, so XCC makes a zero at about 0.525 gm(XMA) / C(XCC) with the input pair and a pole at DB's conductance over C(XCC). With about 0.2 uA in each mirror input the two lay within a factor of 1.3. With the loop broken at the pass drain, the macro on the extracted blocks kept only 14.8 to 21.0 degrees at 118 kHz to 205 kHz, with 14.8 dB to 17.6 dB of gain margin (stability bench at commit d375422, every corner at 2.4 V and 5.5 V, -40 C and 125 C). Broken at VRRS, where XCC's path stays closed, the same bench had read 64.1 to 73.9 degrees in the whole run of commit fcf352a. In a macro without the controller and mux (extracted blocks, tt, 3.3 V), a 10 uA load step on VRR dipped the rail by 163 mV and rang with successive extremes in a ratio of 0.58, and VRR's output impedance peaked at 50 kOhm near 160 kHz, 3.2 times that of its 64 pF.
+
+Each mirror input now takes two more reference copies from VBH (XMEA1, XMEA2, XMEB1, XMEB2), and the four NMOS and two PMOS mirror devices are 8 um wide, so that DB carries 2.5 reference currents in weak inversion. The loop keeps 59.9 to 63.4 degrees at 167 kHz to 270 kHz with 31.7 dB to 33.8 dB of gain margin (same bench on the extracted blocks at commit COMMIT). In the macro without the controller and mux the load step dips VRR by 85 mV with an extreme ratio of 0.03, and the impedance peaks at 11.7 kOhm, 1.2 times the capacitor's. The supply current at tt rises from 17.48 uA to 19.82 uA (main bench). In that macro, at 5.5 V and 125 C, the larger mirror currents lower VRR's rejection at 10 kHz from about 52 dB to 42 dB on the schematic, where no row reads it, and at 3.3 V they leave it unchanged.
+
+Tried first, in the macro without the controller and mux and with the pre-regulator's schematic at tt, 125 C, 5.5 V: 8 um mirrors alone gave 21.6 degrees. One copy per side gave 44.0 degrees, and 36.3 to 46.3 degrees with XCC of 25 um to 50 um or XCPG of 60 um, because a larger XCC moves the crossover towards DB's pole. An input pair in strong inversion (w = 1, l = 16) gave 38.7 degrees, left 0.22 V across the tail at ss, -40 C, 2.4 V and cut VRR's rejection at 10 kHz by 9 dB there. With 1 MOhm to 3 MOhm of res_xhigh_po in the pair's sources the macro stayed in its zero-current state after a supply step, with DB at 2.9 V and the upper mirror holding the pass gate at VDD against the start-up, and that was not followed further. Three copies per side gave 59.9 degrees against 55.2 degrees with two, for about 1 uA more.
+
+**Start-up trials that failed.** A release of the start-up taken from the amplifier's balance (G lifted by a copy of DP) let go too early, because the Miller current of a fast VRR rise also pulls DP down, and at ff_hot, -40 C, 5.5 V the start-up re-armed and VRR oscillated up to 3.4 V. A slew boost with a dead zone, driven from the amplifier's branch currents, raised the brown-out peak to 2.33 V, and its pull-up half shifted VRR in the steady state. A 1.5 pF XCC left 31.8 degrees at ff_hot, 125 C at the VRRS break. With XCREF at 0.2 pF the reference followed a fast VRR rise, VREF overshot by 4%, and the brown-out peak reached 1.93 V at ff_hot, 125 C. A clamp at 1.06 times the set point made VRR relax between 1.36 V and 1.88 V for 15 us after a 10 us ramp to 5.5 V at ss_cold, -40 C, so the clamp stays at 1.125 times the set point.
 
 **Rail overshoot after a brown-out.** When VDD returned from 1.0 V to 5.5 V in 1 us at ff_hot, -40 C, VRR reached 1.978 V. XCG held G near 1 V against VSS while VDD rose, so the cut switch conducted and the start-up pulled the pass gate down for about 0.7 us. On top of the 1.13 V of gate drive left from the dip, and the 6% by which the pass gate falls behind VDD through XCPG, the pass came back with 1.32 V of gate drive. XCG now ties G to VDD, so G follows a fast supply edge and the start-up stays off. XRG still arms the start-up on 10 us and 1 ms ramps. The clamp comparator's tail carries the whole reference current instead of a quarter, which costs about 0.2 uA. The brownout bench at commit d430711 gives these peaks after the return:
 
