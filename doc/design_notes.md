@@ -80,7 +80,7 @@ The times come from the startup bench (`signoff sim signoff/pregap.toml startup 
 
 **Compensation pole at DB.** XCC's current reaches the pass gate through DB, XMNF and the upper mirror, so XCC makes a zero at about 0.525 gm(XMA) / C(XCC) with the input pair and a pole at DB's conductance over C(XCC). With about 0.2 uA in each mirror input the two lay within a factor of 1.3. With the loop broken at the pass drain, the macro on the extracted blocks kept only 14.8 to 21.0 degrees at 118 kHz to 205 kHz, with 14.8 dB to 17.6 dB of gain margin (stability bench at commit d375422, every corner at 2.4 V and 5.5 V, -40 C and 125 C). Broken at VRRS, where XCC's path stays closed, the same bench had read 64.1 to 73.9 degrees in the whole run of commit fcf352a. In a macro without the controller and mux (extracted blocks, tt, 3.3 V), a 10 uA load step on VRR dipped the rail by 163 mV and rang with successive extremes in a ratio of 0.58, and VRR's output impedance peaked at 50 kOhm near 160 kHz, 3.2 times that of its 64 pF.
 
-Each mirror input now takes two more reference copies from VBH (XMEA1, XMEA2, XMEB1, XMEB2), and the four NMOS and two PMOS mirror devices are 8 um wide, so that DB carries 2.5 reference currents in weak inversion. The loop keeps 59.9 to 63.4 degrees at 167 kHz to 270 kHz with 31.7 dB to 33.8 dB of gain margin (same bench on the extracted blocks at commit COMMIT). In the macro without the controller and mux the load step dips VRR by 85 mV with an extreme ratio of 0.03, and the impedance peaks at 11.7 kOhm, 1.2 times the capacitor's. The supply current at tt rises from 17.48 uA to 19.82 uA (main bench). In that macro, at 5.5 V and 125 C, the larger mirror currents lower VRR's rejection at 10 kHz from about 52 dB to 42 dB on the schematic, where no row reads it, and at 3.3 V they leave it unchanged.
+Each mirror input now takes two more reference copies from VBH (XMEA1, XMEA2, XMEB1, XMEB2), and the four NMOS and two PMOS mirror devices are 8 um wide, so that DB carries 2.5 reference currents in weak inversion. The loop keeps 59.9 to 63.4 degrees at 167 kHz to 270 kHz with 31.7 dB to 33.8 dB of gain margin (same bench on the extracted blocks at commit 7d8b865). In the macro without the controller and mux the load step dips VRR by 85 mV with an extreme ratio of 0.03, and the impedance peaks at 11.7 kOhm, 1.2 times the capacitor's. The supply current at tt rises from 17.48 uA to 19.82 uA (main bench). In that macro, at 5.5 V and 125 C, the larger mirror currents lower VRR's rejection at 10 kHz from about 52 dB to 42 dB on the schematic, where no row reads it, and at 3.3 V they leave it unchanged.
 
 Tried first, in the macro without the controller and mux and with the pre-regulator's schematic at tt, 125 C, 5.5 V: 8 um mirrors alone gave 21.6 degrees. One copy per side gave 44.0 degrees, and 36.3 to 46.3 degrees with XCC of 25 um to 50 um or XCPG of 60 um, because a larger XCC moves the crossover towards DB's pole. An input pair in strong inversion (w = 1, l = 16) gave 38.7 degrees, left 0.22 V across the tail at ss, -40 C, 2.4 V and cut VRR's rejection at 10 kHz by 9 dB there. With 1 MOhm to 3 MOhm of res_xhigh_po in the pair's sources the macro stayed in its zero-current state after a supply step, with DB at 2.9 V and the upper mirror holding the pass gate at VDD against the start-up, and that was not followed further. Three copies per side gave 59.9 degrees against 55.2 degrees with two, for about 1 uA more.
 
