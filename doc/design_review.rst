@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it and had only the requirements
 and the plan. They worked concrete cases through it by hand and reported only faults they could show.
-A second reading of the plan added cases C1 to C4, a review of the first cut added findings F1 to F9, a review of the built macro added findings G1 to G7, and a review of the signed-off macro added findings H1 to H5. Each row gives the failing case, its severity, the fix
+A second reading of the plan added cases C1 to C4, a review of the first cut added findings F1 to F9, a review of the built macro added findings G1 to G7, and a review of the signed-off macro added findings H1 to H6. Each row gives the failing case, its severity, the fix
 (or the reason for none) and the run that covers it. Rows of the project's own configuration are named
 as in ``signoff/pregap.toml``.
 
@@ -95,7 +95,7 @@ as in ``signoff/pregap.toml``.
      - ``tenup_mux_off`` and ``tenup_pin_trim`` at every corner, -40 C and 125 C.
    * - C2
      - Only the tc bench corrects the resistor coefficient, so start-up time, PSRR, stability and the model
-       are judged with resistors 18% too low when cold and 22% too high when hot.
+       are judged with resistors about 11% too low when cold and 12% too high when hot.
      - serious
      - The tc and model benches scale every res_xhigh_po length at each temperature, in the macro and in the
        model's block runs. The plain decks cannot, because
@@ -271,3 +271,9 @@ as in ``signoff/pregap.toml``.
      - serious
      - Two more reference copies into each mirror input raise DB's pole.
      - ``stability_prereg`` and ``prereg_gain_margin`` at the pass drain.
+   * - H6
+     - The tc and model benches applied 1.7 times the card's resistor coefficient; the shipped model was
+       2.4 mV off at 125 C.
+     - serious
+     - The length factor follows sky130_fd_pr's card; the bench also judges the shipped defaults.
+     - ``model_agreement``, ``tc_trimmed``, tests/test_macro_deck.py.

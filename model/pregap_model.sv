@@ -6,24 +6,24 @@
 // each corner it runs. The output and test-path figures are estimates from the schematics' device sizes.
 module pregap_model #(
   // Core equation, from the pnp pair and resistor runs
-  parameter real BANDGAP_V       = 1.13241,       // V_G0, V_EB extrapolated to 0 K
-  parameter real VEB_NOMINAL_V   = 0.676314,      // V_EB of Q1 at 27 C at the core's current
-  parameter real VEB_CURVATURE   = 2.96915,       // eta - 1 of V_EB(T) at a PTAT current
+  parameter real BANDGAP_V       = 1.11352,       // V_G0, V_EB extrapolated to 0 K
+  parameter real VEB_NOMINAL_V   = 0.676262,      // V_EB of Q1 at 27 C at the core's current
+  parameter real VEB_CURVATURE   = 4.02371,       // eta - 1 of V_EB(T) at a PTAT current
   parameter real LOG_RATIO       = 2.10425,       // ln N at 27 C, from the pair's delta V_EB
-  parameter real LOG_RATIO_TC    = 1.35662e-05,   // change of ln N per kelvin
-  parameter real LOG_RATIO_TC2   = 2.28063e-07,   // change of ln N per kelvin squared
+  parameter real LOG_RATIO_TC    = 1.37719e-05,   // change of ln N per kelvin
+  parameter real LOG_RATIO_TC2   = 1.91227e-07,   // change of ln N per kelvin squared
   parameter real R2_R1           = 10.0071,       // R2 / R1 at 27 C
-  parameter real R2_R1_TC        = -1.04476e-06,  // relative change of R2 / R1 per kelvin
-  parameter real R3_R2           = 0.492749,      // R3 / R2 at 27 C and trim code 16
-  parameter real R3_R2_TC        = 3.1387e-06,    // relative change of R3 / R2 per kelvin
+  parameter real R2_R1_TC        = -7.48458e-07,  // relative change of R2 / R1 per kelvin
+  parameter real R3_R2           = 0.492748,      // R3 / R2 at 27 C and trim code 16
+  parameter real R3_R2_TC        = 2.0989e-06,    // relative change of R3 / R2 per kelvin
   parameter real TRIM_STEP       = 0.00493369,    // relative change of R3 per code
   parameter real TAP_GAIN        = 1.99982,       // R2 node voltage over its tap voltage
 
   // OTA, from its own run with the bias, its output at the legs' running level
-  parameter real OTA_OFFSET_V    = -2.39819e-05,  // input offset at 27 C, INP - INN at balance
-  parameter real OTA_OFFSET_TC   = -2.08494e-07,  // offset change per kelvin
-  parameter real OTA_OFFSET_TC2  = -2.45202e-09,  // offset change per kelvin squared
-  parameter real OTA_GAIN        = 318251,        // DC gain from the taps to the leg gates
+  parameter real OTA_OFFSET_V    = -2.40351e-05,  // input offset at 27 C, INP - INN at balance
+  parameter real OTA_OFFSET_TC   = -2.10541e-07,  // offset change per kelvin
+  parameter real OTA_OFFSET_TC2  = -2.37795e-09,  // offset change per kelvin squared
+  parameter real OTA_GAIN        = 317875,        // DC gain from the taps to the leg gates
 
   // Supply paths, from the pre-regulator and core runs
   parameter real VRR_NOMINAL_V   = 1.59736,       // VRR at 3.3 V
@@ -31,9 +31,9 @@ module pregap_model #(
   parameter real PREREG_LINE     = 0.000124631,   // VRR change per volt of VDD at 10 Hz
   parameter real PREREG_ZERO_HZ  = 354.813,       // corner where the pre-regulator's rejection starts to fall
   parameter real PREREG_POLE_HZ  = 129558,        // where VRR's own capacitor takes over
-  parameter real CORE_LINE       = 0.00022062,    // V_REF change per volt of VRR at 10 Hz, less the OTA's gain term
+  parameter real CORE_LINE       = 0.00022058,    // V_REF change per volt of VRR at 10 Hz, less the OTA's gain term
   parameter real CORE_ZERO_HZ    = 223.872,       // corner where the core's rejection starts to fall
-  parameter real CORE_POLE_HZ    = 23329.5,
+  parameter real CORE_POLE_HZ    = 23329.5, 
 
   // Start-up, from ramp runs
   parameter real VDD_START_V     = 2.0,           // supply at which the pre-regulator starts
@@ -44,7 +44,7 @@ module pregap_model #(
   // Output and test path
   parameter real VREF_OHM        = 3.0e5,         // V_REF source resistance
   parameter real VREF_FARAD      = 7.6e-12,       // V_REF filter capacitor
-  parameter real LEG_AMPERE      = 1.97937e-06,   // leg current, which limits V_REF's slew
+  parameter real LEG_AMPERE      = 1.97532e-06,   // leg current, which limits V_REF's slew
   parameter real PIN_FARAD       = 100e-12,       // tester load on TEST
   parameter real HALF_OHM        = 6.7e5,         // VRR/2 source with the boost divider
   parameter real VEB_OHM         = 1.3e4,         // replica V_EB source

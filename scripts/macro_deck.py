@@ -15,9 +15,12 @@ RESISTOR = "sky130_fd_pr__res_xhigh_po"
 HEAD = 0.0592
 
 # Body coefficient of res_xhigh_po in the kit's model card, which ngspice drops
+# Take tc1 from sky130_fd_pr's card, where it moves with the corner's shift var_mult * rsheet. The combined
+# library's card puts the whole sheet resistance there, which reads -2.47e-3 at typical.
 TC2 = 2.7e-6
 TNOM = 25.0
-SHEET = {"typ": 2000.0, "high": 2300.0, "low": 1700.0}
+RSHEET = 2000.0
+VAR_MULT = {"typ": 0.0, "high": 0.15, "low": -0.15}
 
 
 def environment(name):
@@ -29,7 +32,7 @@ def environment(name):
 
 def resistor_factor(temperature, res_corner):
     """Length scale of res_xhigh_po that restores its body coefficient at this temperature."""
-    tc1 = -1.47e-3 - 5e-7 * SHEET[res_corner]
+    tc1 = -1.47e-3 - 5e-7 * VAR_MULT[res_corner] * RSHEET
     delta = temperature - TNOM
     return 1 + tc1 * delta + TC2 * delta * delta
 

@@ -22,6 +22,7 @@ GATE_V = 1.6
 # Supply from which the model counts the pre-regulator's delay, on a 10 us ramp to 2.4 V
 START_V = 2.0
 PARAMETERS = "pregap_model_parameters.svh"
+TRIM_FILES = {"fitted": "model_trim.txt", "shipped": "model_trim_shipped.txt"}
 
 CORE_LINES = r"XQ1|XQ2\d|XR1|XR2[AB]\d|XR3\w+|XMS\d"
 LEG_LINES = r"XRL1|XMP1|XMC1"
@@ -276,10 +277,11 @@ def emitter_base(celsius, bandgap, veb0, curvature):
     return bandgap - (bandgap - veb0) * ratio - curvature * thermal(celsius) * math.log(ratio)
 
 
-def model_bench(folder):
-    """Testbench that powers the model up at 3.3 V with the bench's parameters and reads V_REF at each
-    temperature and at each trim code."""
+def model_bench(folder, name):
+    """Testbench that powers the model up at 3.3 V and reads V_REF at each temperature and at each trim
+    code, with the bench's parameters or, for the shipped model, with its defaults."""
     temperatures = ", ".join(f"{t:.1f}" for t in MACRO_TEMPERATURES)
+    parameters = "" if name == "shipped" else f'`include "{PARAMETERS}"'
     return f"""`timescale 1ns / 1ps
 module model_bench;
   real vdd = 0.0, vss = 0.0, vref, test;
@@ -290,7 +292,7 @@ module model_bench;
 
   pregap_model dut (.VDD(vdd), .VSS(vss), .VREF(vref), .TEST(test), .TEN(ten), .TCK(tck), .TDI(tdi),
                     .TRIM4(trim[4]), .TRIM3(trim[3]), .TRIM2(trim[2]), .TRIM1(trim[1]), .TRIM0(trim[0]));
-`include "{PARAMETERS}"
+{parameters}
 
   initial begin
     // Ramp the supply in 10 us
@@ -304,7 +306,7 @@ module model_bench;
 
     // Step the trim pins at 27 C
     dut.temperature = 27.0;
-    file = $fopen("{folder / 'model_trim.txt'}", "w");
+    file = $fopen("{folder / TRIM_FILES[name]}", "w");
     for (code = 0; code < 32; code = code + 1) begin
       trim = code;
       #100000;
@@ -317,17 +319,17 @@ endmodule
 """
 
 
-def run_icarus(folder):
-    bench = folder / "model_bench.sv"
-    bench.write_text(model_bench(folder))
-    binary = folder / "model_bench.vvp"
-    print("running the model in Icarus", flush=True)
+def run_icarus(folder, name):
+    bench = folder / f"model_{name}.sv"
+    bench.write_text(model_bench(folder, name))
+    binary = folder / f"model_{name}.vvp"
+    print(f"running the {name} model in Icarus", flush=True)
     compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary), str(bench), str(ROOT / "model/pregap_model.sv"),
                                str(ROOT / "rtl/pregap_ctrl.sv")], capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise SystemExit(f"Error: iverilog failed:\n{compiled.stderr}")
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
-    (folder / "model_bench.log").write_text(done.stdout + done.stderr)
+    (folder / f"model_{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise SystemExit(f"Error: vvp failed:\n{done.stderr}")
     return macro_deck.values(done.stdout, "model_")
@@ -430,20 +432,25 @@ def main():
     print(f"veb_fit_residual_mv = {veb_residual * 1e3:.4g}")
     print(f"trim_step_residual_pct = {trim_residual * 100:.4g}")
 
-    # Run the model and compare it with the macro
-    model = run_icarus(folder)
+    # Run the model with the fitted parameters and with its shipped defaults, and compare each with the macro
+    # The shipped model is judged at tt only, where its defaults were taken.
+    names = ["fitted", "shipped"] if macro_deck.environment("CORNER") == "tt" else ["fitted"]
+    models = {name: run_icarus(folder, name) for name in names}
     found = macro_deck.values(macro_run.result(), "macro_")
     pool.shutdown()
-    worst = 0.0
+    errors = dict.fromkeys(names, 0.0)
     for index, temperature in enumerate(MACRO_TEMPERATURES):
         macro = macro_deck.settled(found, f"macro_{index}")
-        estimate = model.get(f"model_{index}")
-        if estimate is None:
-            raise SystemExit(f"Error: the model printed no V_REF at {temperature} C")
-        print(f"at {temperature} C: macro {macro:.6f} V, model {estimate:.6f} V", flush=True)
-        worst = max(worst, abs(macro - estimate))
-    print(f"vref_error_mv = {worst * 1e3:.4g}")
-    print(f"vref_model_27_v = {model[f'model_{MACRO_TEMPERATURES.index(NOMINAL)}']:.6g}")
+        for name, model in models.items():
+            estimate = model.get(f"model_{index}")
+            if estimate is None:
+                raise SystemExit(f"Error: the {name} model printed no V_REF at {temperature} C")
+            print(f"at {temperature} C: macro {macro:.6f} V, {name} model {estimate:.6f} V", flush=True)
+            errors[name] = max(errors[name], abs(macro - estimate))
+    for name, error in errors.items():
+        print(f"vref_error_{name}_mv = {error * 1e3:.4g}")
+    print(f"vref_error_mv = {max(errors.values()) * 1e3:.4g}")
+    print(f"vref_model_27_v = {models['fitted'][f'model_{MACRO_TEMPERATURES.index(NOMINAL)}']:.6g}")
 
 
 def fit_lead_lag(path, low=False):

@@ -77,7 +77,7 @@ The datasheet (doc/datasheet.md) gives the trim procedure, the timing of the tes
 
 ## Model
 
-model/pregap_model.sv is a timed real-number SystemVerilog model of the macro, with the same ports, for top-level simulation. It follows the core's equation with V_EB over temperature, the resistor ratios, the trim step and the OTA's offset and gain, the pre-regulator's and the core's rejection, the start-up delays and the test path with the product's controller inside. Its parameters come from block runs of the model bench (scripts/model_bench.py), which runs the pnp pair and resistor strings of the core's schematic in an ideal balance, the OTA with the bias on one core leg, the pre-regulator alone and the core from an ideal rail, all at the same corner as the comparison. The bench then runs the model in Icarus over -40 C to 125 C and prints the largest difference from the transistor macro's V_REF (model_agreement). Because the model reads the core's schematic and the macro simulates the drawn core, a slip in either one shows as a disagreement.
+model/pregap_model.sv is a timed real-number SystemVerilog model of the macro, with the same ports, for top-level simulation. It follows the core's equation with V_EB over temperature, the resistor ratios, the trim step and the OTA's offset and gain, the pre-regulator's and the core's rejection, the start-up delays and the test path with the product's controller inside. Its parameters come from block runs of the model bench (scripts/model_bench.py), which runs the pnp pair and resistor strings of the core's schematic in an ideal balance, the OTA with the bias on one core leg, the pre-regulator alone and the core from an ideal rail, all at the same corner as the comparison. The block runs and the macro both scale every res_xhigh_po length by the body coefficient of sky130_fd_pr's card at each temperature, which ngspice drops. The bench then runs the model in Icarus over -40 C to 125 C, once with the parameters it has just taken and once with the defaults shipped in model/pregap_model.sv, and prints the larger difference from the transistor macro's V_REF (model_agreement), so defaults that a change has left behind fail the row. Because the model reads the core's schematic and the macro simulates the drawn core, a slip in either one shows as a disagreement.
 
 ## Controller
 
@@ -165,7 +165,7 @@ The noise stretch row is missed at 242 uVrms to 298 uVrms. The noise bench print
 
 .ci/run is over its aim of 30 minutes on 8 cores. The macro's rows took about 376 CPU-minutes in a run of commit 9902b6f, led by stability (55), line (50, before its sweep was halved), tc (38), trim (36), startup with its 30 samples (34), brownout (29), testmode (28) and load (24, before its sweep was halved). The extracted blocks slow every bench, and the brown-out train and the edge bench are new. No row was dropped or eased to save time.
 
-The model's default parameters are the values that its bench took at tt on commit 7d8b865. The bench overrides every default with its own figures, so model_agreement does not depend on them.
+The model's default parameters are the values that its bench took at tt on commit MODELCOMMIT, and model_agreement holds the model with those defaults to the macro as well.
 
 ## Running it
 

@@ -4,7 +4,7 @@ Each entry is a failure met while designing Pregap, with its cause and the fix t
 
 ## Kit and simulator
 
-**res_xhigh_po loses its temperature coefficient.** A one-resistor run (w = 2.85 um, l = 100 um, 1 V) gave 13.9615, 13.9611 and 13.9641 uA at -40, 27 and 125 C, where the kit's model card asks for about -2.47e-3/C. The body is a behavioural resistor, and ngspice ignores the model's tc1 and tc2 on such an element. The tc bench therefore scales every res_xhigh_po length with the coefficient at each temperature step.
+**res_xhigh_po loses its temperature coefficient.** A one-resistor run (w = 2.85 um, l = 100 um, 1 V) gave 13.9615, 13.9611 and 13.9641 uA at -40, 27 and 125 C, where the kit's card asks for a body coefficient of -1.47e-3/C at typical (-1.62e-3/C and -1.32e-3/C on the high and low resistor corners) and 2.7e-6/C^2. The body is a behavioural resistor, and ngspice ignores the model's tc1 and tc2 on such an element. The tc bench therefore scales every res_xhigh_po length with the coefficient at each temperature step.
 
 **The sheet-resistance parameter cannot be altered.** `alterparam sw_sky130_fd_pr__res_xhigh_po_rs` reports that the parameter is not found, and a later `.param` of the same name is ignored, because the kit defines it with a GAUSS term that ngspice folds in while parsing. The tc bench scales the lengths instead, through a parameter of its own that `alterparam` can reach.
 
@@ -257,6 +257,8 @@ Only the 243 pF filter reaches the row, and there the pnps' flicker is 43% of wh
 **OTA offset in the model.** The OTA's input offset at tt is -23 uV at -40 C and -58 uV at 125 C. Through the taps, R2/R1 and R3/R2 it moves V_REF by about 11 times that, so the OTA run holds the OTA's output at the level that gives the core's own leg current, and the model takes a quadratic in temperature.
 
 **Port lists in the model bench.** The model bench writes its own decks with the OTA's and the core's port lists. After the VBN port was removed, its core run stopped with 'incomplete or empty netlist' and model_agreement was not measured, and the reversed-trim-bus fault patch still named VBN, so it broke the netlist instead of reversing the bus. Both now use the new port lists.
+
+**Coefficient 1.7 times the card's.** The length factor of the tc and model benches took tc1 = -1.47e-3 - 5e-7 x rs with rs at 2000, 2300 and 1700 ohm/sq, as the combined library's res_xhigh_po card reads, which is -2.47e-3/C at typical. sky130_fd_pr's card gives the body element tc1 = -1.47e-3, and its resbody model adds only the corner's shift, 5e-7 x var_mult x rsheet (var_mult 0 at typical and 0.15 on the high corner, rsheet 2000 ohm/sq), so the factor at 125 C is 0.880 at typical and was 0.780. The model bench fitted the model to block runs under the same factor as its macro, so the two agreed with each other (0.33 mV) and not with the card. With the factor corrected, the model with its shipped defaults differed from the macro by -0.90 mV at -40 C and +2.36 mV at 125 C (model bench at tt, first run after the correction), while the bench's own fit kept 0.34 mV. The factor now follows sky130_fd_pr's card, the defaults come from that run, and the bench also runs the model with its shipped defaults and reports the larger difference: 0.34 mV for both in the second run. tc_trimmed is 20.2, 16.3 and 35.9 ppm/C at tt, ss_cold and ff_hot (tc bench at each corner), against 25.9, 27.4 and 23.1 ppm/C under the old factor in the whole run of commit fcf352a. R2/R1 stays as drawn.
 
 ## Controller flow
 
