@@ -165,7 +165,7 @@ The noise stretch row is missed at 242 uVrms to 298 uVrms. The noise bench print
 
 .ci/run is over its aim of 30 minutes on 8 cores. The macro's rows took about 376 CPU-minutes in a run of commit 9902b6f, led by stability (55), line (50, before its sweep was halved), tc (38), trim (36), startup with its 30 samples (34), brownout (29), testmode (28) and load (24, before its sweep was halved). The extracted blocks slow every bench, and the brown-out train and the edge bench are new. No row was dropped or eased to save time.
 
-The model's default parameters are the values that its bench took at tt on commit MODELCOMMIT, and model_agreement holds the model with those defaults to the macro as well.
+The model's default parameters are the values that its bench took at tt on commit 95761c1, and model_agreement holds the model with those defaults to the macro as well.
 
 ## Running it
 

@@ -258,7 +258,7 @@ Only the 243 pF filter reaches the row, and there the pnps' flicker is 43% of wh
 
 **Port lists in the model bench.** The model bench writes its own decks with the OTA's and the core's port lists. After the VBN port was removed, its core run stopped with 'incomplete or empty netlist' and model_agreement was not measured, and the reversed-trim-bus fault patch still named VBN, so it broke the netlist instead of reversing the bus. Both now use the new port lists.
 
-**Coefficient 1.7 times the card's.** The length factor of the tc and model benches took tc1 = -1.47e-3 - 5e-7 x rs with rs at 2000, 2300 and 1700 ohm/sq, as the combined library's res_xhigh_po card reads, which is -2.47e-3/C at typical. sky130_fd_pr's card gives the body element tc1 = -1.47e-3, and its resbody model adds only the corner's shift, 5e-7 x var_mult x rsheet (var_mult 0 at typical and 0.15 on the high corner, rsheet 2000 ohm/sq), so the factor at 125 C is 0.880 at typical and was 0.780. The model bench fitted the model to block runs under the same factor as its macro, so the two agreed with each other (0.33 mV) and not with the card. With the factor corrected, the model with its shipped defaults differed from the macro by -0.90 mV at -40 C and +2.36 mV at 125 C (model bench at tt, first run after the correction), while the bench's own fit kept 0.34 mV. The factor now follows sky130_fd_pr's card, the defaults come from that run, and the bench also runs the model with its shipped defaults and reports the larger difference: 0.34 mV for both in the second run. tc_trimmed is 20.2, 16.3 and 35.9 ppm/C at tt, ss_cold and ff_hot (tc bench at each corner), against 25.9, 27.4 and 23.1 ppm/C under the old factor in the whole run of commit fcf352a. R2/R1 stays as drawn.
+**Coefficient 1.7 times the card's.** The length factor of the tc and model benches took tc1 = -1.47e-3 - 5e-7 x rs with rs at 2000, 2300 and 1700 ohm/sq, as the combined library's res_xhigh_po card reads, which is -2.47e-3/C at typical. sky130_fd_pr's card gives the body element tc1 = -1.47e-3, and its resbody model adds only the corner's shift, 5e-7 x var_mult x rsheet (var_mult 0 at typical and 0.15 on the high corner, rsheet 2000 ohm/sq), so the factor at 125 C is 0.880 at typical and was 0.780. The model bench fitted the model to block runs under the same factor as its macro, so the two agreed with each other (0.33 mV) and not with the card. With the factor corrected, the model with its shipped defaults differed from the macro by -0.90 mV at -40 C and +2.36 mV at 125 C (model bench at tt with the factor of commit 95761c1 and the former defaults), while the bench's own fit kept 0.34 mV. The factor now follows sky130_fd_pr's card, the defaults come from that run, and the bench also runs the model with its shipped defaults and reports the larger difference, 0.34 mV for both at commit 95761c1. tc_trimmed is 20.2, 16.3 and 35.9 ppm/C at tt, ss_cold and ff_hot (tc bench at each corner), against 25.9, 27.4 and 23.1 ppm/C under the old factor in the whole run of commit fcf352a. R2/R1 stays as drawn.
 
 ## Controller flow
 
