@@ -244,7 +244,7 @@ Only the 243 pF filter reaches the row, and there the pnps' flicker is 43% of wh
 
 ## Resistor coefficient
 
-**Hot and cold runs with the coefficient.** ngspice drops the body coefficient of res_xhigh_po, so `make resistor-tc` (scripts/resistor_tc_runs.py) ran startup, psrr and stability once on the schematic with every res_xhigh_po length scaled by the coefficient (x1.18 to x1.22 at -40 C, x0.78 to x0.80 at 125 C), at commit dc59ca7. At -40 C the start-up slowed to 77.8 us at tt and 94.0 us at ss_cold (against 66.5 us and 79.9 us without the coefficient), which adds to the listed startup_time miss. PSRR at 10 kHz stayed at 85.9 dB or more, the core loop kept 71.8 degrees or more and the OTA 110 mV of saturation margin. The pre-regulator's margin fell to 53.3 degrees at tt, 125 C and 45.6 degrees at ff_hot, 125 C, just above the 45 degree limit, so no row misses there.
+**Hot and cold runs with the coefficient.** ngspice drops the body coefficient of res_xhigh_po, so `make resistor-tc` (scripts/resistor_tc_runs.py) ran startup, psrr and stability once on the schematic with every res_xhigh_po length scaled by the coefficient of sky130_fd_pr's card (x1.107 at tt and x1.117 at ss_cold at -40 C, x0.880 at tt and x0.895 at ff_hot at 125 C), at commit 4d260b7. V_REF settled in 40.2 us at tt and 41.5 us at ss_cold at -40 C, and in 35.3 us and 30.6 us at tt and ff_hot at 125 C. PSRR at 10 kHz stayed at 91.9 dB or more (50.0 dB or more from VDD to VRR, 41.9 dB or more from VRR to V_REF), the core loop kept 74.8 degrees or more and the OTA 99 mV of saturation margin. The pre-regulator, broken at the pass drain, kept 54.3 to 56.4 degrees with 32.2 dB or more of gain margin. No row of these benches misses with the coefficient.
 
 ## Model
 
