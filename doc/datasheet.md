@@ -55,7 +55,7 @@ Open TRIM pins give code 16, the centre of the range. TEN, TCK and TDI can be le
 | TEN, TCK and TDI high level | | VRR | | |
 | TCK frequency | | | 1 | MHz |
 
-VREF has a source resistance of about 300 kOhm, so you must buffer it or keep its DC load under 10 nA. A load of 10 nA to ground lowers V_REF by 3.05 mV at tt (3.3 V, 27 C), 3.51 mV at ss_cold (2.4 V, -40 C) and 2.60 mV at ff_hot (5.5 V, 125 C), in the load bench of the same run on the extracted blocks, so each nA of DC load moves V_REF by 0.26 mV to 0.35 mV. The trim corrects V_REF with the load that is present while you trim, so trim with the final load connected: a load that changes after trim moves V_REF by that much per nA on top of the trim error. Every figure in this datasheet was taken with 1 pF on VREF, the input of the next stage.
+VREF has a source resistance of about 300 kOhm, so you must buffer it or keep its DC load under 10 nA. A load of 10 nA to ground lowers V_REF by 3.05 mV at tt (3.3 V, 27 C), 3.51 mV at ss_cold (2.4 V, -40 C) and 2.60 mV at ff_hot (5.5 V, 125 C), in the load bench of the same run on the extracted blocks, which runs without res_xhigh_po's body coefficient. V_REF's source resistance follows that coefficient, so a load moves V_REF more when cold and less when hot than these figures, which give 0.26 mV to 0.35 mV per nA of DC load. The trim corrects V_REF with the load that is present while you trim, so trim with the final load connected: a load that changes after trim moves V_REF by that much per nA on top of the trim error. Every figure in this datasheet was taken with 1 pF on VREF, the input of the next stage.
 
 TEN, TCK and TDI are 1.8 V inputs of the controller, so the tester drives them at the level of VRR (the benches use 1.5 V at ss_cold, 1.6 V at tt and 1.7 V at ff_hot) and never above 1.95 V. The supply may ramp up in 10 us or more slowly, and it may step between 2.4 V and 5.5 V in 1 us.
 
@@ -162,7 +162,7 @@ After a 10 us supply ramp to 2.4 V, V_REF settles within 1% in 33.0 us to 44.2 u
 
 The bias runs before the rail has settled into its band, and the OTA's folding stage is charged by followers while the bias starts. The core's start-up compares Q1's emitter with a replica pnp fed from the bias and injects current into Q1's side until Q1 conducts, so the core leaves both its zero-current state and the state in which both pnps are off. The controller accepts words once VRR_OK is high, which is up to 60 us after the start of the ramp at ss_cold, -40 C, so shift the first test word 70 us after the ramp starts or later.
 
-A power-up on a 1 us edge is also safe. The pre-regulator limits its pass device's current at any supply, so VRR peaks at 1.61 V to 1.77 V on a 1 us edge to 2.4 V or 5.5 V at every corner, -40 C and 125 C (vrr_peak_edge), against 1.95 V for the 1.8 V devices that it feeds.
+On a 1 us power-up edge VRR peaks at 1.61 V to 1.77 V (vrr_peak_edge), because the pre-regulator limits its pass device's current at any supply. A 1.8 V device of the bias start-up then sees more than 1.95 V for a fraction of a microsecond on an edge to 5.5 V when slow and cold, so ramp the supply in 10 us or more.
 
 ## Brown-out
 
