@@ -84,6 +84,29 @@ proc jogs {l x y reach} {
     rect m1 [expr {$x + $inner}] [expr {$y - 0.15}] [expr {$x + $reach + 0.16}] [expr {$y + 0.15}]
 }
 
+# Segment length of a res_xhigh_po snake that extracts as length l
+# Magic adds about 1.07 + 0.13 nx um on the 0.35 um snakes and 0.27 - 0.93 (nx - 2) um on the 1.41 um ones.
+proc segment {width l nx} {
+    if {$width < 1.0} {
+        return [format %.2f [expr {($l - 1.07) / $nx - 0.13}]]
+    }
+    return [format %.2f [expr {($l - 0.27 + 0.93 * ($nx - 2)) / $nx}]]
+}
+
+# Place a snake by its lower left head and return the pitch of its segments
+proc snake {name width length nx x y} {
+    set device sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $width]]
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$device $name w $width l $length nx $nx snake 1 guard 0
+    return [expr {$width + 0.48}]
+}
+
+# Take a snake head from local interconnect up to metal1
+proc head {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.4}] [expr {$x + 0.16}] [expr {$y + 0.4}]
+}
+
 # Write the top cell's GDS under build/layout
 proc write_gds {cell} {
     select top cell

@@ -94,93 +94,38 @@ foreach {n_entry p_entry} $slots {
 }
 set right_edge [expr {$x + 3.5}]
 
-# Lay out the divider array, one unit every 1.5 um
-# Each pair is interleaved in mirrored groups (T B B T) so that both halves share a centroid,
-# the boost pair sits between the two halves of the main pair, and a dummy closes each end.
-set unit 33.875
+# Draw each divider resistor as one snake, the halves side by side and the boost pair beside them,
+# between dummies
+# Series units left nodes that met nothing but poly, and the solver found false states there with those
+# nodes near -8e7 V.
 set array_bottom 34.5
-set pitch 1.5
-proc column_x {column} {
-    global pitch
-    return [expr {4.0 + $pitch * $column}]
-}
-set order D
-foreach group {H H H H B B B B H H H H} {
-    lappend order ${group}T ${group}B ${group}B ${group}T
-}
-lappend order D
-
-# Place a res_xhigh_po unit by its column
-proc unit_bar {name column} {
-    global unit array_bottom
-    set left [expr {[column_x $column] - 0.175}]
-    box [um $left] [um [expr {$array_bottom - 2.08}]] [um $left] [um [expr {$array_bottom - 2.08}]]
-    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $name w 0.35 l $unit nx 1 guard 0
-}
-
-# Place the units and the dummies
-set column 0
-foreach kind $order {
-    if {$kind eq "D"} {
-        unit_bar XRD$column $column
-        lappend dummies $column
-    } else {
-        lappend units($kind) $column
-        unit_bar XR${kind}[llength $units($kind)] $column
-    }
-    incr column
-}
-
-# Set the tracks below and above the array
 set head_bottom [expr {$array_bottom - 1.0}]
-set head_top [expr {$array_bottom + $unit + 1.0}]
-set below {boost_top 27.0 half 27.8 boost_bottom 28.6 VSS 29.4 BB 30.2 BT 31.0 HB 31.8 HT 32.6}
-set above {HT 70.5 HB 71.3 BT 72.1 BB 72.9 VSS 73.7}
+set below {boost_top 27.0 half 27.8 boost_bottom 28.6 VSS 29.4}
 foreach {net y} $below { set lower($net) $y }
-foreach {net y} $above { set upper($net) $y }
-
-# Join the units of each resistor in series, ends alternately above and below
-# Both ends of a chain of an even count land below.
-foreach kind {HT HB BT BB} {
-    set chain $units($kind)
-    for {set k 0} {$k < [llength $chain] - 1} {incr k} {
-        set a [column_x [lindex $chain $k]]
-        set b [column_x [lindex $chain [expr {$k + 1}]]]
-        if {$k % 2 == 0} {
-            stub $a $head_top $upper($kind)
-            stub $b $head_top $upper($kind)
-            track $upper($kind) $a $b
-        } else {
-            stub $a $head_bottom $lower($kind)
-            stub $b $head_bottom $lower($kind)
-            track $lower($kind) $a $b
-        }
-    }
+set snakes {
+    {XRDA 60 2 VSS VSS}
+    {XRHT 542 16 VRR half}
+    {XRHB 542 16 half VSS}
+    {XRBT 271 8 boost_top half}
+    {XRBB 271 8 half boost_bottom}
+    {XRDB 60 2 VSS VSS}
 }
-
-# Wire the chain ends to VRR, VSS, the divider's middle and the boost switches
-set ends(HT) {VRR half}
-set ends(HB) {VSS half}
-set ends(BT) {boost_top half}
-set ends(BB) {boost_bottom half}
-foreach kind {HT HB BT BB} {
-    lassign $ends($kind) first last
-    foreach net [list $first $last] column [list [lindex $units($kind) 0] [lindex $units($kind) end]] {
-        set x [column_x $column]
+set x 4.0
+foreach entry $snakes {
+    lassign $entry name l nx first last
+    set pitch [snake $name 0.35 [segment 0.35 $l $nx] $nx $x [expr {$array_bottom - 2.08}]]
+    set left [expr {$x + 0.175}]
+    set right [expr {$left + ($nx - 1) * $pitch}]
+    foreach net [list $first $last] head_x [list $left $right] {
+        head $head_x $head_bottom
         if {$net eq "VRR"} {
-            stub $x $head_bottom $rail_vrr
+            stub $head_x $head_bottom $rail_vrr
         } else {
-            stub $x $head_bottom $lower($net)
-            lappend array_pins($net) $x
+            stub $head_x $head_bottom $lower($net)
+            lappend array_pins($net) $head_x
         }
     }
-}
-
-# Tie each dummy to VSS at both ends
-foreach column $dummies {
-    set x [column_x $column]
-    stub $x $head_bottom $lower(VSS)
-    stub $x $head_top $upper(VSS)
+    set x [expr {$right + 0.175 + 1.65}]
 }
 
 # Take the divider nets down to the switches on metal 4
@@ -215,13 +160,11 @@ track $channel(SHIELD_B) 0.5 $shield_end
 trunk 0.5 $rail_vss $channel(SHIELD_B)
 via via3 0.5 $channel(SHIELD_A)
 
-# Join the rails and the array's VSS tracks on the right edge
+# Join the rails and the array's VSS track on the right edge
 track $rail_vss 0.5 $right_edge 0.8
 track $rail_vrr 0.5 $right_edge 0.8
-track $lower(VSS) [column_x 0] $right_edge
-track $upper(VSS) [column_x 0] $right_edge
-trunk $right_edge $rail_vss $upper(VSS)
-via via3 $right_edge $lower(VSS)
+track $lower(VSS) [tcl::mathfunc::min {*}$array_pins(VSS)] $right_edge
+trunk $right_edge $rail_vss $lower(VSS)
 
 # Label the ports
 label_on VRR m3 10.0 $rail_vrr

@@ -46,11 +46,11 @@ XMT TAIL VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 XMA DA FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; wide for weak inversion at 0.8 V input
 XMB DB VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; wide for weak inversion at 0.8 V input
 * Feed each mirror input two more reference copies. XCC's current enters at DB, and DB's conductance
-* over XCC sets a pole that must lie well above the zero that XCC makes with the input pair. On the
-* pair's current alone the two lay within a factor of 1.3, and the loop kept 15 to 21 degrees.
+* over XCC sets a pole that must lie well above the zero that XCC makes with the input pair. The pair's
+* current alone puts the two within a factor of 1.3.
 XMEA1 DA VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; reference copy into DA, balances the DB feed
 XMEA2 DA VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; reference copy into DA
-XMEB1 DB VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; reference copy into DB, five times its conductance with XMEB2
+XMEB1 DB VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; reference copy into DB, raises DB's conductance five times with XMEB2
 XMEB2 DB VBH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; reference copy into DB
 XMNA DA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; mirror input, wide to stay in weak inversion at 2.5 reference currents
 XMNB DB DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; mirror input, wide to stay in weak inversion at 2.5 reference currents

@@ -37,10 +37,10 @@ Each analog block is drawn by a short Magic script in layout/ on the kit's devic
 | pregap_bias | spice/pregap_bias.spice | layout/pregap_bias.tcl | 127.2 x 61.3 um, 7,797 um2 | clean, match | ibias_block | in model/pregap_model.sv |
 | pregap_ota | spice/pregap_ota.spice | layout/pregap_ota.tcl | 212.8 x 218.7 um, 46,539 um2 | clean, match | ota_offset_block | in model/pregap_model.sv |
 | pregap_core | spice/pregap_core.spice | layout/pregap_core.tcl | 229.4 x 198.1 um, 45,448 um2 | clean, match | vref_block, dead_state_restart | in model/pregap_model.sv |
-| pregap_mux | spice/pregap_mux.spice | layout/pregap_mux.tcl | 81.2 x 74.3 um, 6,033 um2 | clean, match | pin_follow | in model/pregap_model.sv |
+| pregap_mux | spice/pregap_mux.spice | layout/pregap_mux.tcl | 81.2 x 69.4 um, 5,634 um2 | clean, match | pin_follow | in model/pregap_model.sv |
 | pregap_ctrl | rtl/pregap_ctrl.sv, gate netlist build/ctrl/pregap_ctrl.spice | routed by the OpenROAD flow (flow/) | | flow's own checks | logic and flow rows | rtl/pregap_ctrl.sv inside the model |
 
-The extracted netlist of every drawn block is what the macro benches simulate (`signoff extract signoff/pregap_BLOCK.toml` writes it to build/extracted/). The blocks' areas add up to 179,496 um2 before the top's wiring.
+The extracted netlist of every drawn block is what the macro benches simulate (`signoff extract signoff/pregap_BLOCK.toml` writes it to build/extracted/). The blocks' areas add up to 179,097 um2 before the top's wiring.
 
 | Pre-regulator | Bias | OTA |
 |---|---|---|

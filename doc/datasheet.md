@@ -238,8 +238,8 @@ Every analog block is drawn and checked in DRC and LVS, and the macro's figures 
 | Bias | beta multiplier with its 1:8 pair in a 5 x 5 common-centroid array, cascode branches, start-up | 127.2 um x 61.3 um | 7,797 um2 |
 | OTA | input pair in common centroid on two rows, degenerated load mirror and folding sinks with interdigitated resistors, output stage, 5 pF Miller capacitor, output-sink filter | 212.8 um x 218.7 um | 46,539 um2 |
 | Core | 3 x 3 pnp array with Q1 at the centre, interdigitated R1, R2 and R3 with its trim, four cascoded legs in common centroid, start-up, 7.6 pF VREF capacitor | 229.4 um x 198.1 um | 45,448 um2 |
-| Test mux | T-switch on VREF, interdigitated VRR/2 and boost dividers, VRR/2 and VEB gates, level shifters, pin pull-down | 81.2 um x 74.3 um | 6,033 um2 |
-| Macro | sum of the blocks above, before the controller and the top's wiring | | 179,496 um2 |
+| Test mux | T-switch on VREF, VRR/2 and boost dividers as snakes side by side, VRR/2 and VEB gates, level shifters, pin pull-down | 81.2 um x 69.4 um | 5,634 um2 |
+| Macro | sum of the blocks above, before the controller and the top's wiring | | 179,097 um2 |
 
 ![Pre-regulator layout](pregap_prereg_layout.png)
 

@@ -228,7 +228,7 @@ Only the 243 pF filter reaches the row, and there the pnps' flicker is 43% of wh
 
 **XCX is no capacitor.** The bias start-up's XCX has its drain on NX and its gate on VSS, so it gives NX a few fF of junction and not the 0.25 pF its comment claimed. The start-up was tuned with the device as it is, and it is drawn as the schematic has it. The comment now says what it is.
 
-**Extracted divider in a block bench.** The mux's 4 MOhm divider legs are drawn as 16 series units each, interleaved with the boost divider. Run by hand on the extracted mux at tt, benches/blocks/mux_select.sp settled in a false operating point with VRR at 4.5 V and the units' body nodes near 1e14 V. It needs both that deck's 2 kOhm rail and its pnp on VEB; the schematic converges. The macro's testmode, psrr and stability benches on the extracted mux settle in the state meant. Every node between two poly units is such a hazard, like R3's base in the core, so an operating point of a block on its own must be checked against a transient.
+**Poly-only nodes of the mux divider.** The mux's 4 MOhm divider legs were drawn as 16 series units each, interleaved with the boost divider. Run by hand on the extracted mux at tt, benches/blocks/mux_select.sp settled in a false operating point with VRR at 4.5 V and the units' body nodes near 1e14 V (with that deck's 2 kOhm rail and its pnp on VEB). In the whole run of commit 229fdf6 the slowramp bench at ff_hot, 125 C then ended with VRR at 1.91 V, swinging between 1.78 V and 2.07 V at about 700 kHz with the pass device off and the clamp on, and start_prereg missed. A rerun with every node saved showed the nodes between the divider's units near -8e7 V by 420 us, where the body term of res_xhigh_po turns negative and the units fed the rail. Each divider resistor is now one snake, the halves side by side and the boost pair beside them between dummies, so no node of the mux meets only poly. The slowramp bench then gives VRR 1.565 V to 1.661 V at every corner, -40 C and 125 C. R3's base in the core and the bias block still have nodes between poly units.
 
 **Split units in the OTA.** The OTA's folding sinks (w = 24 um) and load mirror halves (w = 8 um) are drawn as two units each for their common centroid. With the schematic's single devices the offset at ff_hot was -0.152 mV against -0.207 mV on the extraction, and a schematic with only that split gave the extraction's figure, so the wiring adds about 0.2 uV. The schematic now carries the units.
 
@@ -238,7 +238,7 @@ Only the 243 pF filter reaches the row, and there the pnps' flicker is 43% of wh
 
 **Reference pair of the pre-regulator.** XMR2 is drawn as eight w = 4 um units around XMR1. Against the schematic's one w = 32 um device they gave a smaller V_GS difference, so the extracted VRR came out 80 mV low at tt and 118 mV low at ss_cold (1.484 V against the 1.45 V floor). The schematic now has the eight units (and XMLI as two), and XRBM is 36 um instead of 39 um, which puts VRR at 1.56 V to 1.63 V over the corners on the schematic.
 
-**Snake resistors.** Every long res_xhigh_po of the pre-regulator is one snake from the kit's generator, which extracts as one device within 0.01% of the schematic's length, so no node lies between two poly units. The generator leaves the snake's ends on local interconnect, so the script adds their contacts to metal1.
+**Snake resistors.** Every long res_xhigh_po of the pre-regulator, and each resistor of the mux's divider, is one snake from the kit's generator, which extracts as one device within 0.01% of the schematic's length, so no node lies between two poly units. The generator leaves the snake's ends on local interconnect, so the script adds their contacts to metal1.
 
 **Divider beside the supply-swinging nets.** The pre-regulator's script first ordered the tracks of each channel and the metal 4 trunks by name, so FB sat beside G (20.8 fF) and DP (10.7 fF), and GT beside G (12.6 fF). G and DP follow VDD, and a 1 us step from 2.4 V to 5.5 V lifted the divider far enough that the clamp fired and pulled VRR down to 0.88 V at ss_cold, 125 C (the schematic held 1.54 V). The nets that swing with VDD now come first in every channel and in the trunk row, with 3 um and a VSS trunk between them and the quiet nets. The largest coupling from a swinging net to a quiet one is now 3.9 fF (G to the power-good comparator's Z2), and the same step leaves VRR at 1.45 V or more.
 
