@@ -85,73 +85,74 @@ The controller (rtl/pregap_ctrl.sv) is checked in two command benches. tests/log
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit fcf352a on 2026-12-26, with an empty HOME, which took 52.5 minutes on 8 cores (3147 s, with a run of the schematic rows beside it at the lowest priority) and ended SIGNOFF PASS for signoff/pregap.toml and for the configurations of the five analog blocks. A second run, of commit e36a46e (which adds only the results-table script, its tests, the datasheet's netlist names and one GDS-writing procedure), took 62.0 minutes (3717 s) with nothing else running, exited 0 and ended SIGNOFF PASS for all six configurations. Every macro bench simulated the five extracted analog blocks and the controller's gate netlist, with estimated loads only on the wires between the blocks. The worst value over the row's corners, temperatures and samples is given. The schematic column gives the worst value of `make schematic-run`, the same rows on the blocks' schematics (commit fcf352a, outside CI), where it differs from the extracted one by more than a tenth of the row's margin. That run was started at the lowest priority beside the CI run, and 7 of the 21 runs of its stability and tc benches timed out, so both benches were run again alone with `signoff sim` on the same configuration, and their figures replace the first run's. The table was written by `make results-table` (scripts/results_table.py), and the datasheet's table gives the minimum, typical and maximum of every row from the same run.
+Every figure below comes from one run of `.ci/run` in a clean clone of commit 5d3785f on 2026-12-27, with an empty HOME, which took 54.9 minutes on 8 cores (3293 s) with nothing else running and ended SIGNOFF PASS for signoff/pregap.toml and for the configurations of the five analog blocks. Every macro bench simulated the five extracted analog blocks and the controller's gate netlist, with estimated loads only on the wires between the blocks. The worst value over the row's corners, temperatures and samples is given. The schematic column gives the worst value of `make schematic-run`, the same rows on the blocks' schematics (commit 4d260b7, whose schematics differ from those of 5d3785f only in comments, outside CI), where it differs from the extracted one by more than a tenth of the row's margin. That run passed all 52 of its items in 35 minutes on 8 cores beside a run of `make resistor-tc`. The table was written by `make results-table` (scripts/results_table.py), and the datasheet's table gives the minimum, typical and maximum of every row from the same run.
 
 | Row | Limit | Worst, extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
 | vref_typical | 0.594 V to 0.606 V | 0.6013 V | tt |  | met |
 | vref_corners | 0.582 V to 0.618 V | 0.5951 V | ff_hot temp=125 |  | met |
-| idd_typical | at most 30 uA | 17.48 uA | tt |  | met |
-| tc_trimmed | at most 60 ppm/C | 27.36 ppm/C | ss_cold |  | met |
-| line_regulation | at most 2 mV | 0.0003483 mV | ff_hot temp=-40 |  | met |
-| psrr_10k | at least 55 dB | 83.79 dB | ss_cold temp=27 vdd=3.3 | 92.49 dB | met |
-| psrr_1m (stretch) | at least 30 dB | 81.25 dB | ss_cold temp=-40 vdd=3.3 | 92.35 dB | met |
-| startup_time | at most 50 us | 44.23 us | ss_cold temp=125 vdd=2.4 |  | met |
-| start_prereg | 1.45 V to 1.85 V | 1.564 V | ss_cold temp=-40 |  | met |
+| idd_typical | at most 30 uA | 19.82 uA | tt |  | met |
+| tc_trimmed | at most 60 ppm/C | 35.9 ppm/C | ff_hot |  | met |
+| line_regulation | at most 2 mV | 0.002119 mV | ff_hot temp=-40 |  | met |
+| psrr_10k | at least 55 dB | 83.74 dB | ss_cold temp=27 vdd=3.3 | 92.62 dB | met |
+| psrr_1m (stretch) | at least 30 dB | 75.61 dB | ss_cold temp=-40 vdd=3.3 | 88.95 dB | met |
+| startup_time | at most 50 us | 41.03 us | ss_cold temp=-40 vdd=2.4 | 42.18 us | met |
+| start_prereg | 1.45 V to 1.85 V | 1.565 V | ss_cold temp=-40 |  | met |
 | start_bias | at least 0.1 uA | 0.3662 uA | ss_cold temp=-40 |  | met |
 | start_core | 0.552 V to 0.648 V | 0.5951 V | ff_hot temp=125 |  | met |
-| stability_core | at least 45 deg | 73.14 deg | ff_hot temp=-40 |  | met |
-| stability_prereg | at least 45 deg | 64.08 deg | ff_hot temp=125 vdd=5.5 | 81.46 deg | met |
-| trim_error | -0.5% to 0.5% | -0.3076% | tt sample 3 | 0.2366% | met |
-| untrimmed_spread (stretch) | -8% to 8% at 3 sigma | 5.902% | tt, 3sigma of 30 samples | 5.293% | met |
-| testmode_settle | at most 1 mV | 0.0018 mV | ff_hot |  | met |
-| testmode_disturb | at most 0.5 mV | 0.2739 mV | ff_hot | 0.1486 mV | met |
-| noise (stretch) | at most 100 uV | 298.1 uV | ff_hot vdd=3.3 |  | missed |
-| model_agreement | at most 1 mV | 0.3279 mV | tt |  | met |
+| stability_core | at least 45 deg | 73.02 deg | ff_hot temp=-40 |  | met |
+| stability_prereg | at least 45 deg | 59.89 deg | ss_cold temp=125 vdd=5.5 | 54.52 deg | met |
+| trim_error | -0.5% to 0.5% | -0.2367% | tt sample 25 | 0.2434% | met |
+| untrimmed_spread (stretch) | -8% to 8% at 3 sigma | -4.56% | tt, 3sigma of 30 samples | 4.912% | met |
+| testmode_settle | at most 1 mV | 0.0017 mV | ff_hot |  | met |
+| testmode_disturb | at most 0.5 mV | 0.1616 mV | ff_hot | 0.0958 mV | met |
+| noise (stretch) | at most 100 uV | 298.3 uV | ff_hot vdd=3.3 |  | missed |
+| model_agreement | at most 1 mV | 0.3412 mV | tt |  | met |
 | logic_bench | at most 0 | 0 | tt |  | met |
 | logic_reset | at most 0 | 0 | tt |  | met |
 | flow_setup | at least 0 ns | 15.14 ns | tt |  | met |
 | flow_hold | at least 0 ns | 0.2303 ns | tt |  | met |
 | flow_routed | at most 0 | 0 | tt |  | met |
-| vrr_band (own) | 1.45 V to 1.85 V | 1.564 V | ss_cold temp=-40 |  | met |
-| vrr_peak_ramp (own) | at most 1.95 V | 1.672 V | ff_hot temp=125 |  | met |
-| vrr_peak_edge (own) | at most 1.95 V | 1.773 V | ss_cold temp=-40 vdd=5.5 | 1.658 V | met |
-| vrr_peak_startup (own) | at most 1.95 V | 1.663 V | ff_hot temp=125 vdd=2.4 |  | met |
-| vrr_peak_step (own) | at most 1.95 V | 1.777 V | ff_hot temp=125 | 1.715 V | met |
-| vrr_min_step (own) | at least 1.35 V | 1.374 V | ss_cold temp=-40 | 1.501 V | met |
-| step_keeps_test_word (own) | at most 2 mV | 0.0074 mV | ss_cold temp=-40 |  | met |
-| step_keeps_selection (own) | at most 1 mV | 0.0026 mV | ss_cold temp=125 |  | met |
-| tenup_mux_off (own) | at most 5 mV | 0.01429 mV | ff_hot temp=125 |  | met |
+| vrr_band (own) | 1.45 V to 1.85 V | 1.565 V | ss_cold temp=-40 |  | met |
+| vrr_peak_ramp (own) | at most 1.95 V | 1.663 V | ff_hot temp=125 |  | met |
+| vrr_peak_edge (own) | at most 1.95 V | 1.791 V | ss_cold temp=-40 vdd=5.5 | 1.685 V | met |
+| vrr_peak_startup (own) | at most 1.95 V | 1.657 V | ff_hot temp=125 vdd=2.4 |  | met |
+| vrr_peak_step (own) | at most 1.95 V | 1.741 V | ff_hot temp=125 | 1.699 V | met |
+| vrr_min_step (own) | at least 1.35 V | 1.426 V | ss_cold temp=-40 | 1.527 V | met |
+| step_keeps_test_word (own) | at most 2 mV | 0.0022 mV | ff_hot temp=125 |  | met |
+| step_keeps_selection (own) | at most 1 mV | 0.0023 mV | ss_cold temp=125 |  | met |
+| tenup_mux_off (own) | at most 5 mV | 0.01423 mV | ff_hot temp=125 |  | met |
 | tenup_pin_trim (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot temp=125 |  | met |
-| testmode_half (own) | at most 1 mV | 0.0013 mV | ff_hot |  | met |
+| testmode_half (own) | at most 1 mV | 0.0012 mV | ff_hot |  | met |
 | testmode_veb (own) | at most 1 mV | 0.0011 mV | ff_hot |  | met |
-| psrr_prereg_10k (own, stretch) | at least 30 dB | 45.31 dB | ss_cold temp=-40 vdd=3.3 | 50.21 dB | met |
-| psrr_core_10k (own, stretch) | at least 35 dB | 38.29 dB | ss_cold temp=27 vdd=3.3 | 42.29 dB | met |
-| tc_plain (own, stretch) | at most 60 ppm/C | 57.78 ppm/C | ff_hot |  | met |
+| psrr_prereg_10k (own, stretch) | at least 30 dB | 45.24 dB | ss_cold temp=-40 vdd=3.3 | 50.34 dB | met |
+| psrr_core_10k (own, stretch) | at least 35 dB | 38.28 dB | ss_cold temp=27 vdd=3.3 | 42.28 dB | met |
+| tc_plain (own, stretch) | at most 60 ppm/C | 57.75 ppm/C | ff_hot |  | met |
+| prereg_gain_margin (own) | at least 10 dB | 31.65 dB | ff_hot temp=-40 vdd=2.4 |  | met |
 | stability_state_core (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot temp=125 |  | met |
 | stability_state_prereg (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot temp=125 vdd=2.4 |  | met |
 | psrr_state (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot temp=125 vdd=3.3 |  | met |
 | noise_state (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot vdd=3.3 |  | met |
 | line_state (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot temp=125 |  | met |
-| prereg_step_overshoot (own) | at most 25% | 15.54% | ff_hot temp=125 | 5.525% | met |
-| core_step_overshoot (own) | at most 25% | 0% | tt temp=-40 |  | met |
+| prereg_step_overshoot (own) | at most 25% | 6.095% | ff_hot temp=125 | 0.2102% | met |
+| core_step_overshoot (own) | at most 25% | 0.003331% | ss_cold temp=125 |  | met |
 | load_shift_10na (own) | at most 4 mV | 3.506 mV | ss_cold |  | met |
 | load_state (own) | 0.582 V to 0.618 V | 0.5951 V | ff_hot |  | met |
 | ota_filter_corner (own) | at most 80 kHz | 71.86 kHz | ff_hot | 73.06 kHz | met |
 | core_start_transitions (own) | at most 1 | 0 | tt temp=-40 |  | met |
-| brownout_restart (own) | -1% to 1% | 0.01822% | ss_cold temp=-40 |  | met |
-| brownout_vrr_peak (own) | at most 1.95 V | 1.912 V | ff_hot temp=-40 | 1.838 V | met |
-| start_core_mismatch (own) | 0.552 V to 0.648 V | 0.6211 V | tt temp=-40 vdd=2.4 sample 27 |  | met |
-| start_time_mismatch (own) | at most 50 us | 44.66 us | tt temp=-40 vdd=2.4 sample 13 | 41.63 us | met |
-| ota_saturation (own) | at least 50 mV | 99.16 mV | ss_cold temp=-40 |  | met |
-| core_start_residual (own) | at most 1 nA | 0.0008473 nA | ff_hot temp=125 |  | met |
+| brownout_restart (own) | -1% to 1% | 0.2084% | ss_cold temp=-40 | 0.1231% | met |
+| brownout_vrr_peak (own) | at most 1.95 V | 1.791 V | ff_hot temp=125 | 1.74 V | met |
+| start_core_mismatch (own) | 0.552 V to 0.648 V | 0.5835 V | tt temp=-40 vdd=2.4 sample 23 | 0.6266 V | met |
+| start_time_mismatch (own) | at most 50 us | 43.82 us | tt temp=-40 vdd=2.4 sample 10 |  | met |
+| ota_saturation (own) | at least 50 mV | 99.18 mV | ss_cold temp=-40 |  | met |
+| core_start_residual (own) | at most 1 nA | 0.0008482 nA | ff_hot temp=125 |  | met |
 | prereg_start_residual (own) | at most 50 nA | 0.01007 nA | ff_hot temp=125 |  | met |
 
 Each block's configuration passed with zero DRC errors in Magic's and KLayout's rules, an LVS match and its row on the block alone at every corner:
 
 | Configuration | Row | Figures at tt, ss_cold, ff_hot | Planted layout fault, caught by |
 |---|---|---|---|
-| pregap_prereg.toml | vrr_block, 1.45 V to 1.85 V | 1.596, 1.564, 1.654 V | one pass-device finger left without its VDD strip (LVS) |
+| pregap_prereg.toml | vrr_block, 1.45 V to 1.85 V | 1.597, 1.565, 1.662 V | one pass-device finger left without its VDD strip (LVS) |
 | pregap_bias.toml | ibias_block, 0.3 uA to 1.0 uA | 0.526, 0.367, 0.829 uA | an XM2 unit of the 1:8 pair drawn as a dummy (LVS) |
 | pregap_ota.toml | ota_offset_block, -0.4 mV to 0.15 mV | -0.025, -0.011, -0.207 mV | an input-pair unit wired to the other side (LVS) |
 | pregap_core.toml | vref_block (0.582 V to 0.618 V) and dead_state_restart (-1% to 1% at -40 C) | 0.6013, 0.6015, 0.5951 V and 0.001, 0.042, 0.000% | a missing trim unit (LVS) |
@@ -161,9 +162,9 @@ The macro's planted faults were all caught: swapped OTA inputs and a reversed tr
 
 The brown-out bench runs a train of dips to 1.0 V, 1.3 V, 1.5 V and 1.8 V, each for 20 us and 100 us, and the edge bench powers up on a 1 us edge to 2.4 V and to 5.5 V. Both hold VRR under 1.95 V at every corner, -40 C and 125 C, because the pre-regulator limits its pass current at any supply (doc/design_notes.md). The bias start-up and the OTA's boost feed together leave 127 nA once running at ff_hot, 125 C, under the 0.2 uA that the plan allows (bias block bench).
 
-The noise stretch row is missed at 242 uVrms to 298 uVrms. The noise bench prints each block's share of the noise power: the OTA 42% to 52%, the core's resistors 39% to 43% and the core's pnps 7% to 12%. Three trials recorded in doc/design_notes.md show that 100 uVrms on VREF needs about 243 pF there (99.4 uVrms at tt) and a buffered path that charges it while the core starts, which is the buffered output planned beyond the specification, so the row stays a printed miss.
+The noise stretch row is missed at 243 uVrms to 298 uVrms. The noise bench prints each block's share of the noise power: the OTA 43% to 52%, the core's resistors 39% to 43% and the core's pnps 7% to 12%. Three trials recorded in doc/design_notes.md show that 100 uVrms on VREF needs about 243 pF there (99.4 uVrms at tt) and a buffered path that charges it while the core starts, which is the buffered output planned beyond the specification, so the row stays a printed miss.
 
-.ci/run is over its aim of 30 minutes on 8 cores. The macro's rows took about 376 CPU-minutes in a run of commit 9902b6f, led by stability (55), line (50, before its sweep was halved), tc (38), trim (36), startup with its 30 samples (34), brownout (29), testmode (28) and load (24, before its sweep was halved). The extracted blocks slow every bench, and the brown-out train and the edge bench are new. No row was dropped or eased to save time.
+.ci/run is over its aim of 30 minutes on 8 cores. In the run above it used 385 CPU-minutes, and the macro's configuration took 47.9 minutes for its rows and 5.4 minutes for its planted faults. The extracted blocks slow every bench. No row was dropped or eased to save time.
 
 The model's default parameters are the values that its bench took at tt on commit 95761c1, and model_agreement holds the model with those defaults to the macro as well.
 

@@ -64,66 +64,67 @@ TEN, TCK and TDI are 1.8 V inputs of the controller, so the tester drives them a
 The table below is written from the sign-off run by scripts/datasheet.py (`make datasheet`). Each row is held at the corners, temperatures, supplies and mismatch samples named in signoff/pregap.toml, and the limit is the specification's. The three corners are tt (3.3 V, 27 C), ss_cold (ss devices, 2.4 V, -40 C, high resistors and capacitors) and ff_hot (ff devices, 5.5 V, 125 C, low resistors and capacitors). Rows marked stretch gate nothing, and rows marked own are the project's checks beside the specification's.
 
 <!-- results table: written by scripts/datasheet.py -->
-Figures from the whole run of commit fcf352a. Min and max are taken over every corner, temperature, supply and mismatch sample of the row, and typical is the tt corner at 27 C and 3.3 V.
+Figures from the whole run of commit 5d3785f. Min and max are taken over every corner, temperature, supply and mismatch sample of the row, and typical is the tt corner at 27 C and 3.3 V.
 
 | Row | Limit | Min | Typical | Max | Netlist | Status |
 |---|---|---|---|---|---|---|
 | vref_typical | 0.594 V to 0.606 V | 0.6013 V | 0.6013 V | 0.6013 V | extracted blocks | met |
 | vref_corners | 0.582 V to 0.618 V | 0.5951 V |  | 0.6015 V | extracted blocks | met |
-| idd_typical | at most 30 uA | 17.48 uA | 17.48 uA | 17.48 uA | extracted blocks | met |
-| tc_trimmed | at most 60 ppm/C | 23.09 ppm/C | 25.92 ppm/C | 27.36 ppm/C | extracted blocks | met |
-| line_regulation | at most 2 mV | 7.241e-05 mV | 0.0001307 mV | 0.0003483 mV | extracted blocks | met |
-| psrr_10k | at least 55 dB | 83.79 dB | 86.5 dB | 90.96 dB | extracted blocks | met |
-| psrr_1m (stretch) | at least 30 dB | 81.25 dB | 85.56 dB | 89.55 dB | extracted blocks | met |
-| startup_time | at most 50 us | 32.97 us |  | 44.23 us | extracted blocks | met |
-| start_prereg | 1.45 V to 1.85 V | 1.564 V |  | 1.653 V | extracted blocks | met |
-| start_bias | at least 0.1 uA | 0.3662 uA |  | 0.8362 uA | extracted blocks | met |
+| idd_typical | at most 30 uA | 19.82 uA | 19.82 uA | 19.82 uA | extracted blocks | met |
+| tc_trimmed | at most 60 ppm/C | 16.32 ppm/C | 20.2 ppm/C | 35.9 ppm/C | extracted blocks | met |
+| line_regulation | at most 2 mV | 0.0003829 mV | 0.0008405 mV | 0.002119 mV | extracted blocks | met |
+| psrr_10k | at least 55 dB | 83.74 dB | 86.43 dB | 90.89 dB | extracted blocks | met |
+| psrr_1m (stretch) | at least 30 dB | 75.61 dB | 79.96 dB | 84.18 dB | extracted blocks | met |
+| startup_time | at most 50 us | 32.3 us |  | 41.03 us | extracted blocks | met |
+| start_prereg | 1.45 V to 1.85 V | 1.565 V |  | 1.661 V | extracted blocks | met |
+| start_bias | at least 0.1 uA | 0.3662 uA |  | 0.8366 uA | extracted blocks | met |
 | start_core | 0.552 V to 0.648 V | 0.5951 V |  | 0.6015 V | extracted blocks | met |
-| stability_core | at least 45 deg | 73.14 deg |  | 77.33 deg | extracted blocks | met |
-| stability_prereg | at least 45 deg | 64.08 deg |  | 73.86 deg | extracted blocks | met |
-| trim_error | -0.5% to 0.5% | -0.3076% |  | 0.2463% | extracted blocks | met |
-| untrimmed_spread (stretch) | -8% to 8% at 3 sigma | -4.022% |  | 5.902% | extracted blocks | met |
-| testmode_settle | at most 1 mV | 0 mV | 0 mV | 0.0018 mV | extracted blocks | met |
-| testmode_disturb | at most 0.5 mV | 0.187 mV | 0.231 mV | 0.2739 mV | extracted blocks | met |
-| noise (stretch) | at most 100 uV | 242.2 uV | 269 uV | 298.1 uV | extracted blocks | missed |
-| model_agreement | at most 1 mV | 0.3279 mV | 0.3279 mV | 0.3279 mV | model against extracted blocks | met |
+| stability_core | at least 45 deg | 73.02 deg |  | 77.91 deg | extracted blocks | met |
+| stability_prereg | at least 45 deg | 59.89 deg |  | 63.38 deg | extracted blocks | met |
+| trim_error | -0.5% to 0.5% | -0.2367% |  | 0.2276% | extracted blocks | met |
+| untrimmed_spread (stretch) | -8% to 8% at 3 sigma | -4.56% |  | 4.403% | extracted blocks | met |
+| testmode_settle | at most 1 mV | 0 mV | 0 mV | 0.0017 mV | extracted blocks | met |
+| testmode_disturb | at most 0.5 mV | 0.1117 mV | 0.1367 mV | 0.1616 mV | extracted blocks | met |
+| noise (stretch) | at most 100 uV | 243.2 uV | 269 uV | 298.3 uV | extracted blocks | missed |
+| model_agreement | at most 1 mV | 0.3412 mV | 0.3412 mV | 0.3412 mV | model against extracted blocks | met |
 | logic_bench | at most 0 | 0 | 0 | 0 | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 | 0 | 0 | RTL in Icarus | met |
 | flow_setup | at least 0 ns | 15.14 ns | 15.14 ns | 15.14 ns | routed controller | met |
 | flow_hold | at least 0 ns | 0.2303 ns | 0.2303 ns | 0.2303 ns | routed controller | met |
 | flow_routed | at most 0 | 0 | 0 | 0 | routed controller | met |
-| vrr_band (own) | 1.45 V to 1.85 V | 1.564 V | 1.596 V | 1.653 V | extracted blocks | met |
-| vrr_peak_ramp (own) | at most 1.95 V | 1.61 V |  | 1.672 V | extracted blocks | met |
-| vrr_peak_edge (own) | at most 1.95 V | 1.607 V |  | 1.773 V | extracted blocks | met |
-| vrr_peak_startup (own) | at most 1.95 V | 1.607 V |  | 1.663 V | extracted blocks | met |
-| vrr_peak_step (own) | at most 1.95 V | 1.685 V |  | 1.777 V | extracted blocks | met |
-| vrr_min_step (own) | at least 1.35 V | 1.374 V |  | 1.491 V | extracted blocks | met |
-| step_keeps_test_word (own) | at most 2 mV | 0.0015 mV |  | 0.0074 mV | extracted blocks | met |
-| step_keeps_selection (own) | at most 1 mV | 0.0001 mV |  | 0.0026 mV | extracted blocks | met |
-| tenup_mux_off (own) | at most 5 mV | 0.0002053 mV |  | 0.01429 mV | extracted blocks | met |
+| vrr_band (own) | 1.45 V to 1.85 V | 1.565 V | 1.597 V | 1.661 V | extracted blocks | met |
+| vrr_peak_ramp (own) | at most 1.95 V | 1.612 V |  | 1.663 V | extracted blocks | met |
+| vrr_peak_edge (own) | at most 1.95 V | 1.59 V |  | 1.791 V | extracted blocks | met |
+| vrr_peak_startup (own) | at most 1.95 V | 1.593 V |  | 1.657 V | extracted blocks | met |
+| vrr_peak_step (own) | at most 1.95 V | 1.683 V |  | 1.741 V | extracted blocks | met |
+| vrr_min_step (own) | at least 1.35 V | 1.426 V |  | 1.546 V | extracted blocks | met |
+| step_keeps_test_word (own) | at most 2 mV | 0.0005 mV |  | 0.0022 mV | extracted blocks | met |
+| step_keeps_selection (own) | at most 1 mV | 0.0001 mV |  | 0.0023 mV | extracted blocks | met |
+| tenup_mux_off (own) | at most 5 mV | 0.0002052 mV |  | 0.01423 mV | extracted blocks | met |
 | tenup_pin_trim (own) | 0.582 V to 0.618 V | 0.5951 V |  | 0.6015 V | extracted blocks | met |
-| testmode_half (own) | at most 1 mV | 0.0001 mV | 0.0001 mV | 0.0013 mV | extracted blocks | met |
+| testmode_half (own) | at most 1 mV | 0 mV | 0 mV | 0.0012 mV | extracted blocks | met |
 | testmode_veb (own) | at most 1 mV | 0.0001 mV | 0.0001 mV | 0.0011 mV | extracted blocks | met |
-| psrr_prereg_10k (own, stretch) | at least 30 dB | 45.31 dB | 47.3 dB | 50.32 dB | extracted blocks | met |
-| psrr_core_10k (own, stretch) | at least 35 dB | 38.29 dB | 39.21 dB | 40.64 dB | extracted blocks | met |
-| tc_plain (own, stretch) | at most 60 ppm/C | 43.73 ppm/C | 44.65 ppm/C | 57.78 ppm/C | extracted blocks | met |
+| psrr_prereg_10k (own, stretch) | at least 30 dB | 45.24 dB | 47.23 dB | 50.25 dB | extracted blocks | met |
+| psrr_core_10k (own, stretch) | at least 35 dB | 38.28 dB | 39.2 dB | 40.64 dB | extracted blocks | met |
+| tc_plain (own, stretch) | at most 60 ppm/C | 43.73 ppm/C | 44.65 ppm/C | 57.75 ppm/C | extracted blocks | met |
+| prereg_gain_margin (own) | at least 10 dB | 31.65 dB |  | 33.77 dB | extracted blocks | met |
 | stability_state_core (own) | 0.582 V to 0.618 V | 0.5951 V |  | 0.6015 V | extracted blocks | met |
 | stability_state_prereg (own) | 0.582 V to 0.618 V | 0.5951 V |  | 0.6015 V | extracted blocks | met |
 | psrr_state (own) | 0.582 V to 0.618 V | 0.5951 V | 0.6013 V | 0.6018 V | extracted blocks | met |
 | noise_state (own) | 0.582 V to 0.618 V | 0.5951 V | 0.6013 V | 0.6015 V | extracted blocks | met |
 | line_state (own) | 0.582 V to 0.618 V | 0.5951 V | 0.6013 V | 0.6018 V | extracted blocks | met |
-| prereg_step_overshoot (own) | at most 25% | 2.341% |  | 15.54% | extracted blocks | met |
-| core_step_overshoot (own) | at most 25% | 0% |  | 0% | extracted blocks | met |
+| prereg_step_overshoot (own) | at most 25% | 1.381% |  | 6.095% | extracted blocks | met |
+| core_step_overshoot (own) | at most 25% | 0% |  | 0.003331% | extracted blocks | met |
 | load_shift_10na (own) | at most 4 mV | 2.595 mV | 3.052 mV | 3.506 mV | extracted blocks | met |
 | load_state (own) | 0.582 V to 0.618 V | 0.5951 V | 0.6013 V | 0.6015 V | extracted blocks | met |
 | ota_filter_corner (own) | at most 80 kHz | 49.96 kHz | 58.87 kHz | 71.86 kHz | extracted bias, ota | met |
 | core_start_transitions (own) | at most 1 | 0 |  | 0 | extracted blocks | met |
-| brownout_restart (own) | -1% to 1% | -0.002178% |  | 0.01822% | extracted blocks | met |
-| brownout_vrr_peak (own) | at most 1.95 V | 1.681 V |  | 1.912 V | extracted blocks | met |
-| start_core_mismatch (own) | 0.552 V to 0.648 V | 0.583 V |  | 0.6211 V | extracted blocks | met |
-| start_time_mismatch (own) | at most 50 us | 32.11 us |  | 44.66 us | extracted blocks | met |
-| ota_saturation (own) | at least 50 mV | 99.16 mV |  | 136.6 mV | extracted blocks | met |
-| core_start_residual (own) | at most 1 nA | 1.094e-09 nA |  | 0.0008473 nA | extracted blocks | met |
+| brownout_restart (own) | -1% to 1% | -0.002378% |  | 0.2084% | extracted blocks | met |
+| brownout_vrr_peak (own) | at most 1.95 V | 1.571 V |  | 1.791 V | extracted blocks | met |
+| start_core_mismatch (own) | 0.552 V to 0.648 V | 0.5835 V |  | 0.6161 V | extracted blocks | met |
+| start_time_mismatch (own) | at most 50 us | 31.02 us |  | 43.82 us | extracted blocks | met |
+| ota_saturation (own) | at least 50 mV | 99.18 mV |  | 136.7 mV | extracted blocks | met |
+| core_start_residual (own) | at most 1 nA | 4.407e-08 nA |  | 0.0008482 nA | extracted blocks | met |
 | prereg_start_residual (own) | at most 50 nA | 0.0024 nA |  | 0.01007 nA | extracted blocks | met |
 <!-- end of results table -->
 
@@ -149,38 +150,38 @@ The curves are drawn by the same script from the waveform files of the same run.
 
 ## Start-up
 
-After a 10 us supply ramp to 2.4 V, V_REF settles within 1% in 33.0 us to 44.2 us over the corners and temperatures, and within 44.7 us over 30 mismatch samples at tt, -40 C (startup curve above, startup_time and start_time_mismatch in the table). Allow 50 us from the start of the ramp before you use V_REF. The power-up runs in four phases, which the startup bench prints as milestones from the start of the ramp:
+After a 10 us supply ramp to 2.4 V, V_REF settles within 1% in 32.3 us to 41.0 us over the corners and temperatures, and within 43.8 us over 30 mismatch samples at tt, -40 C (startup curve above, startup_time and start_time_mismatch in the table). Allow 50 us from the start of the ramp before you use V_REF. The power-up runs in four phases, which the startup bench prints as milestones from the start of the ramp:
 
 | Corner, 2.4 V | VRR in its band | Bias at 90% | Core start-up released | V_REF within 1% |
 |---|---|---|---|---|
-| tt, -40 C | 18.9 us | 12.4 us | 25.0 us | 40.6 us |
-| tt, 125 C | 16.3 us | 11.0 us | 20.3 us | 38.5 us |
-| ss_cold, -40 C | 23.0 us | 14.1 us | 30.3 us | 40.2 us |
-| ss_cold, 125 C | 18.8 us | 12.4 us | 23.1 us | 44.2 us |
-| ff_hot, -40 C | 15.7 us | 11.0 us | 21.2 us | 35.5 us |
-| ff_hot, 125 C | 14.1 us | 9.8 us | 18.1 us | 33.0 us |
+| tt, -40 C | 13.2 us | 12.5 us | 24.8 us | 32.3 us |
+| tt, 125 C | 15.4 us | 11.1 us | 20.2 us | 38.2 us |
+| ss_cold, -40 C | 15.0 us | 14.3 us | 29.8 us | 41.0 us |
+| ss_cold, 125 C | 17.7 us | 12.5 us | 23.0 us | 35.8 us |
+| ff_hot, -40 C | 11.7 us | 11.1 us | 21.0 us | 34.9 us |
+| ff_hot, 125 C | 13.4 us | 9.9 us | 18.1 us | 33.1 us |
 
 The bias runs before the rail has settled into its band, and the OTA's folding stage is charged by followers while the bias starts. The core's start-up compares Q1's emitter with a replica pnp fed from the bias and injects current into Q1's side until Q1 conducts, so the core leaves both its zero-current state and the state in which both pnps are off. The controller accepts words once VRR_OK is high, which is up to 60 us after the start of the ramp at ss_cold, -40 C, so shift the first test word 70 us after the ramp starts or later.
 
-On a 1 us power-up edge VRR peaks at 1.61 V to 1.77 V (vrr_peak_edge), because the pre-regulator limits its pass device's current at any supply. A 1.8 V device of the bias start-up then sees more than 1.95 V for a fraction of a microsecond on an edge to 5.5 V when slow and cold, so ramp the supply in 10 us or more.
+On a 1 us power-up edge VRR peaks at 1.59 V to 1.79 V (vrr_peak_edge), because the pre-regulator limits its pass device's current at any supply. A 1.8 V device of the bias start-up then sees more than 1.95 V for a fraction of a microsecond on an edge to 5.5 V when slow and cold, so ramp the supply in 10 us or more.
 
 ## Brown-out
 
-A dip of the supply ends the way a cold start begins. In the brown-out bench the supply dips from the corner supply to 1.0 V, 1.3 V, 1.5 V and 1.8 V, each for 20 us and for 100 us, with 1 us edges, in one train. 50 us after each return V_REF is back within 0.02% of its value before the first dip at every corner, -40 C and 125 C, and VRR peaks at 1.68 V to 1.91 V on the returns (brownout_restart and brownout_vrr_peak in the table). In dropout the pre-regulator's amplifier drives its pass device fully on, and the pass-current limit keeps that drive from charging VRR past its limit when the supply returns. During a deep dip VRR_OK falls, so the controller resets, a trim override is lost and the mux turns off. Shift the test words again after the supply has returned.
+A dip of the supply ends the way a cold start begins. In the brown-out bench the supply dips from the corner supply to 1.0 V, 1.3 V, 1.5 V and 1.8 V, each for 20 us and for 100 us, with 1 us edges, in one train. 50 us after each return V_REF is back within 0.21% of its value before the first dip at every corner, -40 C and 125 C, and VRR peaks at 1.57 V to 1.79 V on the returns (brownout_restart and brownout_vrr_peak in the table). In dropout the pre-regulator's amplifier drives its pass device fully on, and the pass-current limit keeps that drive from charging VRR past its limit when the supply returns. During a deep dip VRR_OK falls, so the controller resets, a trim override is lost and the mux turns off. Shift the test words again after the supply has returned.
 
 ## Noise
 
-V_REF's output noise from 10 Hz to 100 kHz is 242 uVrms at ss_cold, 269 uVrms at tt and 298 uVrms at ff_hot, all at 3.3 V, in the noise bench of the whole run of commit fcf352a on the extracted blocks. That misses the specification's stretch limit of 100 uVrms. The density is about 9 uV/rtHz at 10 Hz, where the pnps' flicker dominates, and 1.3 uV/rtHz to 1.6 uV/rtHz from 1 kHz up to V_REF's own pole near 35 kHz (noise curve above). The figures are estimates from .noise. The kit's res_xhigh_po makes no thermal noise in ngspice, so the bench adds a 4kT/R noise current across every one of them.
+V_REF's output noise from 10 Hz to 100 kHz is 243 uVrms at ss_cold, 269 uVrms at tt and 298 uVrms at ff_hot, all at 3.3 V, in the noise bench of the whole run of commit 5d3785f on the extracted blocks. That misses the specification's stretch limit of 100 uVrms. The density is about 9 uV/rtHz at 10 Hz, where the pnps' flicker dominates, and 1.3 uV/rtHz to 1.6 uV/rtHz from 1 kHz up to V_REF's own pole near 35 kHz (noise curve above). The figures are estimates from .noise. The kit's res_xhigh_po makes no thermal noise in ngspice, so the bench adds a 4kT/R noise current across every one of them.
 
 The bench also gives each block's share of the noise power:
 
 | Source | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| OTA (input pair, folding sinks and their degeneration) | 42.5% | 47.6% | 51.8% |
-| Core resistors (mostly R2 below the taps) | 43.0% | 40.9% | 39.2% |
-| Core pnps | 12.3% | 9.5% | 7.0% |
+| OTA (input pair, folding sinks and their degeneration) | 42.6% | 47.5% | 51.7% |
+| Core resistors (mostly R2 below the taps) | 43.1% | 40.8% | 39.2% |
+| Core pnps | 12.1% | 9.5% | 7.0% |
 | Core MOS devices | 0.7% | 0.9% | 1.1% |
-| Bias and pre-regulator | 1.4% | 1.2% | 1.0% |
+| Bias and pre-regulator | 1.5% | 1.3% | 1.1% |
 
 If your circuit needs less noise, buffer V_REF and filter it after the buffer. A single pole near 2 kHz brought the noise to 99 uVrms at tt in a trial with the filter on VREF itself (design notes), and the pnps' flicker then sets most of what is left.
 
@@ -218,13 +219,13 @@ VREF reaches the pin through a T-switch whose middle node is grounded while it i
 
 The TEST pin sits at VSS while it is deselected. When VREF is selected, the tester's 100 pF shares its charge with the 7.6 pF filter capacitor on VREF, so V_REF dips sharply and then recovers through the core's output resistance with a time constant near 35 us. Every circuit that uses V_REF must therefore ignore it for about 1 ms after VREF is selected.
 
-The testmode bench of the whole .ci/run of commit fcf352a, with 100 pF on TEST, the words shifted at 1 MHz and the extracted blocks, gives these figures, timed from the eighth rising edge of TCK, which applies the word:
+The testmode bench of the whole .ci/run of commit 5d3785f, with 100 pF on TEST, the words shifted at 1 MHz and the extracted blocks, gives these figures, timed from the eighth rising edge of TCK, which applies the word:
 
 | Corner | Lowest V_REF | V_REF 90 us later |
 |---|---|---|
 | tt, 3.3 V, 27 C | 0.078 V | 0.561 V |
 | ss_cold, 2.4 V, -40 C | 0.075 V | 0.546 V |
-| ff_hot, 5.5 V, 125 C | 0.085 V | 0.569 V |
+| ff_hot, 5.5 V, 125 C | 0.084 V | 0.569 V |
 
 After 1 ms the pin is within 1 mV of V_REF (testmode_settle in the table).
 
@@ -259,4 +260,4 @@ The model evaluates every 20 ns (STEP_NS):
 | Start-up | VRR_OK rises PREREG_DELAY_NS after VDD passes VDD_START_V, and the core is released CORE_DELAY_NS later; V_REF then rises through its filter, slewing at the leg current into 7.6 pF |
 | Test path | The controller's selects route VREF, VRR/2 or V_EB to TEST through the path's resistance into 100 pF; selecting VREF shares its charge with the pin |
 
-The default parameters are the ones that the model bench (scripts/model_bench.py) took at tt from block runs: the pnp pair and the resistor strings of the core's schematic held in balance by an ideal amplifier, the OTA with the bias on one core leg, the pre-regulator alone with the core's load, and the bias, OTA and core from an ideal rail. The bench writes the parameters of its corner as defparam lines (pregap_model_parameters.svh in its run folder), runs the model in Icarus and compares it with the transistor macro over temperature at the same trim code. The model does not include noise, mismatch or the process corners other than through those parameters. In the whole .ci/run of commit c1953db the model's V_REF at code 16 stayed within 0.26 mV of the transistor macro's from -40 C to 125 C at tt (model_agreement, at most 1 mV).
+The default parameters are the ones that the model bench (scripts/model_bench.py) took at tt from block runs: the pnp pair and the resistor strings of the core's schematic held in balance by an ideal amplifier, the OTA with the bias on one core leg, the pre-regulator alone with the core's load, and the bias, OTA and core from an ideal rail. The bench writes the parameters of its corner as defparam lines (pregap_model_parameters.svh in its run folder), runs the model in Icarus and compares it with the transistor macro over temperature at the same trim code. The model does not include noise, mismatch or the process corners other than through those parameters. The bench runs the model once with its own parameters and once with the shipped defaults, and both must agree with the macro. In the whole .ci/run of commit 5d3785f the model's V_REF at code 16 stayed within 0.34 mV of the transistor macro's from -40 C to 125 C at tt in both runs (model_agreement, at most 1 mV), with every res_xhigh_po length scaled by the body coefficient of sky130_fd_pr's card in the macro and in the block runs.
