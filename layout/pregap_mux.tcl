@@ -96,8 +96,8 @@ set right_edge [expr {$x + 3.5}]
 
 # Draw each divider resistor as one snake, the halves side by side and the boost pair beside them,
 # between dummies
-# Series units left nodes that met nothing but poly, and the solver found false states there with those
-# nodes near -8e7 V.
+# A node between two poly units meets nothing but poly, and the solver can park it in a false state of
+# res_xhigh_po's body term.
 set array_bottom 34.5
 set head_bottom [expr {$array_bottom - 1.0}]
 set below {boost_top 27.0 half 27.8 boost_bottom 28.6 VSS 29.4}
