@@ -22,7 +22,6 @@ GATE_V = 1.6
 # Supply from which the model counts the pre-regulator's delay, on a 10 us ramp to 2.4 V
 START_V = 2.0
 PARAMETERS = "pregap_model_parameters.svh"
-TRIM_FILES = {"fitted": "model_trim.txt", "shipped": "model_trim_shipped.txt"}
 
 CORE_LINES = r"XQ1|XQ2\d|XR1|XR2[AB]\d|XR3\w+|XMS\d"
 LEG_LINES = r"XRL1|XMP1|XMC1"
@@ -278,10 +277,20 @@ def emitter_base(celsius, bandgap, veb0, curvature):
 
 
 def model_bench(folder, name):
-    """Testbench that powers the model up at 3.3 V and reads V_REF at each temperature and at each trim
-    code, with the bench's parameters or, for the shipped model, with its defaults."""
+    """Testbench that powers the model up at 3.3 V and reads V_REF at each temperature, with the bench's
+    parameters and then at each trim code, or with the shipped model's defaults."""
     temperatures = ", ".join(f"{t:.1f}" for t in MACRO_TEMPERATURES)
     parameters = "" if name == "shipped" else f'`include "{PARAMETERS}"'
+    trim_sweep = "" if name == "shipped" else f"""
+    // Step the trim pins at 27 C
+    dut.temperature = 27.0;
+    file = $fopen("{folder / 'model_trim.txt'}", "w");
+    for (code = 0; code < 32; code = code + 1) begin
+      trim = code;
+      #100000;
+      $fdisplay(file, "%0d %.9f", code, vref);
+    end
+    $fclose(file);"""
     return f"""`timescale 1ns / 1ps
 module model_bench;
   real vdd = 0.0, vss = 0.0, vref, test;
@@ -303,16 +312,7 @@ module model_bench;
       #100000;
       $display("model_%0d = %.9f", index, vref);
     end
-
-    // Step the trim pins at 27 C
-    dut.temperature = 27.0;
-    file = $fopen("{folder / TRIM_FILES[name]}", "w");
-    for (code = 0; code < 32; code = code + 1) begin
-      trim = code;
-      #100000;
-      $fdisplay(file, "%0d %.9f", code, vref);
-    end
-    $fclose(file);
+{trim_sweep}
     $finish;
   end
 endmodule

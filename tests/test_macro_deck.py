@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import macro_deck  # noqa: E402
 
-# The kit's res_xhigh_po card: tc1 = -1.47e-3 - 5e-7 * var_mult * rsheet and tc2 = 2.7e-6 about 25 C, with
+# res_xhigh_po in sky130_fd_pr's card: tc1 = -1.47e-3 - 5e-7 * var_mult * rsheet and tc2 = 2.7e-6 about 25 C, with
 # rsheet = 2000 and var_mult 0, 0.15 and -0.15 at the typical, high and low resistor corners.
 # Each factor is 1 + tc1 (T - 25) + tc2 (T - 25)^2, worked by hand.
 CARD = [
